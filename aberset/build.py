@@ -1,0 +1,84 @@
+"""Netlist and layout build"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from aberset.magic import cell_script
+from aberset.primitives import PnpArray
+
+# cells that make build writes and signoff checks
+CELLS = [
+    PnpArray(ratio=8, dummy_ring=True),
+    PnpArray(ratio=8, dummy_ring=False),
+]
+
+MAGIC_TIMEOUT = 300
+
+
+def magic_command(script: Path) -> list[str]:
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rcfile.is_file():
+        raise SystemExit(f"build: no Magic start-up file at {rcfile}")
+    if shutil.which("magic") is None:
+        raise SystemExit("build: magic is not on PATH")
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
+
+
+def build_cell(cell, root: Path) -> None:
+    spice_dir, tcl_dir = root / "spice", root / "tcl"
+    mag_dir, gds_dir, log_dir = root / "mag", root / "gds", root / "log"
+    for folder in (spice_dir, tcl_dir, mag_dir, gds_dir, log_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+
+    # Render netlist and Tcl
+    (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
+    script = tcl_dir / f"{cell.name}.tcl"
+    from aberset.magic import Script
+    body = Script()
+    body.lines = cell.magic_tcl().splitlines()
+    script.write_text(cell_script(cell.name, body))
+
+    # Run Magic in batch
+    gds = gds_dir / f"{cell.name}.gds"
+    gds.unlink(missing_ok=True)
+    env = dict(os.environ, ABERSET_MAG=str(mag_dir.resolve()), ABERSET_GDS=str(gds_dir.resolve()))
+    log = log_dir / f"{cell.name}.magic.log"
+    with log.open("w") as handle:
+        result = subprocess.run(magic_command(script), stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=env, timeout=MAGIC_TIMEOUT)
+    if result.returncode != 0 or not gds.is_file():
+        raise SystemExit(f"build: Magic failed on {cell.name} (exit {result.returncode}), see {log}")
+    errors = [line for line in log.read_text().splitlines() if line.startswith("Error")]
+    if errors:
+        raise SystemExit(f"build: Magic reported errors on {cell.name}: {errors[0]} (see {log})")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Build every netlist and layout")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+
+    root = Path(args.out)
+    chosen = [cell for cell in CELLS if not args.cells or cell.name in args.cells]
+    unknown = set(args.cells) - {cell.name for cell in CELLS}
+    if unknown:
+        raise SystemExit(f"build: unknown cells {sorted(unknown)}")
+    for cell in chosen:
+        start = time.monotonic()
+        print(f"build: {cell.name} ...", flush=True)
+        build_cell(cell, root)
+        print(f"build: {cell.name} done in {time.monotonic() - start:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

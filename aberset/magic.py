@@ -1,0 +1,98 @@
+"""Magic Tcl writer"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+# Magic's internal grid for sky130A
+GRID = 0.005
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle {self}")
+
+    def moved(self, dx: float, dy: float) -> "Rect":
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def grown(self, margin: float) -> "Rect":
+        return Rect(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
+
+    @property
+    def width(self) -> float:
+        return self.x1 - self.x0
+
+    @property
+    def height(self) -> float:
+        return self.y1 - self.y0
+
+
+def _um(value: float) -> str:
+    return f"{snap(value):.3f}um"
+
+
+class Script:
+    """Lines of Magic Tcl that draw into one cell."""
+
+    def __init__(self) -> None:
+        self.lines: list[str] = []
+
+    def comment(self, text: str) -> None:
+        self.lines.append(f"# {text}")
+
+    def box(self, rect: Rect) -> None:
+        self.lines.append(
+            f"box {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}")
+
+    def paint(self, layer: str, rect: Rect) -> None:
+        self.box(rect)
+        self.lines.append(f"paint {layer}")
+
+    def place(self, device: str, name: str, x: float, y: float) -> None:
+        # gencell puts the instance's lower left corner on the box, which must exist first
+        self.lines.append(f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}")
+        self.lines.append(f"magic::gencell sky130::{device} {name}")
+
+    def port(self, name: str, layer: str, rect: Rect, index: int) -> None:
+        self.box(rect)
+        self.lines.append(f"label {name} FreeSans 0.2um 0 0 0 c {layer}")
+        self.lines.append(f"port make {index}")
+
+    def extend(self, other: "Script") -> None:
+        self.lines.extend(other.lines)
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"
+
+
+def cell_script(cell: str, body: Script) -> str:
+    """Whole batch script that draws one cell and writes its .mag and GDS."""
+    head = [
+        f"# {cell}",
+        "drc off",
+        f"cellname rename (UNNAMED) {cell}",
+        f"load {cell}",
+        "",
+    ]
+    tail = [
+        "",
+        "# Write views",
+        "select top cell",
+        # save with a path renames the cell, so change into the folder first
+        "cd $::env(ABERSET_MAG)",
+        f"save {cell}",
+        f"gds write $::env(ABERSET_GDS)/{cell}.gds",
+        "quit -noprompt",
+    ]
+    return "\n".join(head) + "\n" + body.text() + "\n".join(tail) + "\n"

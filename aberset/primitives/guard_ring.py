@@ -1,0 +1,73 @@
+"""Guard ring"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from aberset.magic import Rect, Script
+from aberset.templates import render
+
+# tap, contact and metal layers by ring kind
+LAYERS = {
+    "p": ("ptap", "ptapc"),
+    "n": ("ntap", "ntapc"),
+}
+
+# contact strips sit this far inside the tap
+CONTACT_INSET = 0.12
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    inner: Rect
+    width: float = 0.5
+    kind: str = "p"
+    net: str = "vss"
+    name: str = "guard_ring"
+
+    def __post_init__(self):
+        if self.kind not in LAYERS:
+            raise ValueError(f"guard ring kind {self.kind!r} is not p or n")
+        if self.width < 2 * CONTACT_INSET + 0.17:
+            raise ValueError(f"guard ring width {self.width} um leaves no room for contacts")
+
+    @property
+    def outer(self) -> Rect:
+        return self.inner.grown(self.width)
+
+    def sides(self) -> list[Rect]:
+        inner, outer = self.inner, self.outer
+        return [
+            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+        ]
+
+    def contact_strips(self) -> list[Rect]:
+        inner, outer, inset = self.inner, self.outer, CONTACT_INSET
+        return [
+            Rect(outer.x0 + inset, outer.y0 + inset, outer.x1 - inset, inner.y0 - inset),
+            Rect(outer.x0 + inset, inner.y1 + inset, outer.x1 - inset, outer.y1 - inset),
+            Rect(outer.x0 + inset, inner.y0 - inset, inner.x0 - inset, inner.y1 + inset),
+            Rect(inner.x1 + inset, inner.y0 - inset, outer.x1 - inset, inner.y1 + inset),
+        ]
+
+    def spice(self) -> str:
+        return render("guard_ring.spice.j2", ring=self)
+
+    def magic_tcl(self) -> str:
+        return self.script().text()
+
+    def script(self) -> Script:
+        tap, contact = LAYERS[self.kind]
+        script = Script()
+        script.comment(f"{self.kind}-tap guard ring on {self.net}")
+        for side in self.sides():
+            script.paint(tap, side)
+            script.paint("locali", side)
+            script.paint("metal1", side)
+        for strip in self.contact_strips():
+            script.paint(contact, strip)
+            script.paint("viali", strip)
+        return script

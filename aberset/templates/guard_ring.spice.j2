@@ -1,0 +1,3 @@
+* {{ ring.name }}: {{ ring.kind }}-tap guard ring, no devices
+.subckt {{ ring.name }} {{ ring.net }}
+.ends {{ ring.name }}
