@@ -1,0 +1,34 @@
+# aberset build and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+CONFIG := signoff/por.toml
+
+.PHONY: all build check signoff test clean
+
+all: build check signoff
+
+# Set up the Python environment
+$(VENV)/ready: pyproject.toml
+	@echo "env: setting up $(VENV)"
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
+
+# Render netlists and Tcl, run Magic
+build: $(VENV)/ready
+	$(VPY) -m aberset.build
+
+# Run the project's own layout rules on every built GDS
+check: $(VENV)/ready
+	$(VPY) -m aberset.rules.guard_ring build/gds/*.gds
+
+signoff:
+	signoff run $(CONFIG)
+
+test: $(VENV)/ready
+	$(VPY) -m pytest -v
+
+clean:
+	rm -rf build
