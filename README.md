@@ -1,0 +1,51 @@
+# aberset
+
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its first cell, the 1:8 PNP array of the detector with its guard ring, is built and signed off as a cell. The rest of the block is listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine you need exactly two commands, run from the repository's root:
+
+    make          # builds every view and signs off
+    make test     # runs the unit tests
+
+Each of them creates the Python environment in .venv on its first run and installs the project with Jinja2, the klayout module and pytest from PyPI.
+
+`make` runs three steps, which you can also run alone:
+
+| Target | What it does |
+| --- | --- |
+| `make build` | renders the netlists to build/spice/, writes the Magic Tcl to build/tcl/ and runs Magic in batch to build/mag/ and build/gds/ |
+| `make check` | runs the project's own layout rules on every GDS in build/gds/ |
+| `make signoff` | runs `signoff run signoff/por.toml` |
+
+## Tools
+
+The project needs these tools on PATH. None of them is installed by the project.
+
+| Tool | Used for | Where it comes from |
+| --- | --- | --- |
+| `signoff` | DRC, LVS, extraction, the specification, the committed netlists and the planted faults | the machine's sign-off command |
+| Magic 8.3 | drawing every layout from the generated Tcl, and in `signoff` for extraction and DRC | the machine's EDA tools in /usr/local/bin |
+| netgen 1.5 | LVS in `signoff` | the machine's EDA tools |
+| KLayout 0.30 | the kit's DRC deck in `signoff`; the project's guard ring rule uses the klayout Python module from PyPI | the machine's EDA tools, and PyPI |
+| ngspice 45 | the benches | the machine's EDA tools |
+
+The process kit is the machine's sky130A under $PDK_ROOT (/opt/pdk). It is not served as a package, so the project reads it where it lies. Every Python package that the project imports is served by PyPI.
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints.
+
+## Layout
+
+| Path | Contents |
+| --- | --- |
+| aberset/primitives/ | one module for each primitive |
+| aberset/templates/ | Jinja2 SPICE templates |
+| aberset/rules/ | the project's KLayout rules |
+| aberset/magic.py, aberset/build.py | Magic Tcl writer, netlist and layout build |
+| netlist/ | committed netlists, equal to the built ones |
+| signoff/ | por.toml, the locked por.limits.toml and the pending list |
+| tests/ | unit tests, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
+| doc/ | user guide and design review |
+
+GDS, extraction output, waveforms and logs are never committed. They are written under build/.
