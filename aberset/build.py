@@ -41,10 +41,7 @@ def build_cell(cell, root: Path) -> None:
     # Render netlist and Tcl
     (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
     script = tcl_dir / f"{cell.name}.tcl"
-    from aberset.magic import Script
-    body = Script()
-    body.lines = cell.magic_tcl().splitlines()
-    script.write_text(cell_script(cell.name, body))
+    script.write_text(cell_script(cell.name, cell.magic_tcl()))
 
     # Run Magic in batch
     gds = gds_dir / f"{cell.name}.gds"

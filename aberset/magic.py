@@ -76,7 +76,7 @@ class Script:
         return "\n".join(self.lines) + "\n"
 
 
-def cell_script(cell: str, body: Script) -> str:
+def cell_script(cell: str, body: str) -> str:
     """Whole batch script that draws one cell and writes its .mag and GDS."""
     head = [
         f"# {cell}",
@@ -95,4 +95,4 @@ def cell_script(cell: str, body: Script) -> str:
         f"gds write $::env(ABERSET_GDS)/{cell}.gds",
         "quit -noprompt",
     ]
-    return "\n".join(head) + "\n" + body.text() + "\n".join(tail) + "\n"
+    return "\n".join(head) + "\n" + body + "\n".join(tail) + "\n"

@@ -60,7 +60,7 @@ class PnpArray:
     def __post_init__(self):
         if not 1 <= self.ratio <= 8:
             raise ValueError(f"ratio {self.ratio} is outside 1 to 8")
-        if BASE_INSET + self.ring_gap < 1.0:
+        if round(BASE_INSET + self.ring_gap, 6) < 1.0:
             raise ValueError(f"ring gap {self.ring_gap} um puts the guard ring under 1 um from a base")
 
     @property
