@@ -1,0 +1,140 @@
+PNP array and guard ring
+========================
+
+The PNP array holds the two bipolar branches of the POR detector. It is a
+common-centroid array of sky130_fd_pr__pnp_05v5_W3p40L3p40 units, each placed
+with the kit's Magic device generator. Q0 is the unit in the centre and Q1 is
+made of the units around it. Every unit has its base and collector on vss,
+because the collector of the vertical PNP is the substrate. A closed p-tap
+guard ring surrounds the units and is tied to vss.
+
+Layout
+------
+
+The units abut at a pitch of 6.7 um. Adjacent collector rings of the kit's
+unit lie 0.26 um apart, which is under the 0.27 um tap spacing, so the array
+fills those seams with p-tap and the collector rings merge into one mesh. Each
+unit has a metal1 strap that ties its base ring to its collector ring, and
+metal1 rails along the collector rings join every strap to the guard ring.
+
+The Q1 emitters are joined by a metal3 loop around Q0, which leaves the array
+at the bottom as port e1. The Q0 emitter leaves at the top on metal2 as port
+e0. The places around Q0 that carry no active Q1 unit, and the optional outer
+ring, hold dummies with emitter, base and collector on vss. Active Q1 units
+are placed corners first, so every even ratio keeps the centroid of Q1 on Q0.
+
+The guard ring's inner edge lies 0.4 um outside the units. The bases sit
+0.765 um inside each unit, so the ring is 1.165 um from the nearest base. The
+kit's own collector ring lies only 0.635 um from its base and never counts as
+the guard ring.
+
+Parameters
+----------
+
+.. list-table:: ``PnpArray``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``ratio``
+     - 8
+     - Active Q1 units, 1 to 8. The other places around Q0 are dummies.
+   * - ``dummy_ring``
+     - True
+     - Adds an outer ring of 16 dummies, so the array is 5 x 5 units.
+   * - ``ring_gap``
+     - 0.4 um
+     - Space from the units to the guard ring's inner edge. A gap that puts
+       the ring under 1 um from a base is refused.
+   * - ``ring_width``
+     - 0.5 um
+     - Width of the guard ring's tap.
+
+.. list-table:: ``GuardRing``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``inner``
+     -
+     - Inner edge of the ring, as a ``Rect`` in um.
+   * - ``width``
+     - 0.5 um
+     - Width of the tap, local interconnect and metal1. At least 0.41 um, so
+       that the contacts fit.
+   * - ``kind``
+     - ``p``
+     - ``p`` for a p-tap ring on vss, ``n`` for an n-tap ring on a well's
+       supply.
+   * - ``net``
+     - ``vss``
+     - Net of the ring.
+
+The cell name follows the parameters, for example ``pnp_array_r8_dummy`` for
+ratio 8 with the dummy ring.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - e0
+     - metal2, top edge
+     - Emitter of Q0
+   * - e1
+     - metal3, bottom edge
+     - Emitters of the active Q1 units
+   * - vss
+     - metal1, guard ring
+     - Bases, collectors, dummies and guard ring
+
+Built cells
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Area (um2)
+     - Wiring (fF)
+   * - ``pnp_array_r8_dummy``
+     - 1 + 8, with 16 dummies
+     - 1326
+     - 15.5
+   * - ``pnp_array_r8``
+     - 1 + 8
+     - 529
+     - 13.7
+
+The POR uses ``pnp_array_r8_dummy``. The areas and wiring capacitances are the
+figures of ``signoff run signoff/por.toml`` on 2026-12-24, which passed DRC,
+LVS and extraction on both cells.
+
+Building and checking
+---------------------
+
+You build every cell with ``make build``. It renders each netlist to
+``build/spice/``, writes the Magic Tcl to ``build/tcl/`` and runs Magic in
+batch to ``build/mag/`` and ``build/gds/``. The netlists are also committed
+under ``netlist/``, and ``signoff`` holds them equal to the fresh build.
+
+``make check`` runs the guard ring rule on every GDS in ``build/gds/``::
+
+    python -m aberset.rules.guard_ring build/gds/*.gds
+
+The rule finds every PNP base (n-well under the PNP marker) and asks for a
+closed p-tap ring, at least 1 um from every base, around each of them. A
+passing cell prints the distance from its ring to the nearest base. A failure
+names the cell and the place of each unguarded base. A layout with no PNP, a
+missing or unreadable GDS and an unknown kit fail as well.
+
+``make signoff`` runs DRC, LVS and extraction of both cells in ``signoff``,
+and plants the ``no_guard_ring`` fault in a copy of the project, where the
+array is drawn without its ring and ``make check`` must fail.
