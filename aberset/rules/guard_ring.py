@@ -32,10 +32,6 @@ KITS = {
 }
 
 
-class RuleError(Exception):
-    pass
-
-
 def layer_region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
     index = layout.find_layer(*layer)
     if index is None:
@@ -108,6 +104,10 @@ def holes(polygon: db.Polygon) -> list[db.Polygon]:
     return [db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())]
 
 
+def count(number: int, noun: str) -> str:
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
 def check_cell(layout: db.Layout, cell: db.Cell, layers: KitLayers) -> tuple[bool, list[str]]:
     name = cell.name
     dbu = layout.dbu
@@ -161,11 +161,11 @@ def check_cell(layout: db.Layout, cell: db.Cell, layers: KitLayers) -> tuple[boo
             lines.append(f"{PREFIX} {name}: PNP base at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um "
                          f"has no closed p-tap guard ring at least {MIN_DISTANCE:g} um away")
         if len(unguarded) > MAX_LISTED:
-            lines.append(f"{PREFIX} {name}: {len(unguarded) - MAX_LISTED} more unguarded PNP bases not listed")
-        lines.append(f"{PREFIX} {name}: fail, {len(unguarded)} of {len(bases)} PNP bases unguarded")
+            lines.append(f"{PREFIX} {name}: {count(len(unguarded) - MAX_LISTED, 'more unguarded PNP base')} not listed")
+        lines.append(f"{PREFIX} {name}: fail, {len(unguarded)} of {count(len(bases), 'PNP base')} unguarded")
         return False, lines
     distance = float(nearest) ** 0.5 * dbu
-    return True, [f"{PREFIX} {name}: pass, {len(bases)} PNP bases, nearest ring {distance:.3f} um from a base"]
+    return True, [f"{PREFIX} {name}: pass, {count(len(bases), 'PNP base')}, nearest ring {distance:.3f} um from a base"]
 
 
 def check(path, kit: str = "sky130A") -> tuple[bool, list[str]]:
