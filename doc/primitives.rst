@@ -67,7 +67,10 @@ Parameters
    * - ``kind``
      - ``p``
      - ``p`` for a p-tap ring on vss, ``n`` for an n-tap ring on a well's
-       supply.
+       supply. An n-tap ring draws its n-well, 0.18 um past the tap on both
+       edges. No built cell uses an n-tap ring yet, so ``signoff`` checks
+       none; a 10 x 8 um n-tap ring drawn once on 2026-12-24 gave no error in
+       Magic's full DRC nor in the kit's KLayout DRC (front and back end).
    * - ``net``
      - ``vss``
      - Net of the ring.
@@ -116,6 +119,39 @@ Built cells
 The POR uses ``pnp_array_r8_dummy``. The areas and wiring capacitances are the
 figures of ``signoff run signoff/por.toml`` on 2026-12-24, which passed DRC,
 LVS and extraction on both cells.
+
+Delta VBE bench
+---------------
+
+The bench ``benches/pnp_dvbe.sp`` feeds 1 uA into each emitter port of the
+extracted ``pnp_array_r8_dummy`` and measures the difference of the two
+emitter voltages. With eight Q1 units at the same total current each Q1 unit
+carries an eighth of the current of Q0, so the difference should be
+VT ln 8, which is 53.78 mV at 27 C. The bench divides by VT ln 8 at the run's
+temperature. The row ``pnp_ratio`` bounds that ratio to 0.98 to 1.04. A
+lost or an added Q1 unit moves it to 0.936 or to 1.057.
+
+.. list-table:: ``pnp_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
+   :header-rows: 1
+
+   * - Where
+     - Ratio
+   * - tt, 27 C
+     - 1.0119 (delta VBE 54.42 mV)
+   * - least, sf 0 C
+     - 1.0109
+   * - greatest, ss 85 C
+     - 1.0129
+
+All five process corners at 0, 27 and 85 C were run. The ratio stands about
+1 % above the ideal figure at every one of them. The kit's model, not the
+array, sets that offset: at tt and 27 C the committed schematic netlist gives
+the same 1.0119 as the extracted layout, and so does a single unit at 1 uA
+against a single unit at 0.125 uA (two ngspice runs outside ``signoff`` on
+2026-12-24, with the deck that ``signoff`` wrote for that corner). A
+stand-in with an exact VT ln 8 gives 1.0000 in the bench's unit tests.
+Mismatch was not simulated. The cell without the
+dummy ring, ``pnp_array_r8``, is measured by no bench.
 
 Building and checking
 ---------------------

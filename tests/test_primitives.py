@@ -112,3 +112,27 @@ def test_tcl_on_grid():
     assert all(snap(value) == value for value in values)
     assert tcl.count("magic::gencell") == 25
     assert "label e0" in tcl and "label e1" in tcl and "label vss" in tcl
+
+
+def painted(tcl, layer):
+    """Rectangles that a script paints on one layer, as (x0, y0, x1, y1) in um."""
+    boxes = re.findall(r"box (\S+)um (\S+)um (\S+)um (\S+)um\npaint (\w+)", tcl)
+    return [tuple(float(v) for v in box[:4]) for box in boxes if box[4] == layer]
+
+
+def test_n_ring_sits_in_its_well():
+    # n-well reaches 0.18 um past the tap on both edges: outer edge -0.68, inner edge 0.18
+    tcl = GuardRing(Rect(0, 0, 10, 8), kind="n", net="vdd").magic_tcl()
+    wells = painted(tcl, "nwell")
+    assert len(wells) == 4
+    assert min(w[0] for w in wells) == pytest.approx(-0.68)
+    assert max(w[2] for w in wells) == pytest.approx(10.68)
+    bottom = [w for w in wells if w[1] == pytest.approx(-0.68)]
+    assert bottom and bottom[0][3] == pytest.approx(0.18)
+    assert painted(tcl, "ntap") and not painted(tcl, "ptap")
+
+
+def test_p_ring_has_no_well():
+    tcl = GuardRing(Rect(0, 0, 10, 8)).magic_tcl()
+    assert not painted(tcl, "nwell")
+    assert len(painted(tcl, "ptap")) == 4

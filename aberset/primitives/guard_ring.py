@@ -16,6 +16,9 @@ LAYERS = {
 # contact strips sit this far inside the tap
 CONTACT_INSET = 0.12
 
+# n-well enclosure of n-tap (difftap.8 in the kit's rules)
+NWELL_ENCLOSURE = 0.18
+
 
 @dataclass(frozen=True)
 class GuardRing:
@@ -70,4 +73,18 @@ class GuardRing:
         for strip in self.contact_strips():
             script.paint(contact, strip)
             script.paint("viali", strip)
+        if self.kind == "n":
+            # an n-tap needs its well; the device inside paints its own well, which merges
+            for side in self.well_sides():
+                script.paint("nwell", side)
         return script
+
+    def well_sides(self) -> list[Rect]:
+        """n-well under an n-tap ring, enclosing the tap on both edges."""
+        inner, outer = self.inner.grown(-NWELL_ENCLOSURE), self.outer.grown(NWELL_ENCLOSURE)
+        return [
+            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+        ]

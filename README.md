@@ -1,6 +1,6 @@
 # aberset
 
-aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its first cell, the 1:8 PNP array of the detector with its guard ring, is built and signed off as a cell. The rest of the block is listed in signoff/pending.
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its first cell, the 1:8 PNP array of the detector with its guard ring, is built and passes DRC, LVS and extraction in `signoff` as a cell, and a bench measures its delta VBE at every corner. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
 
 ## Set-up
 
@@ -44,6 +44,7 @@ The process kit is the machine's sky130A under $PDK_ROOT (/opt/pdk). It is not s
 | aberset/rules/ | the project's KLayout rules |
 | aberset/magic.py, aberset/build.py | Magic Tcl writer, netlist and layout build |
 | netlist/ | committed netlists, equal to the built ones |
+| benches/ | ngspice benches that `signoff` runs on the extracted cells |
 | signoff/ | por.toml, the locked por.limits.toml and the pending list |
 | tests/ | unit tests, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
 | doc/ | user guide and design review |
