@@ -129,7 +129,9 @@ emitter voltages. With eight Q1 units at the same total current each Q1 unit
 carries an eighth of the current of Q0, so the difference should be
 VT ln 8, which is 53.78 mV at 27 C. The bench divides by VT ln 8 at the run's
 temperature. The row ``pnp_ratio`` bounds that ratio to 0.98 to 1.04. A
-lost or an added Q1 unit moves it to 0.936 or to 1.057.
+lost or an added Q1 unit moves the ideal ratio to ln 7 / ln 8 = 0.936 or to
+ln 9 / ln 8 = 1.057, and with the model's offset below to about 0.947 or
+1.069.
 
 .. list-table:: ``pnp_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
    :header-rows: 1
@@ -172,5 +174,9 @@ names the cell and the place of each unguarded base. A layout with no PNP, a
 missing or unreadable GDS and an unknown kit fail as well.
 
 ``make signoff`` runs DRC, LVS and extraction of both cells in ``signoff``,
-and plants the ``no_guard_ring`` fault in a copy of the project, where the
-array is drawn without its ring and ``make check`` must fail.
+and plants two faults, each in a copy of the project. In ``no_guard_ring``
+the array is drawn without its ring and ``make check`` must fail. In
+``open_q1_emitter`` one Q1 unit loses the via that joins its emitter to the
+metal3 loop, and the row ``pnp_ratio`` must fail; in ``signoff run
+signoff/por.toml --only faults`` on 2026-12-24 it read 0.946 to 0.948 over the
+15 corners and temperatures.
