@@ -62,7 +62,10 @@ Findings of the first review
    * - R10
      - The PNP 1:4 fault barely moved the trip
      - Pending row ``aberset:review:R10``, until the trip model gives the 1:4
-       trip at every corner and the ``pnp_ratio`` fault exists.
+       trip at every corner and the PNP 1:4 fault of the POR exists
+       (pending row ``aberset:fault:pnp_ratio``). The array's own delta VBE
+       row ``pnp_ratio`` and its ``open_q1_emitter`` fault hold the array's
+       ratio, not the trip, so they do not cover this finding.
 
 Cases of the second review
 --------------------------
