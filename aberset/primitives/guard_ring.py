@@ -20,6 +20,16 @@ CONTACT_INSET = 0.12
 NWELL_ENCLOSURE = 0.18
 
 
+def frame(inner: Rect, outer: Rect) -> list[Rect]:
+    """Bottom, top, left and right sides of the band between two rectangles."""
+    return [
+        Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+
+
 @dataclass(frozen=True)
 class GuardRing:
     inner: Rect
@@ -39,13 +49,7 @@ class GuardRing:
         return self.inner.grown(self.width)
 
     def sides(self) -> list[Rect]:
-        inner, outer = self.inner, self.outer
-        return [
-            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
-        ]
+        return frame(self.inner, self.outer)
 
     def contact_strips(self) -> list[Rect]:
         inner, outer, inset = self.inner, self.outer, CONTACT_INSET
@@ -81,10 +85,4 @@ class GuardRing:
 
     def well_sides(self) -> list[Rect]:
         """n-well under an n-tap ring, enclosing the tap on both edges."""
-        inner, outer = self.inner.grown(-NWELL_ENCLOSURE), self.outer.grown(NWELL_ENCLOSURE)
-        return [
-            Rect(outer.x0, outer.y0, outer.x1, inner.y0),
-            Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-            Rect(outer.x0, inner.y0, inner.x0, inner.y1),
-            Rect(inner.x1, inner.y0, outer.x1, inner.y1),
-        ]
+        return frame(self.inner.grown(-NWELL_ENCLOSURE), self.outer.grown(NWELL_ENCLOSURE))
