@@ -1,0 +1,1 @@
+"""The power-on reset block"""
