@@ -11,12 +11,13 @@ import time
 from pathlib import Path
 
 from aberset.magic import cell_script
-from aberset.primitives import PnpArray
+from aberset.primitives import PnpArray, ResistorArray
 
 # cells that make build writes and signoff checks
 CELLS = [
     PnpArray(ratio=8, dummy_ring=True),
     PnpArray(ratio=8, dummy_ring=False),
+    ResistorArray(),
 ]
 
 MAGIC_TIMEOUT = 300

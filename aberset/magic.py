@@ -59,10 +59,11 @@ class Script:
         self.box(rect)
         self.lines.append(f"paint {layer}")
 
-    def place(self, device: str, name: str, x: float, y: float) -> None:
+    def place(self, device: str, name: str, x: float, y: float, **parameters) -> None:
         # gencell puts the instance's lower left corner on the box, which must exist first
         self.lines.append(f"box {_um(x)} {_um(y)} {_um(x)} {_um(y)}")
-        self.lines.append(f"magic::gencell sky130::{device} {name}")
+        values = "".join(f" {key} {value}" for key, value in parameters.items())
+        self.lines.append(f"magic::gencell sky130::{device} {name}{values}")
 
     def port(self, name: str, layer: str, rect: Rect, index: int) -> None:
         self.box(rect)
