@@ -27,7 +27,9 @@ check: $(VENV)/ready
 signoff:
 	signoff run $(CONFIG)
 
+# Extract the built cells, which the resistor test simulates, then run the tests
 test: $(VENV)/ready
+	signoff extract $(CONFIG)
 	$(VPY) -m pytest -v
 
 clean:

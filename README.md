@@ -1,13 +1,13 @@
 # aberset
 
-aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its first cell, the 1:8 PNP array of the detector with its guard ring, is built and passes DRC, LVS and extraction in `signoff` as a cell, and a bench measures its delta VBE at every corner. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its first cell, the 1:8 PNP array of the detector with its guard ring, is built and passes DRC, LVS and extraction in `signoff` as a cell, and a bench measures its delta VBE at every corner. The resistor array of the detector's R1 and R2 is built and signed off the same way, with a bench that measures their ratio. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
 
 ## Set-up
 
 On a fresh machine you need exactly two commands, run from the repository's root:
 
     make          # builds every view and signs off
-    make test     # runs the unit tests
+    make test     # extracts the built cells and runs the unit tests
 
 Each of them creates the Python environment in .venv on its first run and installs the project with Jinja2, the klayout module and pytest from PyPI.
 
