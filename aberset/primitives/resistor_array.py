@@ -75,6 +75,8 @@ class ResistorArray:
             raise ValueError(f"ring gap {self.ring_gap} um is under {MIN_RING_GAP} um")
         if abs(self.ring_gap / GRID - round(self.ring_gap / GRID)) > 1e-6:
             raise ValueError(f"ring gap {self.ring_gap} um is off the {GRID} um grid")
+        # the ring refuses a width with no room for its contacts
+        self.guard_ring
 
     @property
     def device(self) -> str:
