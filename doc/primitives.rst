@@ -163,9 +163,9 @@ You build every cell with ``make build``. It renders each netlist to
 batch to ``build/mag/`` and ``build/gds/``. The netlists are also committed
 under ``netlist/``, and ``signoff`` holds them equal to the fresh build.
 
-``make check`` runs the guard ring rule on every GDS in ``build/gds/``::
+``make check`` runs the guard ring rule on every PNP array in ``build/gds/``::
 
-    python -m aberset.rules.guard_ring build/gds/*.gds
+    python -m aberset.rules.guard_ring build/gds/pnp_array*.gds
 
 The rule finds every PNP base (n-well under the PNP marker) and asks for a
 closed p-tap ring, at least 1 um from every base, around each of them. A

@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
+from fractions import Fraction
 
 from aberset.magic import GRID, Rect, Script
 from aberset.primitives.guard_ring import GuardRing
@@ -102,14 +104,15 @@ class ResistorArray:
     def r1_slots(self) -> list[int]:
         """Slots of R1, spread evenly and mirrored about the centre."""
         slots, count = self.slots, self.r1_units
-        centre = (slots - 1) / 2
+        centre = Fraction(slots - 1, 2)
         places = []
         for index in range(count):
-            ideal = (index + 0.5) * slots / count - 0.5
-            low = int(ideal // 1)
-            if ideal - low > 0.5 or (ideal - low == 0.5 and ideal < centre):
-                low += 1
-            places.append(low)
+            ideal = Fraction(2 * index + 1, 2) * slots / count - Fraction(1, 2)
+            place = math.floor(ideal)
+            # round to the nearer slot, and a tie towards the centre so that the places stay mirrored
+            if ideal - place > Fraction(1, 2) or (ideal - place == Fraction(1, 2) and ideal < centre):
+                place += 1
+            places.append(place)
         return places
 
     def strips(self) -> list[Strip]:
