@@ -173,10 +173,180 @@ passing cell prints the distance from its ring to the nearest base. A failure
 names the cell and the place of each unguarded base. A layout with no PNP, a
 missing or unreadable GDS and an unknown kit fail as well.
 
-``make signoff`` runs DRC, LVS and extraction of both cells in ``signoff``,
+``make signoff`` runs DRC, LVS and extraction of every cell in ``signoff``,
 and plants two faults, each in a copy of the project. In ``no_guard_ring``
 the array is drawn without its ring and ``make check`` must fail. In
 ``open_q1_emitter`` one Q1 unit loses the via that joins its emitter to the
 metal3 loop, and the row ``pnp_ratio`` must fail; in ``signoff run
 signoff/por.toml --only faults`` on 2026-12-24 it read 0.946 to 0.948 over the
 15 corners and temperatures.
+
+Resistor array
+==============
+
+The resistor array holds R1 and R2 of the POR detector, whose ratio sets the
+trip point. Each of them is a chain of equal res_xhigh_po units in series, so
+their ratio is the ratio of their unit counts. Every unit is its own instance
+of the kit's device (``sky130_fd_pr__res_xhigh_po_1p41`` by default), placed
+with the kit's Magic device generator. The units are parallel strips, side by
+side. R1's units are spread evenly among R2's, a dummy strip stands at each
+end, and a closed p-tap guard ring on vss surrounds them. The substrate
+terminal of every unit is vss.
+
+Layout
+------
+
+The generator draws each unit without its own guard ring (``guard 0``). Each
+unit's urpm marker reaches 0.2 um past its poly, and two markers must be
+0.84 um apart (urpm.2), so 1.41 um strips stand at a pitch of 2.65 um. The
+0.35 um and 0.69 um units keep the marker's least width of 1.27 um and stand
+at 2.11 um.
+
+From left to right, the default cell holds these strips::
+
+    dummy R2 R1 R2 R2 R2 R1 R2 R2 R2 R1 R2 dummy
+
+R1's units go to the strips nearest an even spread, mirrored about the
+centre, so the centroids of R1 and R2 both fall on the middle strip. Where R1
+has an odd count and the two chains an even total, the centre lies between two
+strips, and each centroid misses it by half a pitch divided by its unit count.
+
+Each chain runs up its first strip, down the next, and so on. The series joins
+lie in a band from 0.4 um to 1.1 um past the strip ends, R1's on metal1 and
+R2's on li1, so the two chains cross without touching. Both ends of each chain
+leave through via1 on metal2, across the guard ring. Each dummy has both ends
+tied to the guard ring on metal1, so all its terminals are on vss and LVS drops
+it.
+
+The guard ring's inner edge lies 0.5 um from the outer strips and from the
+routing bands. Magic's full DRC asks for 0.48 um from the resistor's poly to
+any diffusion (poly.9), so a smaller gap is refused.
+
+Parameters
+----------
+
+.. list-table:: ``ResistorArray``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``width``
+     - 1.41 um
+     - Width of each unit, one of the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+       It chooses the device, for example ``sky130_fd_pr__res_xhigh_po_1p41``.
+   * - ``length``
+     - 20 um
+     - Length ``l`` of each unit, at least 0.5 um, in steps of 0.01 um.
+   * - ``r1_units``
+     - 3
+     - Units of R1 in series, 1 to 32.
+   * - ``r2_units``
+     - 8
+     - Units of R2 in series, 1 to 32.
+   * - ``ring_gap``
+     - 0.5 um
+     - Space from the strips and the routing bands to the guard ring's inner
+       edge, at least 0.48 um.
+   * - ``ring_width``
+     - 0.5 um
+     - Width of the guard ring's tap.
+
+The cell name follows the parameters, for example
+``resistor_array_w1p41_l20_r3_r8``. The netlist gives each unit only ``l``,
+as Magic extracts it, because the device's name carries its width.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - r1a, r1b
+     - metal2, past the guard ring
+     - Ends of R1. r1a is on the bottom edge, r1b on the top edge when R1 has
+       an odd count and on the bottom edge otherwise.
+   * - r2a, r2b
+     - metal2, past the guard ring
+     - Ends of R2, placed as for R1.
+   * - vss
+     - metal1, guard ring
+     - Substrate of every unit, dummies and guard ring
+
+Built cell
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Area (um2)
+     - Wiring (fF)
+   * - ``resistor_array_w1p41_l20_r3_r8``
+     - 3 + 8, with 2 dummies
+     - 1077
+     - 24.2
+
+The area and the wiring capacitance are the figures of ``signoff run
+signoff/por.toml`` on 2026-12-24, which passed DRC, LVS and extraction on the
+cell. The cell is built at the default sizes until the POR's sizing sets R1 and
+R2. Other widths and counts were built once and passed DRC, LVS and extraction
+in ``signoff`` under a configuration outside the project (widths 0.35, 0.69,
+2.85 and 5.73 um, the counts 1 + 1, 2 + 2, 3 + 4, 4 + 8, 8 + 3 and 1 + 32, and
+a ring gap of 0.48 um). A gap of 0.45 um failed poly.9 in that run. None of
+these is checked on every run.
+
+Ratio bench
+-----------
+
+The bench ``benches/res_ratio.sp`` drives 1 uA into r1a and into r2a of the
+extracted cell, with r1b and r2b on ground, and prints r1 and r2 in ohms. It
+prints ``ratio``, which is R2 over R1 divided by the unit count ratio 8/3, so a
+correct cell gives 1. The row ``res_ratio`` bounds that figure to 0.99 to 1.01.
+One unit lost or added moves it to 7/8 or 9/8 in R2, and to 3/2 or 3/4 in R1.
+
+.. list-table:: ``res_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
+   :header-rows: 1
+
+   * - Where
+     - r1 (kOhm)
+     - r2 (kOhm)
+     - Ratio
+   * - tt, 27 C
+     - 88.77
+     - 236.71
+     - 0.99996
+   * - ss, 0 C (farthest from 1)
+     - 102.08
+     - 272.19
+     - 0.99996
+   * - ff, 85 C
+     - 75.44
+     - 201.17
+     - 0.99997
+
+All five process corners at 0, 27 and 85 C were run, and the ratio stayed
+within 5e-5 of 1 at every one of them. At tt and 27 C the kit's model gives
+one unit 2000 x 19.94 / 1.354 ohm of body and two heads of 188.2 / 2.764 ohm,
+29 591 ohm in all, and r1 reads three of them within 0.01 %. The unit tests
+compare the two within 1 %.
+
+Note that r1 moves by less than 0.04 % from 0 to 85 C in these runs, although
+the kit's model file names a body temperature coefficient near -2.5e-3 per K.
+The row bounds only the ratio, which does not depend on it, but a design that
+counts on R1's own value over temperature should not take these figures as
+the silicon's.
+
+The project's extraction takes capacitance only, so the bench leaves out the
+resistance of the joins. In one run outside the project, at tt and 27 C with
+wire resistance extracted as well (``parasitics = "rc"``), R2's li1 joins
+added about 0.65 kOhm and R1's metal1 joins about 0.07 kOhm, and the ratio read
+1.0019. Mismatch was not simulated.
+
+You can run the bench at one corner while you work::
+
+    signoff sim signoff/por.toml res --corner ss
