@@ -13,11 +13,20 @@ LAYERS = {
     "n": ("ntap", "ntapc"),
 }
 
+# thick-oxide taps for rings around 5 V devices
+THICK_LAYERS = {
+    "p": ("mvptap", "mvptapc"),
+    "n": ("mvntap", "mvntapc"),
+}
+
 # contact strips sit this far inside the tap
 CONTACT_INSET = 0.12
 
 # n-well enclosure of n-tap (difftap.8 in the kit's rules)
 NWELL_ENCLOSURE = 0.18
+
+# n-well enclosure of a thick-oxide n-tap (difftap.19)
+THICK_NWELL_ENCLOSURE = 0.33
 
 
 def frame(inner: Rect, outer: Rect) -> list[Rect]:
@@ -37,6 +46,7 @@ class GuardRing:
     kind: str = "p"
     net: str = "vss"
     name: str = "guard_ring"
+    thick_oxide: bool = False
 
     def __post_init__(self):
         if self.kind not in LAYERS:
@@ -67,7 +77,7 @@ class GuardRing:
         return self.script().text()
 
     def script(self) -> Script:
-        tap, contact = LAYERS[self.kind]
+        tap, contact = (THICK_LAYERS if self.thick_oxide else LAYERS)[self.kind]
         script = Script()
         script.comment(f"{self.kind}-tap guard ring on {self.net}")
         for side in self.sides():
@@ -85,4 +95,5 @@ class GuardRing:
 
     def well_sides(self) -> list[Rect]:
         """n-well under an n-tap ring, enclosing the tap on both edges."""
-        return frame(self.inner.grown(-NWELL_ENCLOSURE), self.outer.grown(NWELL_ENCLOSURE))
+        enclosure = THICK_NWELL_ENCLOSURE if self.thick_oxide else NWELL_ENCLOSURE
+        return frame(self.inner.grown(-enclosure), self.outer.grown(enclosure))
