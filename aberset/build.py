@@ -12,11 +12,14 @@ from pathlib import Path
 
 from aberset.magic import cell_script
 from aberset.primitives import PnpArray
+from aberset.primitives import MatchedPair, Mirror
 
 # cells that make build writes and signoff checks
 CELLS = [
     PnpArray(ratio=8, dummy_ring=True),
     PnpArray(ratio=8, dummy_ring=False),
+    MatchedPair(kind="p", w=4, l=20, fingers=2),
+    Mirror(kind="n", w=2, l=20, inputs=2, outputs=[2]),
 ]
 
 MAGIC_TIMEOUT = 300

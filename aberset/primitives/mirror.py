@@ -1,0 +1,105 @@
+"""Interdigitated current mirror"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from aberset.magic import Rect, Script
+from aberset.primitives.guard_ring import GuardRing
+from aberset.primitives.mos_row import DEVICES, Finger, Row, check_device, check_ring, number, with_dummies
+from aberset.templates import render
+
+
+def interleave(counts: list[int]) -> list[int]:
+    """Device of each place, so that every device is spread evenly along the row."""
+    total = sum(counts)
+    placed = [0] * len(counts)
+    order = []
+    for place in range(total):
+        # pick the device that lags furthest behind its even share; ties go to the lower index
+        lag = [(place + 0.5) * count / total - done for count, done in zip(counts, placed)]
+        device = max(range(len(counts)), key=lambda index: (lag[index], -index))
+        order.append(device)
+        placed[device] += 1
+    return order
+
+
+@dataclass(frozen=True)
+class Mirror:
+    kind: str = "n"
+    w: float = 2.0
+    l: float = 20.0
+    inputs: int = 2
+    outputs: tuple[int, ...] = (2,)
+    dummies: int = 1
+    ring_gap: float = 0.5
+    ring_width: float = 0.5
+
+    def __post_init__(self):
+        check_device(self.kind, self.w, self.l)
+        object.__setattr__(self, "outputs", tuple(self.outputs))
+        if self.inputs < 1:
+            raise ValueError(f"{self.inputs} input fingers is under 1")
+        if not self.outputs or min(self.outputs) < 1:
+            raise ValueError(f"outputs {list(self.outputs)} must list at least one output of at least 1 finger")
+        if self.dummies < 0:
+            raise ValueError(f"{self.dummies} dummies at each end is negative")
+        check_ring(self.ring_gap, self.ring_width)
+
+    @property
+    def name(self) -> str:
+        outputs = "_".join(str(count) for count in self.outputs)
+        name = f"mirror_{self.kind}_w{number(self.w)}_l{number(self.l)}_i{self.inputs}_o{outputs}"
+        if self.dummies != 1:
+            name += f"_d{self.dummies}"
+        if self.ring_gap != 0.5:
+            name += f"_gap{number(self.ring_gap)}"
+        if self.ring_width != 0.5:
+            name += f"_ring{number(self.ring_width)}"
+        return name
+
+    @property
+    def device(self) -> str:
+        return DEVICES[self.kind]
+
+    @property
+    def output_ports(self) -> list[str]:
+        if len(self.outputs) == 1:
+            return ["out"]
+        return [f"out{index}" for index in range(len(self.outputs))]
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("in", *self.output_ports, "s", "bulk")
+
+    def units(self) -> list[Finger]:
+        roles = ["in", *self.output_ports]
+        counts = [0] * len(roles)
+        active = []
+        for device in interleave([self.inputs, *self.outputs]):
+            role = roles[device]
+            active.append(Finger(f"x{role}_{counts[device]}", role, role, "in", "s"))
+            counts[device] += 1
+        return with_dummies(active, self.dummies, "bulk")
+
+    @property
+    def row(self) -> Row:
+        return Row(self.kind, self.w, self.l, tuple(self.units()), self.ports,
+                   ring_gap=self.ring_gap, ring_width=self.ring_width)
+
+    @property
+    def guard_ring(self) -> GuardRing:
+        return self.row.guard_ring
+
+    @property
+    def outline(self) -> Rect:
+        return self.row.outline
+
+    def spice(self) -> str:
+        return render("mirror.spice.j2", mirror=self, ports=self.ports)
+
+    def magic_tcl(self) -> str:
+        return self.script().text()
+
+    def script(self) -> Script:
+        return self.row.script()

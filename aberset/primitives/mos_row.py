@@ -1,0 +1,257 @@
+"""Row of 5 V MOS fingers"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from aberset.magic import Rect, Script, snap
+from aberset.primitives.guard_ring import GuardRing
+
+DEVICES = {
+    "p": "sky130_fd_pr__pfet_g5v0d10v5",
+    "n": "sky130_fd_pr__nfet_g5v0d10v5",
+}
+
+# the kit's models of both devices end at L = 20 um
+W_MIN = 0.42
+L_MIN = 0.5
+L_MAX = 20.0
+
+# a thick-oxide tap keeps 0.37 um from the diffusion of a 5 V device (difftap.15b)
+RING_GAP_MIN = 0.4
+
+# finger shapes, measured on the kit's generated layout, from the lower left of the diffusion
+DIFF_END = 0.29
+STRIP = (0.03, 0.26)
+GATE_STRIP_INSET = (0.31, 0.27)
+
+# diffusion's lower left from the corner where gencell places the instance
+ORIGIN = {"p": (0.18, 0.31), "n": (0.0, 0.13)}
+
+# gate contact's metal1 above the diffusion's top edge
+GATE_STRIP = {"p": (0.205, 0.435), "n": (0.16, 0.39)}
+
+# diffusion gap between fingers, over the 0.30 um that 5 V diffusion needs
+FINGER_GAP = 0.5
+
+# routing
+STUB_WIDTH = 0.4
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.8
+VIA = 0.3
+BOTTOM_CLEAR = 0.5
+TOP_CLEAR = 0.4
+
+# port stubs reach this far past the guard ring
+STUB = 1.0
+
+GENERATOR_OPTIONS = "nf 1 guard 0 topc 1 botc 0"
+
+
+def number(value: float) -> str:
+    """Value in a cell name: 4 for 4.0, 0p42 for 0.42."""
+    return f"{value:g}".replace(".", "p")
+
+
+def check_device(kind: str, w: float, l: float) -> None:
+    if kind not in DEVICES:
+        raise ValueError(f"kind {kind!r} is not p or n")
+    if w < W_MIN:
+        raise ValueError(f"w {w} um is under the device's {W_MIN} um")
+    if not L_MIN <= l <= L_MAX:
+        raise ValueError(f"l {l} um is outside {L_MIN} to {L_MAX} um, where the kit has models")
+
+
+def check_ring(ring_gap: float, ring_width: float) -> None:
+    if ring_gap < RING_GAP_MIN:
+        raise ValueError(f"ring gap {ring_gap} um is under {RING_GAP_MIN} um")
+    GuardRing(Rect(0, 0, 1, 1), width=ring_width)
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    role: str
+    drain: str
+    gate: str
+    source: str
+
+    @property
+    def dummy(self) -> bool:
+        return self.role == "dummy"
+
+    @property
+    def diode(self) -> bool:
+        return not self.dummy and self.drain == self.gate
+
+
+def dummy_finger(index: int, bulk: str) -> Finger:
+    return Finger(f"xdummy_{index}", "dummy", bulk, bulk, bulk)
+
+
+def with_dummies(active: list[Finger], dummies: int, bulk: str) -> list[Finger]:
+    left = [dummy_finger(index, bulk) for index in range(dummies)]
+    right = [dummy_finger(dummies + index, bulk) for index in range(dummies)]
+    return left + active + right
+
+
+@dataclass(frozen=True)
+class Row:
+    kind: str
+    w: float
+    l: float
+    fingers: tuple[Finger, ...]
+    ports: tuple[str, ...]
+    bulk: str = "bulk"
+    ring_gap: float = 0.5
+    ring_width: float = 0.5
+
+    @property
+    def device(self) -> str:
+        return DEVICES[self.kind]
+
+    @property
+    def pitch(self) -> float:
+        return self.l + 2 * DIFF_END + FINGER_GAP
+
+    @property
+    def diff_length(self) -> float:
+        return self.l + 2 * DIFF_END
+
+    def left(self, index: int) -> float:
+        return index * self.pitch
+
+    def drain_centre(self, index: int) -> float:
+        return self.left(index) + (STRIP[0] + STRIP[1]) / 2
+
+    def source_centre(self, index: int) -> float:
+        return self.left(index) + self.diff_length - (STRIP[0] + STRIP[1]) / 2
+
+    def gate_centre(self, index: int) -> float:
+        return self.left(index) + DIFF_END + self.l / 2
+
+    @property
+    def gate_strip(self) -> tuple[float, float]:
+        bottom, top = GATE_STRIP[self.kind]
+        return self.w + bottom, self.w + top
+
+    @property
+    def bottom_nets(self) -> list[str]:
+        nets = set()
+        for finger in self.fingers:
+            if finger.dummy:
+                continue
+            nets.add(finger.source)
+            if not finger.diode:
+                nets.add(finger.drain)
+        return [port for port in self.ports if port in nets]
+
+    @property
+    def top_nets(self) -> list[str]:
+        nets = {finger.gate for finger in self.fingers if not finger.dummy}
+        return [port for port in self.ports if port in nets]
+
+    def bottom_track(self, net: str) -> float:
+        index = self.bottom_nets.index(net)
+        return -(BOTTOM_CLEAR + TRACK_WIDTH / 2 + index * TRACK_PITCH)
+
+    def top_track(self, net: str) -> float:
+        index = self.top_nets.index(net)
+        return self.gate_strip[1] + TOP_CLEAR + TRACK_WIDTH / 2 + index * TRACK_PITCH
+
+    @property
+    def guard_ring(self) -> GuardRing:
+        lowest = min(self.bottom_track(net) for net in self.bottom_nets) - TRACK_WIDTH / 2
+        highest = max(self.top_track(net) for net in self.top_nets) + TRACK_WIDTH / 2
+        right = self.left(len(self.fingers) - 1) + self.diff_length
+        inner = Rect(-self.ring_gap, lowest - self.ring_gap, right + self.ring_gap, highest + self.ring_gap)
+        # a p device sits in an n-well, so its ring is an n-tap
+        ring_kind = "n" if self.kind == "p" else "p"
+        return GuardRing(inner, width=self.ring_width, kind=ring_kind, net=self.bulk, thick_oxide=True)
+
+    @property
+    def outline(self) -> Rect:
+        outer = self.guard_ring.outer
+        return Rect(outer.x0 - STUB, outer.y0, outer.x1, outer.y1)
+
+    def active_span(self) -> tuple[float, float]:
+        active = [index for index, finger in enumerate(self.fingers) if not finger.dummy]
+        return (self.drain_centre(active[0]) - STUB_WIDTH / 2,
+                self.source_centre(active[-1]) + STUB_WIDTH / 2)
+
+    def script(self) -> Script:
+        script = Script()
+        ring = self.guard_ring
+        inner, outer = ring.inner, ring.outer
+        origin_x, origin_y = ORIGIN[self.kind]
+        gate_bottom, gate_top = self.gate_strip
+        half = STUB_WIDTH / 2
+
+        script.comment("Place fingers")
+        for index, finger in enumerate(self.fingers):
+            x, y = snap(self.left(index) - origin_x), snap(-origin_y)
+            # gencell puts the instance's lower left corner on the box, which must exist first
+            script.lines.append(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
+            script.lines.append(f"magic::gencell sky130::{self.device} {finger.name} "
+                                f"w {self.w:g} l {self.l:g} {GENERATOR_OPTIONS}")
+
+        if self.kind == "p":
+            script.comment("Fill the n-well")
+            script.paint("nwell", inner)
+
+        script.comment("Tie dummies to the guard ring")
+        for index, finger in enumerate(self.fingers):
+            if not finger.dummy:
+                continue
+            for centre in (self.drain_centre(index), self.source_centre(index)):
+                script.paint("metal1", Rect(centre - half, inner.y0, centre + half, 0))
+            centre = self.gate_centre(index)
+            script.paint("metal1", Rect(centre - half, gate_bottom, centre + half, inner.y1))
+
+        # The drain strip and the gate strip lie 0.05 um apart, so the join covers the corner
+        # between them and leaves no notch
+        script.comment("Join diode drains to their gates")
+        for index, finger in enumerate(self.fingers):
+            if finger.diode:
+                left = self.left(index)
+                script.paint("metal1", Rect(left + STRIP[0], max(0, self.w - 0.2),
+                                            left + GATE_STRIP_INSET[0] + 0.14, gate_top))
+
+        script.comment("Drop sources and drains to their tracks")
+        for index, finger in enumerate(self.fingers):
+            if finger.dummy:
+                continue
+            ends = [(self.source_centre(index), finger.source)]
+            if not finger.diode:
+                ends.append((self.drain_centre(index), finger.drain))
+            for centre, net in ends:
+                track = self.bottom_track(net)
+                script.paint("metal1", Rect(centre - half, track - TRACK_WIDTH / 2, centre + half, 0))
+                script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
+
+        script.comment("Lift gates to their tracks")
+        for index, finger in enumerate(self.fingers):
+            if finger.dummy:
+                continue
+            centre, track = self.gate_centre(index), self.top_track(finger.gate)
+            script.paint("metal1", Rect(centre - half, gate_bottom, centre + half, track + TRACK_WIDTH / 2))
+            script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
+
+        script.comment("Draw tracks on metal2")
+        _, right = self.active_span()
+        tracks = [(net, self.bottom_track(net)) for net in self.bottom_nets]
+        tracks += [(net, self.top_track(net)) for net in self.top_nets]
+        for net, track in tracks:
+            script.paint("metal2", Rect(outer.x0 - STUB, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2))
+
+        script.comment("Guard ring")
+        script.extend(ring.script())
+
+        script.comment("Label ports")
+        for net, track in tracks:
+            label = Rect(outer.x0 - STUB, track - TRACK_WIDTH / 2, outer.x0 - STUB + 0.5, track + TRACK_WIDTH / 2)
+            script.port(net, "metal2", label, self.ports.index(net) + 1)
+        bottom = ring.sides()[0]
+        script.port(self.bulk, "metal1", Rect(bottom.x0 + 0.5, bottom.y0, bottom.x0 + 1.5, bottom.y1),
+                    self.ports.index(self.bulk) + 1)
+        return script
