@@ -20,9 +20,9 @@ $(VENV)/ready: pyproject.toml
 build: $(VENV)/ready
 	$(VPY) -m aberset.build
 
-# Run the project's own layout rules on every built GDS
+# Run the PNP guard ring rule on every built PNP array
 check: $(VENV)/ready
-	$(VPY) -m aberset.rules.guard_ring build/gds/*.gds
+	$(VPY) -m aberset.rules.guard_ring build/gds/pnp_array_*.gds
 
 signoff:
 	signoff run $(CONFIG)

@@ -16,7 +16,7 @@ Each of them creates the Python environment in .venv on its first run and instal
 | Target | What it does |
 | --- | --- |
 | `make build` | renders the netlists to build/spice/, writes the Magic Tcl to build/tcl/ and runs Magic in batch to build/mag/ and build/gds/ |
-| `make check` | runs the project's own layout rules on every GDS in build/gds/ |
+| `make check` | runs the PNP guard ring rule on every PNP array in build/gds/ |
 | `make signoff` | runs `signoff run signoff/por.toml` |
 
 ## Tools
