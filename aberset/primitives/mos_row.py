@@ -23,7 +23,7 @@ RING_GAP_MIN = 0.4
 # finger shapes, measured on the kit's generated layout, from the lower left of the diffusion
 DIFF_END = 0.29
 STRIP = (0.03, 0.26)
-GATE_STRIP_INSET = (0.31, 0.27)
+GATE_STRIP_INSET = 0.31
 
 # diffusion's lower left from the corner where gencell places the instance
 ORIGIN = {"p": (0.18, 0.31), "n": (0.0, 0.13)}
@@ -215,7 +215,7 @@ class Row:
             if finger.diode:
                 left = self.left(index)
                 script.paint("metal1", Rect(left + STRIP[0], max(0, self.w - 0.2),
-                                            left + GATE_STRIP_INSET[0] + 0.14, gate_top))
+                                            left + GATE_STRIP_INSET + 0.14, gate_top))
 
         script.comment("Drop sources and drains to their tracks")
         for index, finger in enumerate(self.fingers):
