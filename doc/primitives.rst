@@ -74,6 +74,12 @@ Parameters
    * - ``net``
      - ``vss``
      - Net of the ring.
+   * - ``thick_oxide``
+     - False
+     - Draws the taps as 5 V taps (mvptap, mvntap). A ring around 5 V
+       devices needs them, because an n-well that holds 5 V diffusion may
+       hold no thin-oxide tap (diff/tap.21). The n-well of a 5 V n-tap ring
+       reaches 0.33 um past the tap on both edges.
 
 The cell name follows the parameters, for example ``pnp_array_r8_dummy`` for
 ratio 8 with the dummy ring.
@@ -180,3 +186,283 @@ the array is drawn without its ring and ``make check`` must fail. In
 metal3 loop, and the row ``pnp_ratio`` must fail; in ``signoff run
 signoff/por.toml --only faults`` on 2026-12-24 it read 0.946 to 0.948 over the
 15 corners and temperatures.
+
+Matched pair
+============
+
+The matched pair holds two 5 V devices, A and B, with a common source. It is
+drawn for sky130_fd_pr__pfet_g5v0d10v5 (kind ``p``) or
+sky130_fd_pr__nfet_g5v0d10v5 (kind ``n``). The POR detector uses a p-kind
+pair twice, for the diodes Ma and Mb and for their copies Mc and Md. Their
+threshold mismatch sets the spread of the trip point, so each device has a
+large gate and the two devices share one centroid.
+
+Layout
+------
+
+The fingers stand in one row. Each finger is its own instance of the kit's
+Magic generator, drawn with ``nf 1``, without the generator's guard ring and
+with the gate contact on top only. The diffusions of neighbouring fingers lie
+0.5 um apart. Every finger has its drain on the left and its source on the
+right, so A and B see the same orientation. The devices follow the order
+A B B A for each two fingers of each device (A B B A A B B A for four), which
+puts the centroids of A and B on the same point. Dummy fingers close the row
+at both ends. A dummy has drain, gate, source and bulk on bulk, so LVS drops
+it.
+
+Sources and drains drop on metal1 to metal2 tracks under the row (da, db and
+s, nearest first). Each gate rises on metal1 from the middle of its finger to
+a metal2 track above the row (ga, then gb). Every track leaves the cell on the
+left, 1 um past the guard ring, where it carries its port label. The dummies
+are tied to the guard ring on metal1.
+
+The guard ring is a closed ring of 5 V taps on bulk, 0.5 um from the
+diffusion of the end fingers and from the outermost tracks. A p-kind pair
+sits in one n-well, which fills the ring and reaches 0.33 um past its n-tap.
+An n-kind pair has a p-tap ring in the substrate.
+
+Parameters
+----------
+
+.. list-table:: ``MatchedPair``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``kind``
+     - ``p``
+     - ``p`` for sky130_fd_pr__pfet_g5v0d10v5, ``n`` for
+       sky130_fd_pr__nfet_g5v0d10v5.
+   * - ``w``
+     - 4 um
+     - Width of one finger, at least 0.42 um.
+   * - ``l``
+     - 20 um
+     - Length of one finger, 0.5 to 20 um. The kit's models end at 20 um.
+   * - ``fingers``
+     - 2
+     - Fingers of each device, an even count.
+   * - ``dummies``
+     - 1
+     - Dummy fingers at each end of the row.
+   * - ``ring_gap``
+     - 0.5 um
+     - Space from the end diffusions and the outer tracks to the guard
+       ring's inner edge, at least 0.4 um.
+   * - ``ring_width``
+     - 0.5 um
+     - Width of the guard ring's tap.
+
+The cell name follows the parameters, for example
+``matched_pair_p_w4_l20_f2``. A dummy count other than one adds ``_d2``, and
+ring values other than 0.5 um add ``_gap0p6`` or ``_ring0p6``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - da, db
+     - metal2, left edge
+     - Drains of A and B
+   * - ga, gb
+     - metal2, left edge
+     - Gates of A and B
+   * - s
+     - metal2, left edge
+     - Common source
+   * - bulk
+     - metal1, guard ring
+     - The n-well for kind ``p``, the substrate for kind ``n``, and the
+       dummies
+
+Built cell
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - ``matched_pair_p_w4_l20_f2``
+     - 2 + 2, w 4 um, l 20 um, with 2 dummies
+     - 129.3 x 11.2
+     - 1448
+     - 272.2
+
+Each device has 160 um2 of gate. Of the wiring capacitance, 187 fF lies
+between the n-well and the substrate.
+
+Offset bench
+------------
+
+The bench ``benches/pair_offset.sp`` ties the gate of each device to its
+drain, draws 0.6 uA from each drain and holds the common source and the
+n-well at 2 V. It prints the source-gate voltage of A (``vsg``) and VSG of A
+minus VSG of B (``dvsg``). The two devices are drawn alike and mismatch is
+not simulated, so ``dvsg`` stays at the simulator's residue. The row
+``pair_dvsg`` bounds it to -10 to 10 mV. A finger lost from A moves ``dvsg``
+to between 123 and 145 mV over the five corners at 0, 27 and 85 C (the
+schematic netlist with one finger removed, run with the kit's models), and a
+finger lost from B gives the same figures negative.
+
+.. list-table:: ``pair_dvsg`` in ``signoff run signoff/por.toml`` on 2026-12-24
+   :header-rows: 1
+
+   * - Where
+     - dvsg (V)
+   * - tt, 27 C
+     - 9.5e-13 (vsg 1.2998 V)
+   * - least, sf 27 C
+     - -1.5e-12
+   * - greatest, fs 27 C
+     - 1.6e-12
+
+The figure ``vsg`` at tt is from ``signoff sim signoff/por.toml pair --corner
+tt``. In the unit tests the bench runs on the schematic netlist with the
+kit's models at tt and 27 C. Each finger there carries 0.3 uA, and ``dvsg``
+must stay under twice the simulator's current tolerance (reltol of 0.6 uA
+plus abstol) over the device's gm, which is 0.31 mV.
+
+Current mirror
+==============
+
+The mirror copies the current of a diode-connected input device into one or
+more outputs. It is drawn for the same two 5 V devices as the matched pair.
+The POR detector uses an n-kind 1:1 mirror to turn the copy of I2 round.
+
+Layout
+------
+
+The mirror is drawn on the same row of fingers as the matched pair, with the
+same dummies, guard ring and well. Input and output fingers alternate as
+evenly as the counts allow. Each place in the row goes to the device that
+lags furthest behind its even share of the places so far, and a tie goes to
+the input. Two input and two output fingers give in, out, in, out. Note that
+the centroids of input and output then lie one finger pitch apart (21.08 um
+at l = 20 um), so a gradient along the row is not cancelled.
+
+Every gate rises to one metal2 track above the row, which is the port in.
+Each input finger has its drain joined to its own gate contact on metal1
+beside the finger, so the input is diode-connected finger by finger. Output
+drains and sources drop to metal2 tracks under the row (out, or out0, out1
+and so on, then s).
+
+Parameters
+----------
+
+.. list-table:: ``Mirror``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``kind``
+     - ``n``
+     - ``p`` for sky130_fd_pr__pfet_g5v0d10v5, ``n`` for
+       sky130_fd_pr__nfet_g5v0d10v5.
+   * - ``w``
+     - 2 um
+     - Width of one finger, at least 0.42 um.
+   * - ``l``
+     - 20 um
+     - Length of one finger, 0.5 to 20 um.
+   * - ``inputs``
+     - 2
+     - Fingers of the diode-connected input, at least 1.
+   * - ``outputs``
+     - ``[2]``
+     - Fingers of each output. ``[2]`` with two inputs is a 1:1 mirror,
+       ``[2, 1]`` has two outputs at 1:1 and 1:2.
+   * - ``dummies``
+     - 1
+     - Dummy fingers at each end of the row.
+   * - ``ring_gap``
+     - 0.5 um
+     - As for the matched pair.
+   * - ``ring_width``
+     - 0.5 um
+     - As for the matched pair.
+
+The cell name follows the parameters, for example ``mirror_n_w2_l20_i2_o2``
+for two input and two output fingers, or ``mirror_n_w2_l20_i2_o2_1`` for the
+outputs ``[2, 1]``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - in
+     - metal2, left edge
+     - Gates of every finger and drains of the input fingers
+   * - out, or out0, out1 ...
+     - metal2, left edge
+     - Drains of each output
+   * - s
+     - metal2, left edge
+     - Common source
+   * - bulk
+     - metal1, guard ring
+     - The substrate for kind ``n``, the n-well for kind ``p``, and the
+       dummies
+
+Built cell
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - ``mirror_n_w2_l20_i2_o2``
+     - 2 in, 2 out, w 2 um, l 20 um, with 2 dummies
+     - 129.2 x 7.3
+     - 938
+     - 57.3
+
+Ratio bench
+-----------
+
+The bench ``benches/mirror_ratio.sp`` forces 0.6 uA into in, holds out at
+1.25 V and the source and substrate at 0 V, and prints the output current
+over the input current (``ratio``). The row ``mirror_ratio`` bounds it to
+0.98 to 1.02. An output finger lost halves the ratio (0.500 to 0.501 over the
+corners and temperatures) and an input finger lost doubles it (2.000 to
+2.002), in the schematic netlist run with the kit's models.
+
+At tt and 27 C the input sits at 1.046 V, so the output drain stands 0.204 V
+higher. The output conductance over the drain current is 0.0072 per V at the
+input's fingers and 0.0056 per V at the output's, which raises the ratio by
+exp(0.204 x 0.0064) to 1.0013. A unit test holds the bench's ratio on the
+schematic netlist to that figure within 1e-4.
+
+.. list-table:: ``mirror_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
+   :header-rows: 1
+
+   * - Where
+     - Ratio
+   * - tt, 27 C
+     - 1.0013
+   * - least, fs 0 C
+     - 1.0008
+   * - greatest, sf 85 C
+     - 1.0020
+
+Both cells passed DRC, LVS and extraction in the same run. Mismatch was not
+simulated, so neither row shows the spread of a real pair or mirror.
