@@ -11,13 +11,15 @@ import time
 from pathlib import Path
 
 from aberset.magic import cell_script
-from aberset.primitives import PnpArray, ResistorArray
+from aberset.primitives import MatchedPair, Mirror, PnpArray, ResistorArray
 
 # cells that make build writes and signoff checks
 CELLS = [
     PnpArray(ratio=8, dummy_ring=True),
     PnpArray(ratio=8, dummy_ring=False),
     ResistorArray(),
+    MatchedPair(kind="p", w=4, l=20, fingers=2),
+    Mirror(kind="n", w=2, l=20, inputs=2, outputs=[2]),
 ]
 
 MAGIC_TIMEOUT = 300
