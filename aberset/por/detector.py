@@ -1,0 +1,103 @@
+"""POR detector and comparator"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from aberset.por.kit import NFET, PFET
+from aberset.por.sizes import Sizes, Transistor, load
+from aberset.primitives import MatchedPair, Mirror, PnpArray, ResistorArray
+from aberset.templates import render
+
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def pnp_array() -> PnpArray:
+    return PnpArray(ratio=8, dummy_ring=True)
+
+
+def resistor_array(sizes: Sizes) -> ResistorArray:
+    res = sizes.resistors
+    return ResistorArray(width=res.width, length=res.unit_length, r1_units=res.r1_units, r2_units=res.r2_units)
+
+
+def diode_pair(sizes: Sizes) -> MatchedPair:
+    diode = sizes.diode
+    return MatchedPair(kind="p", w=diode.w, l=diode.l, fingers=diode.fingers, series=diode.series)
+
+
+def copy_pair(sizes: Sizes) -> MatchedPair:
+    copy = sizes.copy
+    return MatchedPair(kind="p", w=copy.w, l=copy.l, fingers=copy.fingers, series=copy.series)
+
+
+def mirror(sizes: Sizes) -> Mirror:
+    size = sizes.mirror
+    return Mirror(kind="n", w=size.w, l=size.l, inputs=size.fingers, outputs=tuple(sizes.mirror_outputs),
+                  series=size.series)
+
+
+def cells(sizes: Sizes | None = None) -> list:
+    """The primitives that the detector instantiates, each built once."""
+    sizes = sizes or load()
+    found = {}
+    for cell in (pnp_array(), resistor_array(sizes), diode_pair(sizes), copy_pair(sizes), mirror(sizes)):
+        found.setdefault(cell.name, cell)
+    return list(found.values())
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Kit devices of one switch or bias transistor, gates in series from source to drain."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    device: str
+    size: Transistor
+
+    def lines(self) -> list[str]:
+        rows = []
+        nodes = [self.source] + [f"{self.name}_{index}" for index in range(1, self.size.series)] + [self.drain]
+        for finger in range(self.size.fingers):
+            for index in range(self.size.series):
+                suffix = f"_{finger}" if self.size.fingers > 1 else ""
+                suffix += f"_{index}" if self.size.series > 1 else ""
+                rows.append(f"{self.name}{suffix} {nodes[index + 1]} {self.gate} {nodes[index]} {self.bulk} "
+                            f"{self.device} w={self.size.w:g} l={self.size.l:g}")
+        return rows
+
+
+@dataclass(frozen=True)
+class Detector:
+    sizes: Sizes
+
+    name = "detector"
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("ve", "det_out", "vss")
+
+    def devices(self) -> list[Stack]:
+        sizes = self.sizes
+        return [
+            Stack("xpu", "nb", "vss", "ve", "ve", PFET, sizes.sense),
+            Stack("xmr", "t", "nb", "vss", "vss", NFET, sizes.reset),
+            Stack("xmt", "t", "vss", "ve", "ve", PFET, sizes.timer),
+            Stack("xtp", "hold", "t", "ve", "ve", PFET, sizes.timer_inverter),
+            Stack("xtn", "hold", "t", "vss", "vss", NFET, sizes.timer_inverter),
+            Stack("xip", "cinv", "det", "ve", "ve", PFET, sizes.inverter),
+            Stack("xin", "cinv", "det", "vss", "vss", NFET, sizes.inverter),
+            Stack("xnp1", "nor", "cinv", "ve", "ve", PFET, sizes.gate),
+            Stack("xnp2", "det_out", "hold", "nor", "ve", PFET, sizes.gate),
+            Stack("xnn1", "det_out", "cinv", "vss", "vss", NFET, sizes.gate),
+            Stack("xnn2", "det_out", "hold", "vss", "vss", NFET, sizes.gate),
+        ]
+
+    def spice(self) -> str:
+        sizes = self.sizes
+        return render("detector.spice.j2", detector=self, pnp=pnp_array(), resistors=resistor_array(sizes),
+                      diodes=diode_pair(sizes), copies=copy_pair(sizes), mirror=mirror(sizes),
+                      capacitor=CAPACITOR, timer_cap=sizes.timer_cap)
