@@ -34,6 +34,26 @@ MIRRORS = [Transistor(2.0, 20.0, 2), Transistor(2.0, 20.0, 2, 2), Transistor(2.0
 M10 = [Transistor(0.42, 20.0), Transistor(0.42, 10.0), Transistor(0.42, 5.0)]
 
 
+def misses(least: float, greatest: float, sigma: float, detection: float, faulted: float) -> list[str]:
+    """Aims of the sizing that a design misses."""
+    found = []
+    if least < SPAN[0] or greatest > SPAN[1]:
+        found.append(f"span {least:.3f} V to {greatest:.3f} V exceeds {SPAN[0]} V to {SPAN[1]} V, because the "
+                     f"PMOS threshold corners alone move VSG by about +-80 mV")
+    if sigma > SIGMA:
+        found.append(f"sigma {sigma * 1e3:.1f} mV over {SIGMA * 1e3:.0f} mV")
+    if detection > DETECTION:
+        found.append(f"detection current {detection * 1e6:.2f} uA over {DETECTION * 1e6:.1f} uA")
+    if faulted >= FAULT_BELOW:
+        found.append(f"1:4 trip stays at {faulted:.3f} V, not below {FAULT_BELOW} V")
+    return found
+
+
+def brownout_fits(least_cold: float, ripple: float) -> bool:
+    """Brown-out level high enough for the 1.0 V dip and low enough for the ripple's trough."""
+    return least_cold >= BROWNOUT_LEAST and ripple <= RIPPLE_TROUGH - RIPPLE_MARGIN
+
+
 def with_r2(sizes: Sizes, units: int) -> Sizes:
     return dataclasses.replace(sizes, resistors=dataclasses.replace(sizes.resistors, r2_units=units))
 
@@ -115,7 +135,7 @@ def main(argv: list[str] | None = None) -> int:
             levels = trip.brownout(corners, trial, work / f"brownout_{m10.l:g}")
             low = min(level for key, (_, level) in levels.items() if key.endswith("_0"))
             ripple = levels["ff_85"][1]
-            if low >= BROWNOUT_LEAST and ripple <= RIPPLE_TROUGH - RIPPLE_MARGIN:
+            if brownout_fits(low, ripple):
                 chosen = trial
                 m10_note = f"M10 {m10.w}/{m10.l}: brown-out {low:.3f} V least at 0 C, {ripple:.3f} V at ff 85 C"
                 break
@@ -126,22 +146,13 @@ def main(argv: list[str] | None = None) -> int:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
 
-    misses = []
-    if least < SPAN[0] or greatest > SPAN[1]:
-        misses.append(f"span {least:.3f} V to {greatest:.3f} V exceeds {SPAN[0]} V to {SPAN[1]} V, because the "
-                      f"PMOS threshold corners alone move VSG by about +-80 mV")
-    if sigma > SIGMA:
-        misses.append(f"sigma {sigma * 1e3:.1f} mV")
-    if detection > DETECTION:
-        misses.append(f"detection current {detection * 1e6:.2f} uA")
-    if faulted >= FAULT_BELOW:
-        misses.append(f"1:4 trip stays at {faulted:.3f} V or above")
+    missed = misses(least, greatest, sigma, detection, faulted)
     note = (f"trip {least:.3f} V to {greatest:.3f} V, 1:4 least {faulted:.3f} V, sigma {sigma * 1e3:.1f} mV, "
             f"detection {detection * 1e6:.2f} uA at most")
     args.out.write_text(to_toml(chosen, note))
     say(f"wrote {args.out} in {time.monotonic() - started:.0f} s")
     say(note)
-    for miss in misses:
+    for miss in missed:
         say(f"aim missed: {miss}")
     return 0
 

@@ -313,10 +313,12 @@ def report(model: Model, brownouts: dict[str, tuple[float, float]]) -> tuple[lis
     rows = {(name, temp): model.trip(name, temp) for name in names for temp in TEMPERATURES}
     faulted = {(name, temp): model.trip(name, temp, ratio=4) for name in names for temp in TEMPERATURES}
 
+    def shape(size) -> str:
+        return f"{size.fingers} x {size.w:g}/{size.l:g}" + (f" x {size.series} in series" if size.series > 1 else "")
+
     lines.append(f"Design: R1 = {res.r1_units} and R2 = {res.r2_units} units of xhigh_po {res.width} x "
-                 f"{res.unit_length} um, k = {sizes.k:g}, diodes {sizes.diode.fingers} x {sizes.diode.w}/{sizes.diode.l}, "
-                 f"copies {sizes.copy.fingers} x {sizes.copy.w}/{sizes.copy.l}, mirror {sizes.mirror.fingers} x "
-                 f"{sizes.mirror.w}/{sizes.mirror.l}")
+                 f"{res.unit_length} um, k = {sizes.k:g}, diodes {shape(sizes.diode)}, copies {shape(sizes.copy)}, "
+                 f"mirror {shape(sizes.mirror)}")
     lines.append("")
     lines.append("Trip at each corner (V), ratio 1:8 and 1:4")
     lines.append(f"{'corner':8}{'res':6}{'T (C)':>6}{'I (uA)':>9}{'R1 (k)':>9}{'R2 (k)':>9}{'VSG':>8}{'VEB':>8}"
@@ -350,13 +352,19 @@ def report(model: Model, brownouts: dict[str, tuple[float, float]]) -> tuple[lis
         name, temp = key.split("_")
         top = dict(((case[0], case[2]) for case in BROWNOUT_CASES))[name]
         lines.append(f"{name:8}{temp:>4} C  n4 {n4:.3f} V from {top} V  level {level:.3f} V")
-    least = min(rows.values(), key=lambda trip: trip.trip)
-    greatest = max(rows.values(), key=lambda trip: trip.trip)
-    least_faulted = min(faulted.values(), key=lambda trip: trip.trip)
-    sigma = max(sigmas[name] for name in ("tt", "ss", "ff") if name in sigmas)
-    last = (f"trip: least {least.trip:.3f} V, greatest {greatest.trip:.3f} V, at 1:4 least "
-            f"{least_faulted.trip:.3f} V, sigma {sigma * 1e3:.1f} mV")
-    return lines, last
+    return lines, summary(list(rows.values()), list(faulted.values()),
+                          [sigmas[name] for name in ("tt", "ss", "ff") if name in sigmas])
+
+
+def summary(trips: list[Trip], faulted: list[Trip], sigmas: list[float]) -> str:
+    """The model's last line: extremes of the trip, the least 1:4 trip and the greatest sigma."""
+    if not trips or not faulted or not sigmas:
+        raise ValueError("no trip, 1:4 trip or sigma to summarise")
+    least = min(trip.trip for trip in trips)
+    greatest = max(trip.trip for trip in trips)
+    least_faulted = min(trip.trip for trip in faulted)
+    return (f"trip: least {least:.3f} V, greatest {greatest:.3f} V, at 1:4 least {least_faulted:.3f} V, "
+            f"sigma {max(sigmas) * 1e3:.1f} mV")
 
 
 def main(argv: list[str] | None = None) -> int:
