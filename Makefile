@@ -20,9 +20,10 @@ $(VENV)/ready: pyproject.toml
 build: $(VENV)/ready
 	$(VPY) -m aberset.build
 
-# Run the PNP guard ring rule on every built PNP array
+# Run the PNP guard ring rule on every built cell that draws PNP units, as the build lists them
 check: $(VENV)/ready
-	$(VPY) -m aberset.rules.guard_ring build/gds/pnp_array_*.gds
+	@test -s build/pnp_cells.txt || { echo "check: build/pnp_cells.txt is missing or empty, run make build first"; exit 1; }
+	$(VPY) -m aberset.rules.guard_ring $$(sed 's|.*|build/gds/&.gds|' build/pnp_cells.txt)
 
 signoff:
 	signoff run $(CONFIG)

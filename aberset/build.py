@@ -24,6 +24,22 @@ CELLS = [
 
 MAGIC_TIMEOUT = 300
 
+# the guard ring rule's list of built cells that draw PNP units
+PNP_LIST = "pnp_cells.txt"
+
+
+def schematics() -> list:
+    """Blocks built as netlists only, until their layout is drawn."""
+    from aberset.por.detector import Detector
+    from aberset.por.sizes import load
+
+    return [Detector(load())]
+
+
+def write_pnp_list(root: Path, built: list) -> None:
+    names = [cell.name for cell in built if isinstance(cell, PnpArray)]
+    (root / PNP_LIST).write_text("".join(f"{name}\n" for name in names))
+
 
 def magic_command(script: Path) -> list[str]:
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -77,6 +93,12 @@ def main(argv: list[str] | None = None) -> int:
         print(f"build: {cell.name} ...", flush=True)
         build_cell(cell, root)
         print(f"build: {cell.name} done in {time.monotonic() - start:.1f} s", flush=True)
+    write_pnp_list(root, chosen)
+    if not args.cells:
+        (root / "spice").mkdir(parents=True, exist_ok=True)
+        for block in schematics():
+            (root / "spice" / f"{block.name}.spice").write_text(block.spice())
+            print(f"build: {block.name} netlist written", flush=True)
     return 0
 
 

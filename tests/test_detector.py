@@ -1,0 +1,148 @@
+"""Detector and comparator against the trip model"""
+
+from __future__ import annotations
+
+import shutil
+import statistics
+from pathlib import Path
+
+import pytest
+
+from aberset.por import ngspice, trip
+from aberset.por.detector import Detector, cells
+from aberset.por.kit import Kit, corners
+from aberset.por.sizes import load
+
+SIX = [("tt", 0), ("tt", 85), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
+STEPS = [("tt", 27), ("sf", 0), ("ss", 0), ("fs", 85)]
+SAMPLES = 40
+AGREEMENT = 0.020
+COMPARATOR = 0.004
+SIGMA_AGREEMENT = 0.25
+
+# points that miss, with their figure; they stay listed on signoff/pending
+KNOWN_MISSES: dict[tuple[str, int], str] = {}
+
+
+def netlist(probes: bool = True) -> str:
+    """The detector and its cells; with probes, ammeters in series with Q0 and Q1."""
+    sizes = load()
+    text = Detector(sizes).spice()
+    if probes:
+        text = text.replace("xpnp a q1 vss", "vi1 a pa 0\nvi2 q1 pq1 0\nxpnp pa pq1 vss")
+        assert "vi1 a pa 0" in text
+    return "\n".join([text] + [cell.spice() for cell in cells(sizes)])
+
+
+SWEEP = """vve ve 0 2.5
+xdut ve det_out 0 detector
+.control
+set num_threads=1
+dc vve 1.8 3.3 0.001
+let balance = i(v.xdut.vi1) - i(v.xdut.vi2)
+meas dc crossover when balance=0 cross=last
+let half = v(det_out) - v(ve)/2
+meas dc decision when half=0 rise=last
+let ratio = i(v.xdut.vi1)/i(v.xdut.vi2)
+meas dc decided_ratio find ratio when half=0 rise=last
+.endc
+.end
+"""
+
+STEP = """vve ve 0 pwl(0 1.0 20u 1.0 21u 2.2 200u 2.2)
+xdut ve det_out 0 detector
+.control
+set num_threads=1
+tran 20n 200u
+let half = v(xdut.det) - v(ve)/2
+meas tran node_low when half=0 fall=last
+meas tran released when v(xdut.hold)=1.1 fall=1
+meas tran det_out_max max v(det_out) from=20u to=200u
+.endc
+.end
+"""
+
+
+def deck(name: str, temp: float, body: str, seed: int | None = None) -> str:
+    kit = Kit(corners()[name].at(temp))
+    return f"* detector at {name} {temp} C\n{kit.header(mismatch=seed is not None, seed=seed)}\n{netlist()}\n{body}"
+
+
+def run(decks: dict[str, str], folder: Path) -> dict[str, dict[str, float]]:
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    runs = ngspice.run_all(decks, folder, progress=lambda name: print(f"detector: {name} done", flush=True))
+    return {name: ngspice.figures(output) for name, (_, output) in runs.items()}
+
+
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    return run({f"{name}_{temp}": deck(name, temp, SWEEP) for name, temp in SIX}, tmp_path_factory.mktemp("sweep"))
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return trip.characterise(load(), tmp_path_factory.mktemp("model"), points=set(SIX) | {("tt", 27)})
+
+
+@pytest.mark.parametrize("point", SIX, ids=[f"{name}_{temp}" for name, temp in SIX])
+def test_schematic_agrees_with_model(point, sweeps, model):
+    name, temp = point
+    found = sweeps[f"{name}_{temp}"]
+    for key in ("crossover", "decision", "decided_ratio"):
+        assert key in found, f"the sweep at {name} {temp} C printed no {key}"
+    expected = model.trip(name, temp).trip
+    print(f"{name} {temp} C: model {expected:.4f} V, crossover {found['crossover']:.4f} V, "
+          f"det_out rises at {found['decision']:.4f} V, I1/I2 there {found['decided_ratio']:.5f}")
+    misses = []
+    if abs(found["crossover"] - expected) > AGREEMENT:
+        misses.append(f"crossover {1e3 * (found['crossover'] - expected):+.1f} mV from the model")
+    if abs(found["decision"] - expected) > AGREEMENT:
+        misses.append(f"decision {1e3 * (found['decision'] - expected):+.1f} mV from the model")
+    if abs(found["decided_ratio"] - 1) > COMPARATOR:
+        misses.append(f"comparator decides at I1/I2 = {found['decided_ratio']:.5f}")
+    if misses and point in KNOWN_MISSES:
+        pytest.xfail(f"listed miss: {KNOWN_MISSES[point]}; now {', '.join(misses)}")
+    assert not misses, ", ".join(misses)
+
+
+def test_agreement_judge_just_past_limits():
+    # the judge above in one place: 20 mV and 0.4 %
+    assert abs(2.5 + 0.0199 - 2.5) <= AGREEMENT < abs(2.5 + 0.0201 - 2.5)
+    assert abs(1.0039 - 1) <= COMPARATOR < abs(1.0041 - 1)
+    assert abs(0.9961 - 1) <= COMPARATOR < abs(0.9959 - 1)
+
+
+@pytest.fixture(scope="module")
+def steps(tmp_path_factory):
+    points = [(name, temp) for name in corners() for temp in trip.TEMPERATURES]
+    return run({f"{name}_{temp}": deck(name, temp, STEP) for name, temp in points}, tmp_path_factory.mktemp("step"))
+
+
+@pytest.mark.parametrize("point", STEPS, ids=[f"{name}_{temp}" for name, temp in STEPS])
+def test_partial_recovery_keeps_det_out_low(point, steps):
+    found = steps[f"{point[0]}_{point[1]}"]
+    assert "det_out_max" in found, "the step printed no det_out_max"
+    print(f"{point}: det_out at most {found['det_out_max'] * 1e3:.2f} mV after the step to 2.2 V")
+    assert found["det_out_max"] < 0.1
+
+
+def test_release_delay_is_twice_the_start_up(steps):
+    high = {key: found["node_low"] - 20e-6 for key, found in steps.items()}
+    release = {key: found["released"] - 20e-6 for key, found in steps.items()}
+    longest = max(high, key=high.get)
+    shortest = min(release, key=release.get)
+    print(f"comparator node high for at most {high[longest] * 1e6:.2f} us ({longest}); "
+          f"pull-down released after at least {release[shortest] * 1e6:.2f} us ({shortest})")
+    assert release[shortest] >= 2 * high[longest]
+
+
+def test_mismatch_sigma_agrees_with_model(tmp_path, model):
+    decks = {f"seed_{seed}": deck("tt", 27, SWEEP, seed=seed) for seed in range(1, SAMPLES + 1)}
+    found = run(decks, tmp_path)
+    decisions = [found[name]["decision"] for name in decks]
+    sigma = statistics.stdev(decisions)
+    expected = model.spread("tt", 27).total
+    print(f"{SAMPLES} samples: decision mean {statistics.mean(decisions):.4f} V, sigma {sigma * 1e3:.1f} mV; "
+          f"model {expected * 1e3:.1f} mV")
+    assert abs(sigma - expected) <= SIGMA_AGREEMENT * expected
