@@ -1,0 +1,267 @@
+Trip model of the POR detector
+==============================
+
+The detector compares the currents of two branches that hang from node s,
+which R2 feeds from the switched supply ve. Branch 1 is the PMOS diode Ma on
+one PNP unit (Q0). Branch 2 is the PMOS diode Mb on R1, which leads to eight
+PNP units (Q1). Mc and Md copy both branch currents with ratio k, and an NMOS
+mirror turns the copy of I2 round onto the comparator node. The model in
+``aberset/por/trip.py`` computes where the two branch currents cross and the
+supply at which that happens, from the equations of "An Ultra Low
+Steady-State Current Power-on-Reset Circuit in 65nm CMOS Technology"
+(Section II, Eq. (1) to (5)), extended for this detector.
+
+You run it with::
+
+    python -m aberset.por.trip --plot doc/figures/trip_temperature.png
+
+in the environment that ``make test`` sets up. It takes about 10 s on 8 cores.
+Every figure on this page comes from that command on 2026-12-24 with the
+sizes in ``aberset/por/sizes.toml``, unless the text names another run.
+
+Equations
+---------
+
+At the crossover both branches carry I, so Ma and Mb have the same
+source-gate voltage and the loop through the two PNP branches gives Eq. (4)
+with the kit's PNP in place of the ideal junction:
+
+.. math::
+
+   I R_1 = V_{EB,1}(I) - V_{EB,8}(I)
+
+where :math:`V_{EB,1}` is one unit at I and :math:`V_{EB,8}` is eight units
+that share I. Every current that leaves s passes through R2: both branches and
+both copies. The trip point is therefore Eq. (5) with the copies' current and
+the PMOS diode added:
+
+.. math::
+
+   V_{trip} = (2 + 2k)\,I R_2 + V_{SG}(I) + V_{EB,1}(I)
+
+The emitter-base voltages are solved from the emitter-fed Gummel-Poon currents
+of the kit's unit, not from the ideal :math:`V_T \ln(I/I_S)`:
+
+.. math::
+
+   I_E = \frac{I_{S}(T)\,(e^{V/N_F V_T} - 1)}{q_b} + \frac{I_{S}(T)\,(e^{V/N_F V_T} - 1)}{B_F(T)}
+         + I_{SE}(T)\,(e^{V/N_E V_T} - 1)
+
+with :math:`I_S(T)` scaled by EG and XTI about TREF as in the paper's
+:math:`I_S = C_0 T^\alpha \exp(-V_g/V_T)`, :math:`B_F(T)` by XTB,
+:math:`I_{SE}(T)` by :math:`\exp(\ldots/N_E)/B_F` factor, and
+:math:`q_b` from VAR and IKF (the base and collector are both at ground). The
+code reads IS, BF, ISE, NE, NF, XTI, EG, TREF, XTB, VAR, IKF and NKF of each
+process corner from the kit's ``models_bjt.spice`` and the corner's parameter
+files, and evaluates their expressions itself. ISE and VAR put delta VBE
+1.2 % above :math:`V_T \ln 8`; the model gives 54.42 mV at 1 uA and 27 C,
+where the ngspice operating point of the same units gives the same within
+0.5 mV (``tests/test_trip.py``).
+
+VSG of the diode, at the detector's bias with its well on its source, the
+NMOS mirror's VGS and the resistance of one xhigh_po unit at the common mode
+of R1 and of R2 come from one ngspice run of the kit's devices at each corner
+and temperature. The resistors follow the corner's resistor setting (high at
+ss, low at ff).
+
+Loop gain and spread
+--------------------
+
+An offset :math:`\delta` in the loop moves the branch current by
+:math:`\delta / (I R_1)` in ln I, and the trip by
+
+.. math::
+
+   G_{eff}\,\delta = \frac{(2 + 2k) I R_2 + dV_{SG}/d\ln I + dV_{EB}/d\ln I}{I R_1}\,\delta
+
+The loop gain :math:`G = (V_{trip} - V_{SG} - V_{EB}) / (V_T \ln 8)` of the
+plan leaves out the two slopes, which add about 40 % at these sizes (9.6
+against 13.6 at tt and 27 C). A one-off run outside CI, on an earlier sizing
+(diodes 2 x 4/20, NMOS mirror 2 x 2/20, R1 3 and R2 8 units of 20 um), put
+2 mV offsets in single gates of the schematic. It moved the crossover by
+12.4 to 15.2 V/V, where the model gave 14.0, so the model uses
+:math:`G_{eff}`.
+
+The copies turn the gate voltages of Ma and Mb back into currents, so the
+comparator decides where the copies' gates agree, and a comparison error
+:math:`\epsilon` (:math:`I_1 = I_2 (1 + \epsilon)`) moves the trip by
+
+.. math::
+
+   c\,\epsilon = \left[G_{eff}\,(s_{SG} + s_{EB}) + (1 + k) I R_2 + s_{SG} + s_{EB}\right]\epsilon
+
+where :math:`s` are the slopes above. The threshold offset of each part then
+reaches the trip with these weights: the diode pair
+:math:`|G_{eff} - c/s_{SG}|`, the copies :math:`c/s_{SG}`, the NMOS mirror
+:math:`c/s_{GS,n}`, the resistors through R2/R1, and the PNP's IS and BF
+through :math:`G_{eff}`. The mismatch slopes are the kit's: 12 mV um for each
+pfet_g5v0d10v5 and 8.2 mV um for each nfet_g5v0d10v5 over
+:math:`\sqrt{W L}`, 4.64 % um for the xhigh_po body, 6.3 % for each head, and
+0.13 x 1.66 % in IS and 0.45 x 5.54 % in BF for each PNP unit. In the same
+one-off run the weights of the copies and of the pair came within 10 % of the
+offsets' effect on the decision. The copies and the NMOS mirror, not Ma and
+Mb, carry most of the spread, so they get the large gates.
+
+Sizing
+------
+
+``python -m aberset.por.sizing`` chooses the sizes from the model and writes
+``aberset/por/sizes.toml``. It tries three diode sizes and three NMOS mirror
+sizes at tt and 27 C, each with R2 set for 2.55 V, and keeps the least gate
+whose model sigma is at most 25.5 mV, which leaves 15 % of the 30 mV aim for
+the model's own error. The kit's models stop at L = 20 um, so longer channels
+are two gates in series. The mirror's fingers are 2 um wide, so that its VGS
+sits near the comparator node's decision level of about 1.1 V and Mn1 and Mn2
+see one drain voltage. With 1 um fingers the decision moved up to 0.75 % off
+the crossover at fs and 85 C. Then R1 (6, 7 or 8 units) and R2 are set so that
+the middle of the trip's span over every corner at 0, 27 and 85 C is nearest
+2.55 V, and M10 is taken as the longest of 0.42/20, 0.42/10 and 0.42/5 that
+keeps the brown-out level at least 1.2 V at 0 C and at most 2.5 V at ff and
+85 C. The last run took 102 s.
+
+.. list-table:: Sizes from ``python -m aberset.por.sizing``
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - R1, R2
+     - 8 and 19 units of xhigh_po, 1.41 x 10 um each
+   * - Ma, Mb and Mc, Md (k = 1)
+     - 2 fingers each of 4/20 twice in series, 320 um2 of gate
+   * - Mn1, Mn2, Mn3
+     - 2 fingers each of 2/20 twice in series, 160 um2 of gate
+   * - M9, M10
+     - 2/0.5 and 0.42/20
+
+The span aim of 2.45 V to 2.65 V is missed by a few millivolts at both ends
+(2.448 V at fs and 85 C, 2.656 V at sf and 0 C). The PMOS threshold corners
+alone move VSG by about +-80 mV (1.303 V at fs against 1.469 V at sf, 27 C),
+and VSG enters the trip one to one, so no choice of R1 and R2 narrows it.
+
+Results
+-------
+
+.. list-table:: Trip at each corner (V)
+   :header-rows: 1
+
+   * - Corner
+     - Resistors
+     - 0 C
+     - 27 C
+     - 85 C
+     - 1:4, least
+   * - tt
+     - typical
+     - 2.576
+     - 2.562
+     - 2.531
+     - 2.226
+   * - ss
+     - high
+     - 2.596
+     - 2.580
+     - 2.544
+     - 2.245
+   * - ff
+     - low
+     - 2.561
+     - 2.550
+     - 2.525
+     - 2.214
+   * - sf
+     - typical
+     - 2.656
+     - 2.642
+     - 2.613
+     - 2.307
+   * - fs
+     - typical
+     - 2.494
+     - 2.480
+     - 2.448
+     - 2.144
+
+The trip lies between 2.448 V and 2.656 V, inside the specification's 2.3 V
+to 2.8 V. With four of the eight Q1 units removed, the trip falls below 2.3 V
+at 7 of the 15 points (tt, ss and ff at 85 C, ff at 27 C, and fs at every
+temperature, least 2.144 V at fs and 85 C) and never at sf, so trip_rise can
+catch the PNP ratio fault with no change to the design.
+
+.. figure:: figures/trip_temperature.png
+
+   Trip against temperature at tt, from 0 C to 85 C in 5 C steps. The slope
+   is -0.53 mV/K, 2.576 V at 0 C to 2.531 V at 85 C.
+
+The detection current at the crossover is (2 + 2k) I, from 1.46 uA (ss, 0 C)
+to 2.58 uA (ff, 85 C, resistors low).
+
+.. list-table:: Loop gain and trip sigma by part, at each corner's own temperature (mV)
+   :header-rows: 1
+
+   * - Corner
+     - G
+     - G eff
+     - Diode pair
+     - Copies
+     - NMOS mirror
+     - Resistors
+     - PNP
+     - Total
+   * - tt, 27 C
+     - 9.61
+     - 13.56
+     - 4.0
+     - 16.9
+     - 18.8
+     - 3.5
+     - 1.0
+     - 25.8
+   * - ss, 0 C
+     - 9.62
+     - 13.32
+     - 4.2
+     - 16.9
+     - 19.0
+     - 3.2
+     - 0.9
+     - 25.9
+   * - ff, 85 C
+     - 9.61
+     - 13.91
+     - 3.8
+     - 17.0
+     - 18.3
+     - 4.3
+     - 1.2
+     - 25.7
+
+.. list-table:: Brown-out level, where M9 on the held n4 overcomes M10 (output at 0.8 V)
+   :header-rows: 1
+
+   * - Corner
+     - n4 charged from
+     - n4
+     - Level
+   * - ss, 0 C
+     - 3.0 V
+     - 2.719 V
+     - 1.708 V
+   * - sf, 0 C
+     - 3.0 V
+     - 2.719 V
+     - 1.649 V
+   * - fs, 0 C
+     - 3.0 V
+     - 2.719 V
+     - 1.858 V
+   * - ff, 85 C
+     - 3.1 V
+     - 2.839 V
+     - 2.059 V
+
+n4 reaches the same 2.719 V at the three cold corners because the diode's
+source junction into its own well charges it, not its channel. The level is at
+least 1.2 V at 0 C and at ff and 85 C it stays 0.84 V below the ripple's
+2.9 V trough. The 0.8 V output level is where the NMOS that resets the latch
+starts to conduct. The slow falling ramp on the POR schematic that checks these
+levels is not built yet.
