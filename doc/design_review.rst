@@ -18,17 +18,24 @@ Findings of the first review
      - Covered by
    * - R1
      - The comparator decided on an NMOS threshold, not on I1 = I2
-     - Pending row ``aberset:review:R1``, until the trip model, the detector
-       schematic and its 40-sample mismatch run exist.
+     - The detector compares copies of both branch currents (``aberset/por/detector.py``).
+       ``tests/test_detector.py`` reads the branch crossover and the supply at which
+       det_out rises at tt, ss and ff, 0 C and 85 C, and requires the decision within
+       0.4 % of I1 = I2; its 40-sample run at tt and 27 C holds the model's sigma.
+       The block's trip_sigma row stays pending until the POR schematic exists.
    * - R2
      - The trip equation left out currents through R2, and the first probe
        was read at an offset
-     - Pending row ``aberset:review:R2``, until the trip model is checked
-       against a schematic run of the detector.
+     - ``aberset/por/trip.py`` takes (2 + 2k) I R2 + VSG + VEB. ``tests/test_trip.py``
+       compares it at tt and 27 C with a hand calculation that catches a factor of 2
+       in the R2 term, and ``tests/test_detector.py`` with the schematic within 20 mV
+       at six points.
    * - R3
      - The brown-out detector could not fire at ss from 3.0 V
-     - Pending row ``aberset:review:R3``, until the trip model gives the
-       brown-out level and the dip bench runs at ss and 0 C.
+     - ``python -m aberset.por.trip`` gives the level where M9, with its well on n4,
+       overcomes M10, at ss, sf and fs at 0 C from 3.0 V (least 1.649 V) and at ff
+       and 85 C from 3.1 V (2.059 V). The dip bench at ss and 0 C waits for the POR
+       schematic under the pending row ``por:spec:dip_reassert``.
    * - R4
      - M13 could not set a latch that is skewed towards reset
      - Pending row ``aberset:review:R4``, until the ramp and dip benches run
@@ -61,11 +68,12 @@ Findings of the first review
        stand-ins exist.
    * - R10
      - The PNP 1:4 fault barely moved the trip
-     - Pending row ``aberset:review:R10``, until the trip model gives the 1:4
-       trip at every corner and the PNP 1:4 fault of the POR exists
-       (pending row ``aberset:fault:pnp_ratio``). The array's own delta VBE
-       row ``pnp_ratio`` and its ``open_q1_emitter`` fault hold the array's
-       ratio, not the trip, so they do not cover this finding.
+     - ``python -m aberset.por.trip`` gives the 1:4 trip at every corner and
+       temperature: below 2.3 V at 7 of 15 points, least 2.144 V at fs and 85 C,
+       with no change to the design (``doc/trip_model.rst``). The fault itself
+       waits for the POR schematic under ``aberset:fault:pnp_ratio``. The array's
+       own delta VBE row ``pnp_ratio`` and its ``open_q1_emitter`` fault hold the
+       array's ratio, not the trip.
 
 Cases of the second review
 --------------------------
@@ -82,9 +90,74 @@ S1, a fast partial recovery releases reset below the trip point
    The dip bench recovers to 3.3 V and would count that false set as a
    correct release.
 
-   The comparator output stage must therefore release the pull-down on
-   det_out only after the I2 mirror has settled as well, with a delay longer
-   than the start-up of the detector. A partial recovery bench, which recovers
-   from 1.0 V to 2.2 V and holds, must see por_n stay low. The comparator is
-   not built yet, so nothing was simulated. The case stands as the pending
-   rows ``aberset:review:S1`` and ``aberset:bench:partial_recovery``.
+   The detector therefore holds det_out low through a NOR gate until a
+   start-up timer has run. The timer starts only once Mn3, a third output of
+   the NMOS mirror, carries the copy of I2 and pulls the bias sense node nb
+   low against a weak pull-up. Whenever the detector loses its bias (ve falls
+   or is clamped), nb rises and discharges the timer, so the hold is engaged
+   again when ve returns. ``tests/test_detector.py`` steps ve from 1.0 V to
+   2.2 V in 1 us at every corner and at 0, 27 and 85 C. The comparator node
+   stays high for at most 7.1 us after the step starts (ss, 0 C), and the hold
+   is released after at least 17.6 us (ff, 0 C), more than twice that. At
+   tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C det_out stays below
+   2 mV. These figures are from a schematic run of the same sizes on
+   2026-12-24 before the test ran on the committed netlist. The POR's
+   partial_recovery bench is not written yet, so the case stands as the
+   pending rows ``aberset:review:S1`` and ``aberset:bench:partial_recovery``.
+
+Review of the changed parts
+---------------------------
+
+T1, the trip spread at the probe's sizes is twice the limit
+   The model computes the spread by part from the kit's mismatch slopes. It
+   found that the copies and the NMOS mirror, not Ma and Mb, carry most of
+   it: the copies turn the diodes' gate voltages back into currents, so an
+   offset in Ma or Mb reaches the decision only through the PNP's slope,
+   while an offset in a copy or in the mirror reaches it with the loop gain.
+   The plan's gain G also leaves out the slopes of VSG and VEB, about 40 %
+   at these sizes. With the copies at 320 um2 and the mirror in strong
+   inversion (two 2/20 gates in series), the model gives 25.9 mV at worst,
+   and a 40-sample run at tt and 27 C is held within 25 % of it by
+   ``tests/test_detector.py``. The block's trip_sigma row waits for the POR.
+
+T2, the sense of det_out
+   det_out is the comparator node through an inverter and a NOR gate on ve,
+   so it rises above the trip. ``tests/test_detector.py`` reads the supply at
+   which det_out rises. The sense of every control node is below.
+
+T3, the agreement of the model and the schematic
+   The model solves the PNP's emitter-fed Gummel-Poon currents with ISE, NE,
+   NF, VAR and IKF from the kit, which put delta VBE 1.2 % over VT ln 8
+   (``tests/test_trip.py`` compares it with ngspice's operating point). The
+   mirror's VGS is kept near the comparator node's decision level, so the
+   decision lies within 0.08 % of the crossover at the six points in a
+   schematic run of the same sizes; ``tests/test_detector.py`` requires
+   0.4 %.
+
+T4, the brown-out level
+   ``python -m aberset.por.trip`` finds the level by a DC sweep of M9 on the
+   held n4 against M10 (0.42/20), with n4 charged by a transient from 3.0 V
+   (3.1 V at ff and 85 C). The comparison with a slow falling ramp of the POR
+   schematic waits for that schematic, under ``aberset:bench:long``.
+
+.. list-table:: Sense of the control nodes
+   :header-rows: 1
+
+   * - Node
+     - In reset (vdd below the trip)
+     - After release
+   * - det_out
+     - low, also while the start-up timer holds it
+     - high while ve is above the trip and the timer has run
+   * - n1
+     - high
+     - low, pulled by Mset when det_out rises
+   * - n2 (latch_out)
+     - low
+     - high
+   * - M0's gate
+     - low, so M0 conducts and ve follows vdd
+     - high, so M0 is off and the clamp holds ve at vss
+
+The latch, M0 and the clamp are not built yet; the table gives the sense that
+the POR schematic must follow.
