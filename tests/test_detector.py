@@ -9,15 +9,13 @@ from pathlib import Path
 import pytest
 
 from aberset.por import ngspice, trip
-from aberset.por.detector import Detector, cells
+from aberset.por.detector import AGREEMENT, COMPARATOR, Detector, cells, misses, release_rule
 from aberset.por.kit import Kit, corners
 from aberset.por.sizes import load
 
 SIX = [("tt", 0), ("tt", 85), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
 STEPS = [("tt", 27), ("sf", 0), ("ss", 0), ("fs", 85)]
 SAMPLES = 40
-AGREEMENT = 0.020
-COMPARATOR = 0.004
 SIGMA_AGREEMENT = 0.25
 
 # points that miss, with their figure; they stay listed on signoff/pending
@@ -94,23 +92,28 @@ def test_schematic_agrees_with_model(point, sweeps, model):
     expected = model.trip(name, temp).trip
     print(f"{name} {temp} C: model {expected:.4f} V, crossover {found['crossover']:.4f} V, "
           f"det_out rises at {found['decision']:.4f} V, I1/I2 there {found['decided_ratio']:.5f}")
-    misses = []
-    if abs(found["crossover"] - expected) > AGREEMENT:
-        misses.append(f"crossover {1e3 * (found['crossover'] - expected):+.1f} mV from the model")
-    if abs(found["decision"] - expected) > AGREEMENT:
-        misses.append(f"decision {1e3 * (found['decision'] - expected):+.1f} mV from the model")
-    if abs(found["decided_ratio"] - 1) > COMPARATOR:
-        misses.append(f"comparator decides at I1/I2 = {found['decided_ratio']:.5f}")
-    if misses and point in KNOWN_MISSES:
-        pytest.xfail(f"listed miss: {KNOWN_MISSES[point]}; now {', '.join(misses)}")
-    assert not misses, ", ".join(misses)
+    found_misses = misses(expected, found["crossover"], found["decision"], found["decided_ratio"])
+    if found_misses and point in KNOWN_MISSES:
+        pytest.xfail(f"listed miss: {KNOWN_MISSES[point]}; now {', '.join(found_misses)}")
+    assert not found_misses, ", ".join(found_misses)
 
 
-def test_agreement_judge_just_past_limits():
-    # the judge above in one place: 20 mV and 0.4 %
-    assert abs(2.5 + 0.0199 - 2.5) <= AGREEMENT < abs(2.5 + 0.0201 - 2.5)
-    assert abs(1.0039 - 1) <= COMPARATOR < abs(1.0041 - 1)
-    assert abs(0.9961 - 1) <= COMPARATOR < abs(0.9959 - 1)
+def test_agreement_judge_just_past_each_limit():
+    assert misses(2.5, 2.5 + 0.0199, 2.5 - 0.0199, 1.0039) == []
+    assert misses(2.5, 2.5, 2.5, 0.9961) == []
+    assert len(misses(2.5, 2.5 + 0.0201, 2.5, 1.0)) == 1
+    assert len(misses(2.5, 2.5 - 0.0201, 2.5, 1.0)) == 1
+    assert len(misses(2.5, 2.5, 2.5 + 0.0201, 1.0)) == 1
+    assert len(misses(2.5, 2.5, 2.5, 1.0041)) == 1
+    assert len(misses(2.5, 2.5, 2.5, 0.9959)) == 1
+
+
+def test_release_judge_in_either_order():
+    assert release_rule({"a": 2e-6, "b": 7e-6}, {"a": 15e-6, "b": 14.1e-6}) == ("b", "b", True)
+    assert release_rule({"a": 7e-6, "b": 2e-6}, {"a": 14.1e-6, "b": 15e-6}) == ("a", "a", True)
+    assert release_rule({"a": 7e-6, "b": 2e-6}, {"a": 13.9e-6, "b": 15e-6})[2] is False
+    with pytest.raises(ValueError):
+        release_rule({}, {"a": 1e-6})
 
 
 @pytest.fixture(scope="module")
@@ -128,18 +131,21 @@ def test_partial_recovery_keeps_det_out_low(point, steps):
 
 
 def test_release_delay_is_twice_the_start_up(steps):
+    for key, found in steps.items():
+        assert "node_low" in found and "released" in found, f"the step at {key} printed no start-up times"
     high = {key: found["node_low"] - 20e-6 for key, found in steps.items()}
     release = {key: found["released"] - 20e-6 for key, found in steps.items()}
-    longest = max(high, key=high.get)
-    shortest = min(release, key=release.get)
+    longest, shortest, holds = release_rule(high, release)
     print(f"comparator node high for at most {high[longest] * 1e6:.2f} us ({longest}); "
           f"pull-down released after at least {release[shortest] * 1e6:.2f} us ({shortest})")
-    assert release[shortest] >= 2 * high[longest]
+    assert holds
 
 
 def test_mismatch_sigma_agrees_with_model(tmp_path, model):
     decks = {f"seed_{seed}": deck("tt", 27, SWEEP, seed=seed) for seed in range(1, SAMPLES + 1)}
     found = run(decks, tmp_path)
+    for name in decks:
+        assert "decision" in found[name], f"sample {name} printed no decision"
     decisions = [found[name]["decision"] for name in decks]
     sigma = statistics.stdev(decisions)
     expected = model.spread("tt", 27).total

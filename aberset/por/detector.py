@@ -11,6 +11,31 @@ from aberset.templates import render
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
+# the detector's agreement with the trip model, and the comparator's error at its decision
+AGREEMENT = 0.020
+COMPARATOR = 0.004
+
+
+def misses(model: float, crossover: float, decision: float, ratio: float) -> list[str]:
+    """Where a schematic sweep of the detector departs from the trip model."""
+    found = []
+    if abs(crossover - model) > AGREEMENT:
+        found.append(f"crossover {1e3 * (crossover - model):+.1f} mV from the model")
+    if abs(decision - model) > AGREEMENT:
+        found.append(f"decision {1e3 * (decision - model):+.1f} mV from the model")
+    if abs(ratio - 1) > COMPARATOR:
+        found.append(f"comparator decides at I1/I2 = {ratio:.5f}")
+    return found
+
+
+def release_rule(high: dict[str, float], release: dict[str, float]) -> tuple[str, str, bool]:
+    """Longest time the comparator node stays high, shortest hold, and whether the hold is twice as long."""
+    if not high or not release:
+        raise ValueError("no start-up run to judge")
+    longest = max(high, key=high.get)
+    shortest = min(release, key=release.get)
+    return longest, shortest, release[shortest] >= 2 * high[longest]
+
 
 def pnp_array() -> PnpArray:
     return PnpArray(ratio=8, dummy_ring=True)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from aberset.por import kit as kitmod
 from aberset.por import ngspice
+from aberset.por.detector import Stack
 from aberset.por.kit import NFET, PFET, PNP, XHIGH, Corner, Kit, KitError, thermal_voltage
 from aberset.por.sizes import Sizes, load
 
@@ -65,24 +66,13 @@ class Devices:
         return (high - low) / math.log((1 + step) / (1 - step))
 
 
-def stack(prefix: str, drain: str, gate: str, source: str, bulk: str, device: str, size) -> list[str]:
-    """Fingers in parallel, each a series stack of gates from source to drain."""
-    lines = []
-    for finger in range(size.fingers):
-        nodes = [source] + [f"{prefix}_{finger}_{index}" for index in range(1, size.series)] + [drain]
-        for index in range(size.series):
-            lines.append(f"{prefix}_{finger}_{index} {nodes[index + 1]} {gate} {nodes[index]} {bulk} {device} "
-                         f"w={size.w} l={size.l}")
-    return lines
-
-
 def characterisation_deck(kit: Kit, sizes: Sizes) -> str:
     diode, mirror, res = sizes.diode, sizes.mirror, sizes.resistors
     lines = [f"* detector devices at {kit.corner.label}", kit.header()]
     lines.append(f"vs s 0 {SOURCE}")
-    lines += stack("xd", "d", "d", "s", "s", PFET, diode)
+    lines += Stack("xd", "d", "d", "s", "s", PFET, diode).lines()
     lines += ["vsense d dx 0", "isweep dx 0 dc 1u"]
-    lines += stack("xn", "g", "g", "0", "0", NFET, mirror)
+    lines += Stack("xn", "g", "g", "0", "0", NFET, mirror).lines()
     # the mirror carries the copy's current, k times the branch current
     lines.append(f"fn 0 g vsense {sizes.k}")
     lines += [f"xq0 0 0 e1 {PNP}", "fq0 0 e1 vsense 1"]
