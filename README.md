@@ -1,6 +1,6 @@
 # aberset
 
-aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its first cell, the 1:8 PNP array of the detector with its guard ring, is built and passes DRC, LVS and extraction in `signoff` as a cell, and a bench measures its delta VBE at every corner. The resistor array of the detector's R1 and R2 is built and signed off the same way, with a bench that measures their ratio. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. The detector with its comparator exists as a schematic, tested against the model. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
 
 ## Set-up
 
@@ -16,8 +16,15 @@ Each of them creates the Python environment in .venv on its first run and instal
 | Target | What it does |
 | --- | --- |
 | `make build` | renders the netlists to build/spice/, writes the Magic Tcl to build/tcl/ and runs Magic in batch to build/mag/ and build/gds/ |
-| `make check` | runs the PNP guard ring rule on every PNP array in build/gds/ |
+| `make check` | runs the PNP guard ring rule on every built cell that draws PNP units, as build/pnp_cells.txt lists them |
 | `make signoff` | runs `signoff run signoff/por.toml` |
+
+The detector's trip model and its sizing run in the same environment:
+
+    .venv/bin/python -m aberset.por.trip     # trip at every corner, 1:4 trip, sigma by part, brown-out levels
+    .venv/bin/python -m aberset.por.sizing   # chooses the detector's sizes and writes aberset/por/sizes.toml
+
+doc/trip_model.rst explains the model and gives its figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
 
 ## Tools
 
