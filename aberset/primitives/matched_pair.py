@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 from aberset.magic import Rect, Script
 from aberset.primitives.guard_ring import GuardRing
-from aberset.primitives.mos_row import DEVICES, Finger, Row, check_device, check_ring, number, with_dummies
+from aberset.primitives.mos_row import (DEVICES, Finger, Row, check_device, check_row, name_options, number,
+                                        with_dummies)
 from aberset.templates import render
 
 PORTS = ("da", "ga", "db", "gb", "s", "bulk")
@@ -22,6 +23,7 @@ class MatchedPair:
     l: float = 20.0
     fingers: int = 2
     dummies: int = 1
+    series: int = 1
     ring_gap: float = 0.5
     ring_width: float = 0.5
 
@@ -29,20 +31,12 @@ class MatchedPair:
         check_device(self.kind, self.w, self.l)
         if self.fingers < 2 or self.fingers % 2:
             raise ValueError(f"{self.fingers} fingers per device is not an even count of at least 2")
-        if self.dummies < 0:
-            raise ValueError(f"{self.dummies} dummies at each end is negative")
-        check_ring(self.ring_gap, self.ring_width)
+        check_row(self.dummies, self.series, self.ring_gap, self.ring_width)
 
     @property
     def name(self) -> str:
         name = f"matched_pair_{self.kind}_w{number(self.w)}_l{number(self.l)}_f{self.fingers}"
-        if self.dummies != 1:
-            name += f"_d{self.dummies}"
-        if self.ring_gap != 0.5:
-            name += f"_gap{number(self.ring_gap)}"
-        if self.ring_width != 0.5:
-            name += f"_ring{number(self.ring_width)}"
-        return name
+        return name + name_options(self.dummies, self.series, self.ring_gap, self.ring_width)
 
     @property
     def device(self) -> str:
@@ -56,7 +50,7 @@ class MatchedPair:
         counts = {"a": 0, "b": 0}
         active = []
         for role in self.order:
-            active.append(Finger(f"x{role}_{counts[role]}", role, f"d{role}", f"g{role}", "s"))
+            active.append(Finger(f"x{role}_{counts[role]}", role, f"d{role}", f"g{role}", "s", self.series))
             counts[role] += 1
         return with_dummies(active, self.dummies, "bulk")
 

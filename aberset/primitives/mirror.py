@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 from aberset.magic import Rect, Script
 from aberset.primitives.guard_ring import GuardRing
-from aberset.primitives.mos_row import DEVICES, Finger, Row, check_device, check_ring, number, with_dummies
+from aberset.primitives.mos_row import (DEVICES, Finger, Row, check_device, check_row, name_options, number,
+                                        with_dummies)
 from aberset.templates import render
 
 
@@ -32,6 +33,7 @@ class Mirror:
     inputs: int = 2
     outputs: tuple[int, ...] = (2,)
     dummies: int = 1
+    series: int = 1
     ring_gap: float = 0.5
     ring_width: float = 0.5
 
@@ -42,21 +44,13 @@ class Mirror:
             raise ValueError(f"{self.inputs} input fingers is under 1")
         if not self.outputs or min(self.outputs) < 1:
             raise ValueError(f"outputs {list(self.outputs)} must list at least one output of at least 1 finger")
-        if self.dummies < 0:
-            raise ValueError(f"{self.dummies} dummies at each end is negative")
-        check_ring(self.ring_gap, self.ring_width)
+        check_row(self.dummies, self.series, self.ring_gap, self.ring_width)
 
     @property
     def name(self) -> str:
         outputs = "_".join(str(count) for count in self.outputs)
         name = f"mirror_{self.kind}_w{number(self.w)}_l{number(self.l)}_i{self.inputs}_o{outputs}"
-        if self.dummies != 1:
-            name += f"_d{self.dummies}"
-        if self.ring_gap != 0.5:
-            name += f"_gap{number(self.ring_gap)}"
-        if self.ring_width != 0.5:
-            name += f"_ring{number(self.ring_width)}"
-        return name
+        return name + name_options(self.dummies, self.series, self.ring_gap, self.ring_width)
 
     @property
     def device(self) -> str:
@@ -78,7 +72,7 @@ class Mirror:
         active = []
         for device in interleave([self.inputs, *self.outputs]):
             role = roles[device]
-            active.append(Finger(f"x{role}_{counts[device]}", role, role, "in", "s"))
+            active.append(Finger(f"x{role}_{counts[device]}", role, role, "in", "s", self.series))
             counts[device] += 1
         return with_dummies(active, self.dummies, "bulk")
 

@@ -68,6 +68,28 @@ def check_ring(ring_gap: float, ring_width: float) -> None:
     GuardRing(Rect(0, 0, 1, 1), width=ring_width)
 
 
+def check_row(dummies: int, series: int, ring_gap: float, ring_width: float) -> None:
+    if dummies < 0:
+        raise ValueError(f"{dummies} dummies at each end is negative")
+    if series < 1:
+        raise ValueError(f"{series} gates in series is under 1")
+    check_ring(ring_gap, ring_width)
+
+
+def name_options(dummies: int, series: int, ring_gap: float, ring_width: float) -> str:
+    """End of a cell name for the values that differ from the defaults."""
+    name = ""
+    if series != 1:
+        name += f"_s{series}"
+    if dummies != 1:
+        name += f"_d{dummies}"
+    if ring_gap != 0.5:
+        name += f"_gap{number(ring_gap)}"
+    if ring_width != 0.5:
+        name += f"_ring{number(ring_width)}"
+    return name
+
+
 @dataclass(frozen=True)
 class Finger:
     name: str
@@ -75,6 +97,7 @@ class Finger:
     drain: str
     gate: str
     source: str
+    series: int = 1
 
     @property
     def dummy(self) -> bool:
@@ -83,6 +106,18 @@ class Finger:
     @property
     def diode(self) -> bool:
         return not self.dummy and self.drain == self.gate
+
+    def inner(self, index: int) -> str:
+        """Node between the gates index - 1 and index, counted from the drain."""
+        return f"{self.name.removeprefix('x')}_n{index}"
+
+    def devices(self) -> list["Finger"]:
+        """Kit instances of the finger, drain side first, each a gate of its own."""
+        if self.series == 1:
+            return [self]
+        nodes = [self.drain, *(self.inner(index) for index in range(1, self.series)), self.source]
+        return [Finger(f"{self.name}_{index}", self.role, nodes[index], self.gate, nodes[index + 1])
+                for index in range(self.series)]
 
 
 def dummy_finger(index: int, bulk: str) -> Finger:
@@ -109,6 +144,11 @@ class Row:
     @property
     def device(self) -> str:
         return DEVICES[self.kind]
+
+    @property
+    def devices(self) -> list[Finger]:
+        """Every kit instance in the row, left to right."""
+        return [device for finger in self.fingers for device in finger.devices()]
 
     @property
     def pitch(self) -> float:
@@ -138,12 +178,12 @@ class Row:
     @property
     def bottom_nets(self) -> list[str]:
         nets = set()
-        for finger in self.fingers:
-            if finger.dummy:
+        for device in self.devices:
+            if device.dummy:
                 continue
-            nets.add(finger.source)
-            if not finger.diode:
-                nets.add(finger.drain)
+            nets.add(device.source)
+            if not device.diode:
+                nets.add(device.drain)
         return [port for port in self.ports if port in nets]
 
     @property
@@ -163,7 +203,7 @@ class Row:
     def guard_ring(self) -> GuardRing:
         lowest = min(self.bottom_track(net) for net in self.bottom_nets) - TRACK_WIDTH / 2
         highest = max(self.top_track(net) for net in self.top_nets) + TRACK_WIDTH / 2
-        right = self.left(len(self.fingers) - 1) + self.diff_length
+        right = self.left(len(self.devices) - 1) + self.diff_length
         inner = Rect(-self.ring_gap, lowest - self.ring_gap, right + self.ring_gap, highest + self.ring_gap)
         # a p device sits in an n-well, so its ring is an n-tap
         ring_kind = "n" if self.kind == "p" else "p"
@@ -175,24 +215,25 @@ class Row:
         return Rect(outer.x0 - STUB, outer.y0, outer.x1, outer.y1)
 
     def active_span(self) -> tuple[float, float]:
-        active = [index for index, finger in enumerate(self.fingers) if not finger.dummy]
+        active = [index for index, device in enumerate(self.devices) if not device.dummy]
         return (self.drain_centre(active[0]) - STUB_WIDTH / 2,
                 self.source_centre(active[-1]) + STUB_WIDTH / 2)
 
     def script(self) -> Script:
         script = Script()
+        devices = self.devices
         ring = self.guard_ring
         inner, outer = ring.inner, ring.outer
         origin_x, origin_y = ORIGIN[self.kind]
         gate_bottom, gate_top = self.gate_strip
         half = STUB_WIDTH / 2
 
-        script.comment("Place fingers")
-        for index, finger in enumerate(self.fingers):
+        script.comment("Place gates")
+        for index, device in enumerate(devices):
             x, y = snap(self.left(index) - origin_x), snap(-origin_y)
             # gencell puts the instance's lower left corner on the box, which must exist first
             script.lines.append(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
-            script.lines.append(f"magic::gencell sky130::{self.device} {finger.name} "
+            script.lines.append(f"magic::gencell sky130::{self.device} {device.name} "
                                 f"w {self.w:g} l {self.l:g} {GENERATOR_OPTIONS}")
 
         if self.kind == "p":
@@ -200,8 +241,8 @@ class Row:
             script.paint("nwell", inner)
 
         script.comment("Tie dummies to the guard ring")
-        for index, finger in enumerate(self.fingers):
-            if not finger.dummy:
+        for index, device in enumerate(devices):
+            if not device.dummy:
                 continue
             for centre in (self.drain_centre(index), self.source_centre(index)):
                 script.paint("metal1", Rect(centre - half, inner.y0, centre + half, 0))
@@ -211,29 +252,41 @@ class Row:
         # The drain strip and the gate strip lie 0.05 um apart, so the join covers the corner
         # between them and leaves no notch
         script.comment("Join diode drains to their gates")
-        for index, finger in enumerate(self.fingers):
-            if finger.diode:
+        for index, device in enumerate(devices):
+            if device.diode:
                 left = self.left(index)
                 script.paint("metal1", Rect(left + STRIP[0], max(0, self.w - 0.2),
                                             left + GATE_STRIP_INSET + 0.14, gate_top))
 
-        script.comment("Drop sources and drains to their tracks")
-        for index, finger in enumerate(self.fingers):
-            if finger.dummy:
+        # The bar spans the 0.5 um diffusion gap between the source strip of one gate and the drain
+        # strip of the next, level with the strips, so it stays clear of both gate contacts
+        script.comment("Join gates in series")
+        for index, (device, following) in enumerate(zip(devices, devices[1:])):
+            if device.dummy or device.source != following.drain:
                 continue
-            ends = [(self.source_centre(index), finger.source)]
-            if not finger.diode:
-                ends.append((self.drain_centre(index), finger.drain))
+            right_strip = self.left(index) + self.diff_length - STRIP[1]
+            left_strip = self.left(index + 1) + STRIP[1]
+            script.paint("metal1", Rect(right_strip, 0, left_strip, self.w))
+
+        script.comment("Drop sources and drains to their tracks")
+        for index, device in enumerate(devices):
+            if device.dummy:
+                continue
+            ends = [(self.source_centre(index), device.source)]
+            if not device.diode:
+                ends.append((self.drain_centre(index), device.drain))
             for centre, net in ends:
+                if net not in self.ports:
+                    continue
                 track = self.bottom_track(net)
                 script.paint("metal1", Rect(centre - half, track - TRACK_WIDTH / 2, centre + half, 0))
                 script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
 
         script.comment("Lift gates to their tracks")
-        for index, finger in enumerate(self.fingers):
-            if finger.dummy:
+        for index, device in enumerate(devices):
+            if device.dummy:
                 continue
-            centre, track = self.gate_centre(index), self.top_track(finger.gate)
+            centre, track = self.gate_centre(index), self.top_track(device.gate)
             script.paint("metal1", Rect(centre - half, gate_bottom, centre + half, track + TRACK_WIDTH / 2))
             script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
 
