@@ -11,16 +11,20 @@ import time
 from pathlib import Path
 
 from aberset.magic import cell_script
-from aberset.primitives import MatchedPair, Mirror, PnpArray, ResistorArray
+from aberset.por import detector
+from aberset.primitives import PnpArray
+
+
+def listed_cells() -> list:
+    """The PNP array, then the detector's cells at the sizes of sizes.toml, each once."""
+    found = {}
+    for cell in [PnpArray(ratio=8, dummy_ring=True), *detector.cells()]:
+        found.setdefault(cell.name, cell)
+    return list(found.values())
+
 
 # cells that make build writes and signoff checks
-CELLS = [
-    PnpArray(ratio=8, dummy_ring=True),
-    PnpArray(ratio=8, dummy_ring=False),
-    ResistorArray(),
-    MatchedPair(kind="p", w=4, l=20, fingers=2),
-    Mirror(kind="n", w=2, l=20, inputs=2, outputs=[2]),
-]
+CELLS = listed_cells()
 
 MAGIC_TIMEOUT = 300
 

@@ -56,7 +56,7 @@ def test_build_rejects_unknown_cell(tmp_path):
 
 
 def test_build_fails_without_kit(tmp_path, monkeypatch):
-    result = subprocess.run([sys.executable, "-m", "aberset.build", "--out", str(tmp_path), "pnp_array_r8"],
+    result = subprocess.run([sys.executable, "-m", "aberset.build", "--out", str(tmp_path), "pnp_array_r8_dummy"],
                             cwd=ROOT, capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PDK_ROOT": str(tmp_path / "nokit")})
     print(result.stderr)
