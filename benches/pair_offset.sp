@@ -4,7 +4,7 @@ PMOS matched pair offset with both devices diode-connected at 0.6 uA
 vs s 0 2
 ia da 0 0.6u
 ib db 0 0.6u
-xdut da da db db s s matched_pair_p_w4_l20_f2
+xdut da da db db s s matched_pair_p_w4_l20_f2_s2
 
 .control
 op
