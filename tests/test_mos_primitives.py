@@ -12,7 +12,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from aberset.build import CELLS, build_cell
 from aberset.magic import snap
+from aberset.por import detector
+from aberset.por.sizes import load
 from aberset.primitives import MatchedPair, Mirror
 from aberset.primitives.mirror import interleave
 from aberset.primitives.mos_row import DEVICES, GATE_STRIP, GATE_STRIP_INSET, STRIP
@@ -24,6 +27,11 @@ NETLISTS = ROOT / "netlist"
 
 PAIR = MatchedPair(kind="p", w=4, l=20, fingers=2)
 MIRROR = Mirror(kind="n", w=2, l=20, inputs=2, outputs=[2])
+
+# the detector's cells, two gates in series in every finger, which the benches measure
+SIZES = load()
+STACKED_PAIR = detector.diode_pair(SIZES)
+STACKED_MIRROR = detector.mirror(SIZES)
 
 # ngspice's default tolerances
 RELTOL = 1e-3
@@ -42,6 +50,10 @@ def roles(cell):
     return [finger.role for finger in cell.units()]
 
 
+def gate_roles(cell):
+    return [device.role for device in cell.row.devices]
+
+
 def spec_row(name):
     config = tomllib.loads((ROOT / "signoff" / "por.toml").read_text())
     return [row for row in config["spec"] if row["name"] == name][0]
@@ -49,7 +61,7 @@ def spec_row(name):
 
 # Netlists
 
-@pytest.mark.parametrize("cell", [PAIR, MIRROR], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [PAIR, MIRROR, STACKED_PAIR, STACKED_MIRROR], ids=lambda cell: cell.name)
 def test_netlist_names_its_generator(cell):
     first = cell.spice().splitlines()[0]
     print(first)
@@ -59,10 +71,23 @@ def test_netlist_names_its_generator(cell):
 
 def test_cell_names():
     names = [PAIR.name, MIRROR.name, MatchedPair(kind="n", w=0.42, l=0.5, fingers=4, dummies=2).name,
-             Mirror(kind="p", w=1.5, l=8, inputs=1, outputs=[2, 1]).name]
+             Mirror(kind="p", w=1.5, l=8, inputs=1, outputs=[2, 1]).name,
+             MatchedPair(series=2).name, Mirror(outputs=[2, 2], series=2).name,
+             Mirror(kind="p", w=1.5, l=8, inputs=1, outputs=[2, 1], series=3, dummies=2, ring_gap=0.6).name,
+             MatchedPair(series=1).name]
     print(names)
     assert names == ["matched_pair_p_w4_l20_f2", "mirror_n_w2_l20_i2_o2",
-                     "matched_pair_n_w0p42_l0p5_f4_d2", "mirror_p_w1p5_l8_i1_o2_1"]
+                     "matched_pair_n_w0p42_l0p5_f4_d2", "mirror_p_w1p5_l8_i1_o2_1",
+                     "matched_pair_p_w4_l20_f2_s2", "mirror_n_w2_l20_i2_o2_2_s2",
+                     "mirror_p_w1p5_l8_i1_o2_1_s3_d2_gap0p6", "matched_pair_p_w4_l20_f2"]
+
+
+def test_detector_cells_are_built():
+    built = [cell.name for cell in CELLS]
+    print(built)
+    assert built == ["pnp_array_r8_dummy", "resistor_array_w1p41_l10_r8_r19", "matched_pair_p_w4_l20_f2_s2",
+                     "mirror_n_w2_l20_i2_o2_2_s2"]
+    assert STACKED_PAIR.name in built and STACKED_MIRROR.name in built
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
@@ -99,7 +124,8 @@ def test_mirror_instances(inputs, outputs):
         assert row[5:] == [DEVICES["n"], "w=2", "l=20"]
 
 
-@pytest.mark.parametrize("cell", [PAIR, MIRROR, MatchedPair(fingers=4), Mirror(outputs=[2, 1])],
+@pytest.mark.parametrize("cell", [PAIR, MIRROR, MatchedPair(fingers=4), Mirror(outputs=[2, 1]), STACKED_PAIR,
+                                  STACKED_MIRROR, Mirror(series=3)],
                          ids=lambda cell: cell.name)
 def test_no_multiplier(cell):
     netlist = cell.spice()
@@ -110,6 +136,67 @@ def test_ports():
     assert header(PAIR.spice())[2:] == ["da", "ga", "db", "gb", "s", "bulk"]
     assert header(MIRROR.spice())[2:] == ["in", "out", "s", "bulk"]
     assert header(Mirror(outputs=[2, 1]).spice())[2:] == ["in", "out0", "out1", "s", "bulk"]
+    assert header(STACKED_PAIR.spice())[2:] == ["da", "ga", "db", "gb", "s", "bulk"]
+    assert header(STACKED_MIRROR.spice())[2:] == ["in", "out0", "out1", "s", "bulk"]
+
+
+# Gates in series
+
+def stacks(netlist):
+    """Instances of each finger, keyed by the finger's name."""
+    found = {}
+    for row in instances(netlist):
+        if row[0].startswith("xdummy"):
+            continue
+        finger = row[0].rsplit("_", 1)[0]
+        found.setdefault(finger, []).append(row)
+    return found
+
+
+@pytest.mark.parametrize("cell", [STACKED_PAIR, STACKED_MIRROR, MatchedPair(kind="n", fingers=4, series=3),
+                                  Mirror(kind="p", inputs=1, outputs=[2, 1], series=3)],
+                         ids=lambda cell: cell.name)
+def test_series_instances(cell):
+    netlist = cell.spice()
+    rows = instances(netlist)
+    ports = header(netlist)[2:]
+    fingers = [finger for finger in cell.units() if not finger.dummy]
+    print(cell.name, len(rows), "instances,", len(fingers), "fingers of", cell.series, "gates")
+    assert len(rows) == len(fingers) * cell.series + 2 * cell.dummies
+    for row in rows:
+        assert row[5:] == [cell.device, f"w={cell.w:g}", f"l={cell.l:g}"]
+    nets = [net for row in rows for net in row[1:5]]
+
+    # Expect each finger to run from its drain to its source through inner nodes of its own
+    found = stacks(netlist)
+    assert sorted(found) == sorted(finger.name for finger in fingers)
+    for finger in fingers:
+        chain = found[finger.name]
+        assert [row[0] for row in chain] == [f"{finger.name}_{index}" for index in range(cell.series)]
+        assert chain[0][1] == finger.drain and chain[-1][3] == finger.source
+        assert all(row[2] == finger.gate and row[4] == "bulk" for row in chain)
+        for upper, lower in zip(chain, chain[1:]):
+            inner = upper[3]
+            assert inner == lower[1]
+            assert inner not in ports
+            assert nets.count(inner) == 2, f"{inner} reaches more than two gates"
+
+
+def test_series_drain_side_first():
+    finger = STACKED_MIRROR.units()[1]
+    devices = finger.devices()
+    print([(device.name, device.drain, device.gate, device.source) for device in devices])
+    assert [(device.name, device.drain, device.gate, device.source) for device in devices] == [
+        ("xin_0_0", "in", "in", "in_0_n1"), ("xin_0_1", "in_0_n1", "in", "s")]
+    assert devices[0].diode and not devices[1].diode
+
+
+@pytest.mark.parametrize("cell", [MatchedPair(), Mirror(), MatchedPair(series=1)], ids=lambda cell: cell.name)
+def test_single_gate_fingers_unchanged(cell):
+    rows = instances(cell.spice())
+    print(cell.name, [row[0] for row in rows])
+    assert [row[0] for row in rows] == [finger.name for finger in cell.units()]
+    assert "_n1" not in cell.spice()
 
 
 # Finger order
@@ -122,14 +209,25 @@ def test_pair_order():
     assert roles(four) == ["dummy"] + list("abbaabba") + ["dummy"]
 
 
+@pytest.mark.parametrize("series", [1, 2, 3])
 @pytest.mark.parametrize("fingers", [2, 4, 6, 8])
-def test_pair_common_centroid(fingers):
-    order = roles(MatchedPair(fingers=fingers))
+def test_pair_common_centroid(fingers, series):
+    # Count places by gate, so that a stacked finger weighs as much as its gates
+    order = gate_roles(MatchedPair(fingers=fingers, series=series))
     places = {role: [index for index, name in enumerate(order) if name == role] for role in ("a", "b")}
     centroids = {role: sum(found) / len(found) for role, found in places.items()}
-    print(fingers, centroids)
-    assert len(places["a"]) == len(places["b"]) == fingers
+    print(fingers, series, centroids)
+    assert len(places["a"]) == len(places["b"]) == fingers * series
     assert centroids["a"] == centroids["b"] == (len(order) - 1) / 2
+
+
+def test_series_keeps_whole_fingers_in_order():
+    print(gate_roles(STACKED_PAIR))
+    assert gate_roles(STACKED_PAIR) == ["dummy"] + [role for role in "abba" for _ in range(2)] + ["dummy"]
+    print(gate_roles(STACKED_MIRROR))
+    assert roles(STACKED_MIRROR) == ["dummy", "in", "out0", "out1", "in", "out0", "out1", "dummy"]
+    assert gate_roles(STACKED_MIRROR) == (["dummy"] + [role for role in roles(STACKED_MIRROR)[1:-1]
+                                                       for _ in range(2)] + ["dummy"])
 
 
 def test_mirror_alternates():
@@ -153,7 +251,8 @@ def test_interleave_spreads_devices(counts, expected):
     assert [order.count(device) for device in range(len(counts))] == counts
 
 
-@pytest.mark.parametrize("cell", [PAIR, MIRROR, MatchedPair(dummies=2), Mirror(dummies=3)],
+@pytest.mark.parametrize("cell", [PAIR, MIRROR, MatchedPair(dummies=2), Mirror(dummies=3), STACKED_MIRROR,
+                                  MatchedPair(dummies=2, series=2)],
                          ids=lambda cell: cell.name)
 def test_dummies_at_both_ends(cell):
     fingers = cell.units()
@@ -164,6 +263,8 @@ def test_dummies_at_both_ends(cell):
     assert not any(finger.dummy for finger in fingers[count:len(fingers) - count])
     for finger in ends:
         assert (finger.drain, finger.gate, finger.source) == ("bulk", "bulk", "bulk")
+        # a dummy stands for one gate, whatever the series count
+        assert finger.devices() == [finger]
 
 
 # Parameters
@@ -186,9 +287,14 @@ def test_dummies_at_both_ends(cell):
     lambda: Mirror(outputs=[]),
     lambda: Mirror(outputs=[2, 0]),
     lambda: Mirror(ring_gap=0.35),
+    lambda: MatchedPair(series=0),
+    lambda: MatchedPair(series=-1),
+    lambda: Mirror(series=0),
+    lambda: Mirror(series=-2),
 ], ids=["pair_odd", "pair_zero", "pair_l20p5", "pair_l30", "pair_l0p45", "pair_w0p41", "pair_kind_x",
         "pair_dummies", "pair_gap", "pair_ring", "mirror_kind_x", "mirror_l20p5", "mirror_w0p41",
-        "mirror_no_input", "mirror_no_output", "mirror_empty_output", "mirror_gap"])
+        "mirror_no_input", "mirror_no_output", "mirror_empty_output", "mirror_gap", "pair_series_0",
+        "pair_series_negative", "mirror_series_0", "mirror_series_negative"])
 def test_out_of_range_refused(make):
     with pytest.raises(ValueError) as error:
         make()
@@ -197,7 +303,7 @@ def test_out_of_range_refused(make):
 
 def test_edges_of_range_accepted():
     for cell in (MatchedPair(l=20), MatchedPair(l=0.5), MatchedPair(w=0.42), MatchedPair(ring_gap=0.4),
-                 Mirror(l=20, w=0.42), Mirror(dummies=0)):
+                 Mirror(l=20, w=0.42), Mirror(dummies=0), MatchedPair(series=1), Mirror(series=1)):
         print(cell.name)
 
 
@@ -213,7 +319,8 @@ def region(rects):
 
 
 @pytest.mark.parametrize("cell", [PAIR, MIRROR, MatchedPair(kind="n", w=0.42, l=0.5, fingers=4),
-                                  Mirror(kind="p", w=1.5, l=7.3, outputs=[2, 1])],
+                                  Mirror(kind="p", w=1.5, l=7.3, outputs=[2, 1]), STACKED_PAIR,
+                                  Mirror(kind="p", w=1.5, l=7.3, outputs=[2, 1], series=3)],
                          ids=lambda cell: cell.name)
 def test_tcl_on_grid(cell):
     tcl = cell.magic_tcl()
@@ -223,7 +330,7 @@ def test_tcl_on_grid(cell):
     assert all(snap(value) == value for value in values)
 
 
-@pytest.mark.parametrize("cell", [PAIR, MIRROR], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [PAIR, MIRROR, STACKED_PAIR, STACKED_MIRROR], ids=lambda cell: cell.name)
 def test_tcl_places_every_finger(cell):
     tcl = cell.magic_tcl()
     placed = re.findall(r"magic::gencell sky130::(\S+) (\S+) (.*)", tcl)
@@ -233,6 +340,40 @@ def test_tcl_places_every_finger(cell):
         assert options == f"w {cell.w:g} l {cell.l:g} nf 1 guard 0 topc 1 botc 0"
     for port in header(cell.spice())[2:]:
         assert f"label {port} " in tcl
+
+
+def series_bars(cell):
+    """metal1 shapes that span the diffusion gap from one gate's source strip to the next gate's drain strip."""
+    row = cell.row
+    bars = []
+    for box in painted(cell.magic_tcl(), "metal1"):
+        for index in range(len(row.devices) - 1):
+            gap = (row.left(index) + row.diff_length, row.left(index + 1))
+            if box[0] <= gap[0] and box[2] >= gap[1] and box[1] >= 0 and box[3] <= cell.w:
+                bars.append(index)
+    return bars
+
+
+@pytest.mark.parametrize("cell", [STACKED_PAIR, STACKED_MIRROR, MatchedPair(series=3), PAIR, MIRROR],
+                         ids=lambda cell: cell.name)
+def test_series_bars_join_only_stacked_gates(cell):
+    devices = cell.row.devices
+    expected = [index for index in range(len(devices) - 1)
+                if not devices[index].dummy and devices[index].source == devices[index + 1].drain]
+    print(cell.name, "bars after gates", series_bars(cell))
+    assert series_bars(cell) == expected
+    fingers = [finger for finger in cell.units() if not finger.dummy]
+    assert len(expected) == len(fingers) * (cell.series - 1)
+
+
+@pytest.mark.parametrize("cell", [STACKED_PAIR, STACKED_MIRROR], ids=lambda cell: cell.name)
+def test_inner_nodes_reach_no_track(cell):
+    row = cell.row
+    inner = {device.source for device in row.devices if not device.dummy and device.source not in row.ports}
+    print(cell.name, sorted(inner))
+    assert inner
+    assert not inner & set(row.bottom_nets) and not inner & set(row.top_nets)
+    assert row.bottom_nets == [port for port in row.ports if port in ("da", "db", "out0", "out1", "s")]
 
 
 def test_p_ring_is_ntap_in_its_nwell():
@@ -256,10 +397,10 @@ def test_n_ring_is_ptap_without_well():
     assert not painted(tcl, "nwell") and not painted(tcl, "mvntap") and not painted(tcl, "ptap")
 
 
-@pytest.mark.parametrize("cell", [PAIR, MIRROR], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [PAIR, MIRROR, STACKED_PAIR, STACKED_MIRROR], ids=lambda cell: cell.name)
 def test_ring_keeps_its_gap(cell):
     row, ring = cell.row, cell.guard_ring
-    right = row.left(len(cell.units()) - 1) + row.diff_length
+    right = row.left(len(row.devices) - 1) + row.diff_length
     print(cell.name, ring.inner)
     assert ring.inner.x0 == pytest.approx(-0.5)
     assert ring.inner.x1 - right == pytest.approx(0.5)
@@ -269,11 +410,10 @@ def test_ring_keeps_its_gap(cell):
 # Built layout
 
 def built(cell, folder):
+    # Build in this process, because the single-gate cells are not on the build's list
     assert shutil.which("magic"), "magic is not on PATH, so the cell cannot be built"
-    result = subprocess.run([sys.executable, "-m", "aberset.build", "--out", str(folder), cell.name],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0
+    print(f"building {cell.name} in {folder}")
+    build_cell(cell, folder)
     layout = db.Layout()
     layout.read(str(folder / "gds" / f"{cell.name}.gds"))
     return layout
@@ -286,13 +426,13 @@ def shapes(layout, layer):
     return found
 
 
-@pytest.mark.parametrize("cell", [PAIR, MIRROR], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [PAIR, MIRROR, STACKED_PAIR, STACKED_MIRROR], ids=lambda cell: cell.name)
 def test_built_layout_matches_the_row(cell, tmp_path):
     layout = built(cell, tmp_path)
     row = cell.row
-    count = len(cell.units())
+    count = len(row.devices)
 
-    # Expect one diffusion per finger where the row puts it
+    # Expect one diffusion per gate where the row puts it
     diffusion = sorted((box.bbox() for box in shapes(layout, (65, 20)).each()), key=lambda box: box.left)
     expected = [db.Box(round(row.left(index) * 1000), 0, round((row.left(index) + row.diff_length) * 1000),
                        round(cell.w * 1000)) for index in range(count)]
@@ -308,7 +448,13 @@ def test_built_layout_matches_the_row(cell, tmp_path):
                   (left + row.diff_length - STRIP[1], 0, left + row.diff_length - STRIP[0], cell.w),
                   (left + GATE_STRIP_INSET, cell.w + bottom, left + row.diff_length - GATE_STRIP_INSET,
                    cell.w + top)]
-        assert (region(strips) - metal1).is_empty(), f"finger {index} misses its metal1 strips"
+        assert (region(strips) - metal1).is_empty(), f"gate {index} misses its metal1 strips"
+
+    # Expect metal1 across the gap between the gates of each stacked finger, and none elsewhere
+    for index in range(count - 1):
+        gap = region([(row.left(index) + row.diff_length, 0, row.left(index + 1), cell.w)])
+        bridged = (gap - metal1).is_empty()
+        assert bridged == (index in series_bars(cell)), f"gap after gate {index} bridged: {bridged}"
 
     texts = set()
     for index in layout.layer_indexes():
@@ -336,11 +482,11 @@ def spiceinit(folder, kit=False):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(folder, deck, before=(), after=(), probes=(), kit=False):
+def run_deck(folder, deck, before=(), after=(), probes=(), kit=False, text=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     spiceinit(folder, kit)
-    lines = (BENCHES / deck).read_text().splitlines()
+    lines = (text or (BENCHES / deck).read_text()).splitlines()
     end, op = lines.index(".end"), lines.index("op") + 1
     lines = lines[:1] + list(before) + lines[1:op] + list(probes) + lines[op:end] + list(after) + lines[end:]
     path = folder / deck
@@ -362,7 +508,7 @@ def standin(name, **values):
 def mirror_ratio(folder, **values):
     result, figures = run_deck(folder, "mirror_ratio.sp", after=[standin("mirror", **values)])
     assert result.returncode == 0
-    return float(figures["ratio"])
+    return float(figures["ratio"]), float(figures["ratio_sense"])
 
 
 def pair_offset(folder, **values):
@@ -372,30 +518,49 @@ def pair_offset(folder, **values):
 
 
 def test_mirror_hand_value(tmp_path):
-    # Output at 1.25 V and input at 0.9 V with 0.1 per volt of output conductance gives 1 + 0.1 * 0.35
-    assert mirror_ratio(tmp_path, standin_ratio=1.0, standin_lambda=0.1) == pytest.approx(1.035, abs=1e-6)
+    # Outputs at 1.1 V and input at 0.9 V with 0.1 per volt of output conductance give 1 + 0.1 * 0.2
+    ratio, sense = mirror_ratio(tmp_path, standin_ratio=1.0, standin_sense=1.0, standin_lambda=0.1)
+    assert ratio == pytest.approx(1.02, abs=1e-6)
+    assert sense == pytest.approx(1.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("out0, out1", [(1.0, 0.5), (0.5, 1.0)])
+def test_mirror_outputs_kept_apart(tmp_path, out0, out1):
+    ratio, sense = mirror_ratio(tmp_path, standin_ratio=out0, standin_sense=out1)
+    print(f"ratio {ratio:.4f}, ratio_sense {sense:.4f}")
+    assert ratio == pytest.approx(out0, abs=1e-6)
+    assert sense == pytest.approx(out1, abs=1e-6)
 
 
 def test_mirror_lost_fingers_leave_the_row(tmp_path):
     row = spec_row("mirror_ratio")
-    for ratio in (0.5, 2.0):
-        measured = mirror_ratio(tmp_path, standin_ratio=ratio)
-        assert measured == pytest.approx(ratio, abs=1e-6)
-        assert not row["min"] <= measured <= row["max"]
+    for value in (0.5, 2.0):
+        ratio, _ = mirror_ratio(tmp_path, standin_ratio=value)
+        assert ratio == pytest.approx(value, abs=1e-6)
+        assert not row["min"] <= ratio <= row["max"]
 
 
 def test_mirror_reversed_output_is_negative(tmp_path):
-    assert mirror_ratio(tmp_path, standin_ratio=-1.0) == pytest.approx(-1.0, abs=1e-6)
+    ratio, sense = mirror_ratio(tmp_path, standin_ratio=-1.0, standin_sense=-1.0)
+    assert ratio == pytest.approx(-1.0, abs=1e-6)
+    assert sense == pytest.approx(-1.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("limit, offset, inside", [("min", -0.001, False), ("min", 0.001, True),
                                                    ("max", -0.001, True), ("max", 0.001, False)])
 def test_mirror_row_limits(tmp_path, limit, offset, inside):
     row = spec_row("mirror_ratio")
-    measured = mirror_ratio(tmp_path, standin_ratio=row[limit] + offset)
-    print(f"ratio {measured:.4f} against {row['min']} to {row['max']}")
-    assert measured == pytest.approx(row[limit] + offset, abs=1e-6)
-    assert (row["min"] <= measured <= row["max"]) is inside
+    ratio, _ = mirror_ratio(tmp_path, standin_ratio=row[limit] + offset)
+    print(f"ratio {ratio:.4f} against {row['min']} to {row['max']}")
+    assert ratio == pytest.approx(row[limit] + offset, abs=1e-6)
+    assert (row["min"] <= ratio <= row["max"]) is inside
+
+
+def test_mirror_garbled_standin_gives_no_figure(tmp_path):
+    # A subcircuit with one port too few no longer matches the bench's instance
+    garbled = standin("mirror").replace("in out0 out1 s bulk", "in out0 s bulk")
+    result, figures = run_deck(tmp_path, "mirror_ratio.sp", after=[garbled])
+    assert "ratio" not in figures and "ratio_sense" not in figures
 
 
 def square_law_gain(vsg, current=0.6e-6, vt=0.8):
@@ -435,7 +600,8 @@ def test_pair_row_limits(tmp_path, limit, offset, inside):
     assert (row["min"] <= dvsg <= row["max"]) is inside
 
 
-@pytest.mark.parametrize("deck, figure", [("mirror_ratio.sp", "ratio"), ("pair_offset.sp", "dvsg")])
+@pytest.mark.parametrize("deck, figure", [("mirror_ratio.sp", "ratio"), ("mirror_ratio.sp", "ratio_sense"),
+                                          ("pair_offset.sp", "dvsg")])
 def test_missing_cell_gives_no_figure(tmp_path, deck, figure):
     result, figures = run_deck(tmp_path, deck)
     assert figure not in figures
@@ -467,35 +633,85 @@ def probe(figures, finger, value, cell):
     return float(figures[f"@m.xdut.{finger}.m{DEVICES[cell.kind]}[{value}]"])
 
 
-def test_mirror_ratio_against_output_conductance(tmp_path):
-    probes = ["print v(in)"] + operating_point(MIRROR, ["xin_0", "xout_0"], ["id", "gds"])
-    figures = kit_run(tmp_path, "mirror_ratio.sp", MIRROR, probes)
-    ratio, vin = float(figures["ratio"]), float(figures["v(in)"])
+def stack_output_conductance(top, bottom):
+    """Drain conductance of two gates in series with their gate held: the top device's gds,
+    degenerated by the bottom device's gds."""
+    pull = top["gm"] + top["gmbs"] + top["gds"]
+    return top["gds"] * bottom["gds"] / (bottom["gds"] + pull)
 
-    # Each finger carries half of the 0.6 uA, and the output fingers gain exp of the drain step
-    # times the mean of gds / id at the two ends
-    current_in = probe(figures, "xin_0", "id", MIRROR)
-    assert current_in == pytest.approx(0.3e-6, rel=1e-3)
-    slope_in = probe(figures, "xin_0", "gds", MIRROR) / current_in
-    slope_out = probe(figures, "xout_0", "gds", MIRROR) / probe(figures, "xout_0", "id", MIRROR)
-    hand = math.exp((1.25 - vin) * (slope_in + slope_out) / 2)
-    print(f"vin {vin:.4f} V, gds/id {slope_in:.5f} and {slope_out:.5f} per V, hand {hand:.6f}, bench {ratio:.6f}")
-    assert 1.0005 < hand < 1.01
-    assert ratio == pytest.approx(hand, abs=1e-4)
+
+def stack_diode_conductance(top, bottom):
+    """Conductance of two gates in series with the gate on the drain."""
+    pull = top["gm"] + top["gmbs"] + top["gds"]
+    return (bottom["gds"] * (top["gm"] + top["gds"]) + pull * bottom["gm"]) / (bottom["gds"] + pull)
+
+
+def small_signal(figures, cell, device):
+    return {value: abs(probe(figures, device, value, cell)) for value in ("id", "gm", "gds", "gmbs")}
+
+
+def test_mirror_ratio_against_output_conductance(tmp_path):
+    cell = STACKED_MIRROR
+    stacks = {"in": ("xin_0_0", "xin_0_1"), "out0": ("xout0_0_0", "xout0_0_1"), "out1": ("xout1_0_0", "xout1_0_1")}
+    names = [name for pair in stacks.values() for name in pair]
+    probes = ["print v(in)"] + operating_point(cell, names, ["id", "gm", "gds", "gmbs"])
+    figures = kit_run(tmp_path, "mirror_ratio.sp", cell, probes)
+    ratio, sense, vin = float(figures["ratio"]), float(figures["ratio_sense"]), float(figures["v(in)"])
+
+    # Each input finger carries half of the 0.6 uA
+    points = {role: [small_signal(figures, cell, name) for name in pair] for role, pair in stacks.items()}
+    assert points["in"][0]["id"] == pytest.approx(0.3e-6, rel=1e-3)
+    assert points["in"][1]["id"] == pytest.approx(0.3e-6, rel=1e-3)
+
+    # Each output gains exp of the drain step times the mean of the stack's g / id at both ends
+    slopes = {role: stack_output_conductance(*pair) / pair[0]["id"] for role, pair in points.items()}
+    hand = {role: math.exp((1.1 - vin) * (slopes["in"] + slopes[role]) / 2) for role in ("out0", "out1")}
+    print(f"vin {vin:.4f} V, g/id {slopes['in']:.5f}, {slopes['out0']:.5f} and {slopes['out1']:.5f} per V, "
+          f"hand {hand['out0']:.6f} and {hand['out1']:.6f}, bench {ratio:.6f} and {sense:.6f}")
+    assert 1.1 < vin < 1.25
+    assert 1e-4 < 1 - hand["out0"] < 1e-3
+    assert ratio == pytest.approx(hand["out0"], abs=3e-5)
+    assert sense == pytest.approx(hand["out1"], abs=3e-5)
 
 
 def test_pair_dvsg_within_convergence(tmp_path):
-    probes = operating_point(PAIR, ["xa_0", "xa_1", "xb_0", "xb_1"], ["id", "gm"])
-    figures = kit_run(tmp_path, "pair_offset.sp", PAIR, probes)
+    cell = STACKED_PAIR
+    names = [f"x{role}_{finger}_{gate}" for role in "ab" for finger in range(2) for gate in range(2)]
+    probes = operating_point(cell, names, ["id", "gm", "gds", "gmbs"])
+    figures = kit_run(tmp_path, "pair_offset.sp", cell, probes)
     dvsg, vsg = float(figures["dvsg"]), float(figures["vsg"])
-    for finger in ("xa_0", "xa_1", "xb_0", "xb_1"):
-        assert abs(probe(figures, finger, "id", PAIR)) == pytest.approx(0.3e-6, rel=1e-3)
+    for name in names:
+        assert abs(probe(figures, name, "id", cell)) == pytest.approx(0.3e-6, rel=1e-3)
 
     # Identical devices at identical currents differ only by what ngspice leaves unconverged,
-    # at most reltol of the current plus abstol in each branch, over the branch's gm
-    gm = sum(abs(probe(figures, finger, "gm", PAIR)) for finger in ("xa_0", "xa_1"))
-    bound = 2 * (RELTOL * 0.6e-6 + ABSTOL) / gm
-    print(f"dvsg {dvsg:.3e} V, vsg {vsg:.4f} V, gm {gm * 1e6:.3f} uS, bound {bound * 1000:.3f} mV")
+    # at most reltol of the current plus abstol in each branch, over the conductance of A's stacks
+    conductance = sum(stack_diode_conductance(small_signal(figures, cell, f"xa_{finger}_0"),
+                                              small_signal(figures, cell, f"xa_{finger}_1")) for finger in range(2))
+    bound = 2 * (RELTOL * 0.6e-6 + ABSTOL) / conductance
+    print(f"dvsg {dvsg:.3e} V, vsg {vsg:.4f} V, conductance {conductance * 1e6:.3f} uS, bound {bound * 1000:.3f} mV")
     assert bound < 1e-3
     assert abs(dvsg) <= bound
     assert 0.8 < vsg < 2.0
+
+
+def test_pair_stack_conductance_against_a_current_step(tmp_path):
+    # 0.1 % more current into A moves its VSG by the step over the stacks' conductance
+    cell = STACKED_PAIR
+    names = [f"xa_{finger}_{gate}" for finger in range(2) for gate in range(2)]
+    probes = operating_point(cell, names, ["id", "gm", "gds", "gmbs"])
+    figures = kit_run(tmp_path, "pair_offset.sp", cell, probes)
+    conductance = sum(stack_diode_conductance(small_signal(figures, cell, f"xa_{finger}_0"),
+                                              small_signal(figures, cell, f"xa_{finger}_1")) for finger in range(2))
+    netlist = (NETLISTS / f"{cell.name}.spice").read_text()
+    before = [f".lib {kit_library()} tt", ".temp 27", netlist]
+    deck = (BENCHES / "pair_offset.sp").read_text()
+    assert "ia da 0 0.6u" in deck
+    stepped = tmp_path / "stepped"
+    stepped.mkdir()
+    result, moved = run_deck(stepped, "pair_offset.sp", before=before, kit=True,
+                             text=deck.replace("ia da 0 0.6u", "ia da 0 0.6006u"))
+    assert result.returncode == 0
+    step = float(moved["dvsg"]) - float(figures["dvsg"])
+    hand = 0.6e-9 / conductance
+    print(f"conductance {conductance * 1e6:.4f} uS, hand {hand * 1e3:.4f} mV, bench {step * 1e3:.4f} mV")
+    assert step == pytest.approx(hand, rel=0.02)

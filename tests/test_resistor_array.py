@@ -5,11 +5,14 @@ import re
 import shutil
 import subprocess
 import tomllib
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 from aberset.magic import snap
+from aberset.por import detector
+from aberset.por.sizes import SIZES, load
 from aberset.primitives import ResistorArray
 from aberset.primitives.resistor_array import DEVICES, PAD_METAL
 
@@ -17,6 +20,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "res_ratio.sp"
 STANDIN = ROOT / "tests" / "cases" / "benches" / "res_standin.spice"
 CELL = ResistorArray().name
+
+# R1 and R2 of the detector, which the bench measures
+BUILT = detector.resistor_array(load())
+UNITS = Fraction(BUILT.r2_units, BUILT.r1_units)
 
 SHAPES = [(3, 8), (8, 3), (1, 1), (2, 2), (1, 6), (6, 1), (4, 8), (3, 4), (5, 5), (1, 32), (32, 1)]
 
@@ -237,24 +244,35 @@ def run_deck(tmp_path, extra):
 
 def run_standin(tmp_path, r1, r2):
     standin = STANDIN.read_text()
-    standin = standin.replace("standin_r1 = 90000", f"standin_r1 = {r1!r}")
-    standin = standin.replace("standin_r2 = 240000", f"standin_r2 = {r2!r}")
+    for name, value in (("standin_r1", r1), ("standin_r2", r2)):
+        standin, found = re.subn(rf"{name} = \S+", f"{name} = {value!r}", standin)
+        assert found == 1, name
     code, figures = run_deck(tmp_path, [standin])
     assert code == 0
     return figures
 
 
+def test_deck_divides_by_the_sized_counts():
+    # Read the unit count ratio that the deck divides by
+    found = re.findall(r"^let ratio = \(r2 / r1\) / \((\d+) / (\d+)\)$", DECK.read_text(), re.MULTILINE)
+    sizes = tomllib.loads(SIZES.read_text())["resistors"]
+    print(f"deck {found}, {SIZES.name}: R1 {sizes['r1_units']}, R2 {sizes['r2_units']} units")
+    assert len(found) == 1, "the deck's ratio line no longer reads as (r2 / r1) / (R2 / R1)"
+    assert Fraction(int(found[0][0]), int(found[0][1])) == Fraction(sizes["r2_units"], sizes["r1_units"])
+    assert (BUILT.r1_units, BUILT.r2_units) == (sizes["r1_units"], sizes["r2_units"])
+
+
 def test_hand_value(tmp_path):
-    # 30 k in R1 and 120 k in R2 is 4 to 1, which is 1.5 times the 8 to 3 of the units
+    # 30 k in R1 and 120 k in R2 is 4 to 1, which is 32/19 of the 19 to 8 of the units
     figures = run_standin(tmp_path, 30e3, 120e3)
     assert figures["r1"] == pytest.approx(30e3, rel=1e-6)
     assert figures["r2"] == pytest.approx(120e3, rel=1e-6)
-    assert figures["ratio"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(32 / 19, rel=1e-6)
 
 
 def test_swapped_resistors(tmp_path):
     figures = run_standin(tmp_path, 120e3, 30e3)
-    assert figures["ratio"] == pytest.approx(3 / 32, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(2 / 19, rel=1e-6)
 
 
 @pytest.mark.parametrize("side, scale, inside", [
@@ -264,18 +282,18 @@ def test_swapped_resistors(tmp_path):
 def test_row_limits(tmp_path, side, scale, inside):
     row = ratio_row()
     target = row[side] * scale
-    figures = run_standin(tmp_path, 90e3, 240e3 * target)
+    figures = run_standin(tmp_path, 80e3, 190e3 * target)
     print(f"ratio {figures['ratio']:.6f} against {row['min']} to {row['max']}")
     assert figures["ratio"] == pytest.approx(target, rel=1e-6)
     assert (row["min"] <= figures["ratio"] <= row["max"]) == inside
 
 
-@pytest.mark.parametrize("r1_units, r2_units", [(2, 8), (4, 8), (3, 7), (3, 9)])
+@pytest.mark.parametrize("r1_units, r2_units", [(7, 19), (9, 19), (8, 18), (8, 20)])
 def test_unit_lost_or_added_leaves_the_row(tmp_path, r1_units, r2_units):
     row = ratio_row()
-    figures = run_standin(tmp_path, 30e3 * r1_units, 30e3 * r2_units)
+    figures = run_standin(tmp_path, 10e3 * r1_units, 10e3 * r2_units)
     print(r1_units, r2_units, figures["ratio"])
-    assert figures["ratio"] == pytest.approx((r2_units / r1_units) / (8 / 3), rel=1e-6)
+    assert figures["ratio"] == pytest.approx(Fraction(r2_units, r1_units) / UNITS, rel=1e-6)
     assert not row["min"] <= figures["ratio"] <= row["max"]
 
 
@@ -310,15 +328,15 @@ def test_r1_against_hand_calculation(tmp_path):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     if not (pdk / "sky130.lib.spice").is_file():
         pytest.fail(f"no sky130A model library under {pdk}")
-    extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    layout = ROOT / "build" / "gds" / f"{CELL}.gds"
+    extracted = ROOT / "build" / "extracted" / f"{BUILT.name}.spice"
+    layout = ROOT / "build" / "gds" / f"{BUILT.name}.gds"
     if not extracted.is_file() or not layout.is_file() or extracted.stat().st_mtime < layout.stat().st_mtime:
         pytest.fail(f"{extracted} is missing or older than the layout; run make build, then "
-                    f"signoff extract signoff/por.toml {CELL}")
+                    f"signoff extract signoff/por.toml {BUILT.name}")
 
     # Compute one unit from the kit's numbers
     sheet, length_offset, width_offset, head, head_width = model_numbers(pdk)
-    array = ResistorArray()
+    array = BUILT
     body = sheet * (array.length - length_offset) / (array.width - width_offset)
     heads = 2 * head / (array.width - width_offset + head_width)
     unit = body + heads
