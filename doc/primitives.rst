@@ -103,8 +103,8 @@ Ports
      - metal1, guard ring
      - Bases, collectors, dummies and guard ring
 
-Built cells
------------
+Built cell
+----------
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +117,11 @@ Built cells
      - 1 + 8, with 16 dummies
      - 1326
      - 15.5
-   * - ``pnp_array_r8``
-     - 1 + 8
-     - 529
-     - 13.7
 
-The POR uses ``pnp_array_r8_dummy``. The areas and wiring capacitances are the
-figures of ``signoff run signoff/por.toml`` on 2026-12-24, which passed DRC,
-LVS and extraction on both cells.
+The POR uses ``pnp_array_r8_dummy``, and it is the only PNP array that is
+built. The area and the wiring capacitance are the figures of the sign-off
+run at the detector's sizes (see Building and checking), which passed DRC,
+LVS and extraction on the cell.
 
 Delta VBE bench
 ---------------
@@ -139,7 +136,7 @@ lost or an added Q1 unit moves the ideal ratio to ln 7 / ln 8 = 0.936 or to
 ln 9 / ln 8 = 1.057, and with the model's offset below to about 0.947 or
 1.069.
 
-.. list-table:: ``pnp_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
+.. list-table:: ``pnp_ratio`` in the sign-off run at the detector's sizes
    :header-rows: 1
 
    * - Where
@@ -158,8 +155,7 @@ the same 1.0119 as the extracted layout, and so does a single unit at 1 uA
 against a single unit at 0.125 uA (two ngspice runs outside ``signoff`` on
 2026-12-24, with the deck that ``signoff`` wrote for that corner). A
 stand-in with an exact VT ln 8 gives 1.0000 in the bench's unit tests.
-Mismatch was not simulated. The cell without the
-dummy ring, ``pnp_array_r8``, is measured by no bench.
+Mismatch was not simulated.
 
 Building and checking
 ---------------------
@@ -178,6 +174,14 @@ closed p-tap ring, at least 1 um from every base, around each of them. A
 passing cell prints the distance from its ring to the nearest base. A failure
 names the cell and the place of each unguarded base. A layout with no PNP, a
 missing or unreadable GDS and an unknown kit fail as well.
+
+The built cells are the PNP array and the cells that
+``aberset.por.detector.cells()`` returns at the sizes of
+``aberset/por/sizes.toml``. The figures of the built cells and of the four
+bench rows in this guide come from the sign-off run at the detector's sizes,
+the full ``signoff run signoff/por.toml`` of 2026-12-24 that first built the
+detector's cells at those sizes. Its verdict was SIGNOFF OPEN, with every
+failing row on signoff/pending.
 
 ``make signoff`` runs DRC, LVS and extraction of every cell in ``signoff``,
 and plants two faults, each in a copy of the project. In ``no_guard_ring``
@@ -259,8 +263,9 @@ Parameters
      - Width of the guard ring's tap.
 
 The cell name follows the parameters, for example
-``resistor_array_w1p41_l20_r3_r8``. The netlist gives each unit only ``l``,
-as Magic extracts it, because the device's name carries its width.
+``resistor_array_w1p41_l20_r3_r8`` for the defaults. The netlist gives each
+unit only ``l``, as Magic extracts it, because the device's name carries its
+width.
 
 Ports
 -----
@@ -292,30 +297,33 @@ Built cell
      - Units
      - Area (um2)
      - Wiring (fF)
-   * - ``resistor_array_w1p41_l20_r3_r8``
-     - 3 + 8, with 2 dummies
-     - 1077
-     - 24.2
+   * - ``resistor_array_w1p41_l10_r8_r19``
+     - 8 + 19 of l 10 um, with 2 dummies
+     - 1585
+     - 59.0
 
-The area and the wiring capacitance are the figures of ``signoff run
-signoff/por.toml`` on 2026-12-24, which passed DRC, LVS and extraction on the
-cell. The cell is built at the default sizes until the POR's sizing sets R1 and
-R2. Other widths and counts were built once and passed DRC, LVS and extraction
-in ``signoff`` under a configuration outside the project (widths 0.35, 0.69,
-2.85 and 5.73 um, the counts 1 + 1, 2 + 2, 3 + 4, 4 + 8, 8 + 3 and 1 + 32, and
-a ring gap of 0.48 um). A gap of 0.45 um failed poly.9 in that run. None of
-these is checked on every run.
+The cell is built at the sizes that ``aberset/por/sizes.toml`` gives R1 and
+R2, which ``python -m aberset.por.sizing`` wrote. The area and the wiring
+capacitance are the figures of the sign-off run at the detector's sizes, which
+passed DRC, LVS and extraction on the cell. Other widths and counts were built
+once and passed DRC, LVS and extraction in ``signoff`` under a configuration
+outside the project (widths 0.35, 0.69, 2.85 and 5.73 um, the counts 1 + 1, 2
++ 2, 3 + 4, 4 + 8, 8 + 3 and 1 + 32, and a ring gap of 0.48 um). A gap of 0.45
+um failed poly.9 in that run. None of these is checked on every run.
 
 Ratio bench
 -----------
 
 The bench ``benches/res_ratio.sp`` drives 1 uA into r1a and into r2a of the
 extracted cell, with r1b and r2b on ground, and prints r1 and r2 in ohms. It
-prints ``ratio``, which is R2 over R1 divided by the unit count ratio 8/3, so a
-correct cell gives 1. The row ``res_ratio`` bounds that figure to 0.99 to 1.01.
-One unit lost or added moves it to 7/8 or 9/8 in R2, and to 3/2 or 3/4 in R1.
+prints ``ratio``, which is R2 over R1 divided by the unit count ratio 19/8, so
+a correct cell gives 1. The row ``res_ratio`` bounds that figure to 0.99 to
+1.01. One unit lost or added moves it to 18/19 or 20/19 in R2, and to 8/7 or
+8/9 in R1. The deck holds the counts as a constant, and a unit test requires
+it to equal ``r2_units`` over ``r1_units`` in ``aberset/por/sizes.toml``, so
+you must change the two together.
 
-.. list-table:: ``res_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
+.. list-table:: ``res_ratio`` in the sign-off run at the detector's sizes
    :header-rows: 1
 
    * - Where
@@ -323,35 +331,37 @@ One unit lost or added moves it to 7/8 or 9/8 in R2, and to 3/2 or 3/4 in R1.
      - r2 (kOhm)
      - Ratio
    * - tt, 27 C
-     - 88.77
-     - 236.71
+     - 118.55
+     - 281.55
      - 0.99996
    * - ss, 0 C (farthest from 1)
-     - 102.08
-     - 272.19
-     - 0.99996
+     - 136.31
+     - 323.73
+     - 0.99995
    * - ff, 85 C
-     - 75.44
-     - 201.17
-     - 0.99997
+     - 100.73
+     - 239.22
+     - 0.99996
 
 All five process corners at 0, 27 and 85 C were run, and the ratio stayed
 within 5e-5 of 1 at every one of them. At tt and 27 C the kit's model gives
-one unit 2000 x 19.94 / 1.354 ohm of body and two heads of 188.2 / 2.764 ohm,
-29 591 ohm in all, and r1 reads three of them within 0.01 %. The unit tests
-compare the two within 1 %.
+one 10 um unit 14 684 ohm of body and 136 ohm in its two heads, 14 820 ohm in
+all, and r1 reads eight of them within 0.01 %. The unit tests compare the two
+within 1 %.
 
-Note that r1 moves by less than 0.04 % from 0 to 85 C in these runs, although
+Note that r1 moves by less than 0.1 % from 0 to 85 C in these runs, although
 the kit's model file names a body temperature coefficient near -2.5e-3 per K.
 The row bounds only the ratio, which does not depend on it, but a design that
 counts on R1's own value over temperature should not take these figures as
 the silicon's.
 
 The project's extraction takes capacitance only, so the bench leaves out the
-resistance of the joins. In one run outside the project, at tt and 27 C with
-wire resistance extracted as well (``parasitics = "rc"``), R2's li1 joins
-added about 0.65 kOhm and R1's metal1 joins about 0.07 kOhm, and the ratio read
-1.0019. Mismatch was not simulated.
+resistance of the joins. In one run outside the project on the former 3 + 8
+cell of 20 um units, at tt and 27 C with wire resistance extracted as well
+(``parasitics = "rc"``), R2's li1 joins added about 0.65 kOhm and R1's metal1
+joins about 0.07 kOhm, and the ratio read 1.0019. That run was not repeated
+on the 8 + 19 cell, where each unit is half as long, so that each join is a
+larger share of a unit. Mismatch was not simulated.
 
 You can run the bench at one corner while you work::
 
@@ -365,7 +375,9 @@ drawn for sky130_fd_pr__pfet_g5v0d10v5 (kind ``p``) or
 sky130_fd_pr__nfet_g5v0d10v5 (kind ``n``). The POR detector uses a p-kind
 pair twice, for the diodes Ma and Mb and for their copies Mc and Md. Their
 threshold mismatch sets the spread of the trip point, so each device has a
-large gate and the two devices share one centroid.
+large gate and the two devices share one centroid. The detector's sizing asks
+for channels longer than the 20 um that the kit's models reach, so each finger
+can be made of several gates in series.
 
 Layout
 ------
@@ -390,6 +402,16 @@ The guard ring is a closed ring of 5 V taps on bulk, 0.5 um from the
 diffusion of the end fingers and from the outermost tracks. A p-kind pair
 sits in one n-well, which fills the ring and reaches 0.33 um past its n-tap.
 An n-kind pair has a p-tap ring in the substrate.
+
+With ``series`` above 1, each finger is that many gates side by side in the
+row, each its own ``nf 1`` instance with the finger's w and l, 0.5 um apart
+like any two fingers. The first gate holds the finger's drain and the last
+its source. A metal1 bar, level with the contact strips, joins the source
+strip of each gate to the drain strip of the next, and that inner node
+reaches no track. All gates of a finger rise to the finger's gate track. The
+order above is kept by whole fingers, so A and B still share one centroid
+when it is counted gate by gate. A dummy is a single gate whatever the series
+count, because it only has to give the end gates a neighbour.
 
 Parameters
 ----------
@@ -416,6 +438,10 @@ Parameters
    * - ``dummies``
      - 1
      - Dummy fingers at each end of the row.
+   * - ``series``
+     - 1
+     - Gates in series in each finger, at least 1. Two gates of l 20 um give
+       a finger of 40 um channel.
    * - ``ring_gap``
      - 0.5 um
      - Space from the end diffusions and the outer tracks to the guard
@@ -425,8 +451,16 @@ Parameters
      - Width of the guard ring's tap.
 
 The cell name follows the parameters, for example
-``matched_pair_p_w4_l20_f2``. A dummy count other than one adds ``_d2``, and
-ring values other than 0.5 um add ``_gap0p6`` or ``_ring0p6``.
+``matched_pair_p_w4_l20_f2``. Two gates in series add ``_s2``, a dummy count
+other than one adds ``_d2``, and ring values other than 0.5 um add
+``_gap0p6`` or ``_ring0p6``, in that order.
+
+The netlist has one instance per gate. The gates of a finger are named after
+the finger with their place from the drain, and the inner node after the
+finger as well, for example::
+
+    xa_0_0 da ga a_0_n1 bulk sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20
+    xa_0_1 a_0_n1 ga s bulk sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20
 
 Ports
 -----
@@ -462,14 +496,17 @@ Built cell
      - Size (um)
      - Area (um2)
      - Wiring (fF)
-   * - ``matched_pair_p_w4_l20_f2``
-     - 2 + 2, w 4 um, l 20 um, with 2 dummies
-     - 129.3 x 11.2
-     - 1448
-     - 272.2
+   * - ``matched_pair_p_w4_l20_f2_s2``
+     - 2 + 2, each two gates of w 4 um and l 20 um in series, with 2 dummies
+     - 213.6 x 11.2
+     - 2392
+     - 464.9
 
-Each device has 160 um2 of gate. Of the wiring capacitance, 187 fF lies
-between the n-well and the substrate.
+The detector uses this cell for both the diodes and the copies, at the sizes
+of ``aberset/por/sizes.toml``. Each device has 320 um2 of gate. Of the wiring
+capacitance, 311 fF lies between the n-well and the substrate. The area and
+the wiring capacitance are the figures of the sign-off run at the detector's
+sizes, which passed DRC, LVS and extraction on the cell.
 
 Offset bench
 ------------
@@ -479,35 +516,41 @@ drain, draws 0.6 uA from each drain and holds the common source and the
 n-well at 2 V. It prints the source-gate voltage of A (``vsg``) and VSG of A
 minus VSG of B (``dvsg``). The two devices are drawn alike and mismatch is
 not simulated, so ``dvsg`` stays at the simulator's residue. The row
-``pair_dvsg`` bounds it to -10 to 10 mV. A finger lost from A moves ``dvsg``
-to between 123 and 145 mV over the five corners at 0, 27 and 85 C (the
-schematic netlist with one finger removed, run with the kit's models), and a
-finger lost from B gives the same figures negative.
+``pair_dvsg`` bounds it to -10 to 10 mV. A finger of two gates lost from A
+moves ``dvsg`` to between 178 and 214 mV over the five corners at 0, 27 and
+85 C (the schematic netlist with both gates of one finger removed, run with
+the kit's models in ngspice outside ``signoff`` on 2026-12-24), and a finger
+lost from B gives the same figures negative.
 
-.. list-table:: ``pair_dvsg`` in ``signoff run signoff/por.toml`` on 2026-12-24
+.. list-table:: ``pair_dvsg`` in the sign-off run at the detector's sizes
    :header-rows: 1
 
    * - Where
      - dvsg (V)
    * - tt, 27 C
-     - 9.5e-13 (vsg 1.2998 V)
-   * - least, sf 27 C
-     - -1.5e-12
-   * - greatest, fs 27 C
-     - 1.6e-12
+     - 9.8e-13 (vsg 1.4422 V)
+   * - least, ff 85 C
+     - -3.8e-12
+   * - greatest, ff 0 C
+     - 2.8e-12
 
-The figure ``vsg`` at tt is from ``signoff sim signoff/por.toml pair --corner
-tt``. In the unit tests the bench runs on the schematic netlist with the
-kit's models at tt and 27 C. Each finger there carries 0.3 uA, and ``dvsg``
-must stay under twice the simulator's current tolerance (reltol of 0.6 uA
-plus abstol) over the device's gm, which is 0.31 mV.
+The figure ``vsg`` at tt is from the log of the same run, and over all
+corners it reads 1.305 to 1.550 V. In the unit tests the bench runs on the
+schematic netlist with the kit's models at tt and 27 C. Each finger there
+carries 0.3 uA, and ``dvsg`` must stay under twice the simulator's current
+tolerance (reltol of 0.6 uA plus abstol) over the conductance of A's
+diode-connected fingers, which is 0.45 mV. The conductance of a finger of two
+gates follows from the gm, gmbs and gds of both, and a second test holds it
+within 2 % of the VSG step that 0.1 % more current into A gives.
 
 Current mirror
 ==============
 
 The mirror copies the current of a diode-connected input device into one or
 more outputs. It is drawn for the same two 5 V devices as the matched pair.
-The POR detector uses an n-kind 1:1 mirror to turn the copy of I2 round.
+The POR detector uses an n-kind mirror with two 1:1 outputs to turn the copy
+of I2 round. Its output out0 feeds the comparator node and out1 the bias
+sense.
 
 Layout
 ------
@@ -518,13 +561,21 @@ evenly as the counts allow. Each place in the row goes to the device that
 lags furthest behind its even share of the places so far, and a tie goes to
 the input. Two input and two output fingers give in, out, in, out. Note that
 the centroids of input and output then lie one finger pitch apart (21.08 um
-at l = 20 um), so a gradient along the row is not cancelled.
+at l = 20 um), so a gradient along the row is not cancelled. The detector's
+mirror, with two fingers for the input and for each output, is ordered in,
+out0, out1, in, out0, out1, so out0 lies one finger pitch and out1 two from
+the input's centroid (a pitch of 42.16 um with two gates of l = 20 um in
+series).
 
 Every gate rises to one metal2 track above the row, which is the port in.
 Each input finger has its drain joined to its own gate contact on metal1
 beside the finger, so the input is diode-connected finger by finger. Output
 drains and sources drop to metal2 tracks under the row (out, or out0, out1
 and so on, then s).
+
+Gates in series (``series``) are drawn and named as for the matched pair,
+and the order is kept by whole fingers. Only the first gate of an input
+finger, which holds its drain, is joined to its gate contact.
 
 Parameters
 ----------
@@ -555,6 +606,9 @@ Parameters
    * - ``dummies``
      - 1
      - Dummy fingers at each end of the row.
+   * - ``series``
+     - 1
+     - Gates in series in each finger, at least 1, as for the matched pair.
    * - ``ring_gap``
      - 0.5 um
      - As for the matched pair.
@@ -564,7 +618,8 @@ Parameters
 
 The cell name follows the parameters, for example ``mirror_n_w2_l20_i2_o2``
 for two input and two output fingers, or ``mirror_n_w2_l20_i2_o2_1`` for the
-outputs ``[2, 1]``.
+outputs ``[2, 1]``. Two gates in series add ``_s2`` before the other
+options, as for the matched pair.
 
 Ports
 -----
@@ -600,39 +655,50 @@ Built cell
      - Size (um)
      - Area (um2)
      - Wiring (fF)
-   * - ``mirror_n_w2_l20_i2_o2``
-     - 2 in, 2 out, w 2 um, l 20 um, with 2 dummies
-     - 129.2 x 7.3
-     - 938
-     - 57.3
+   * - ``mirror_n_w2_l20_i2_o2_2_s2``
+     - 2 in, 2 out0, 2 out1, each two gates of w 2 um and l 20 um in series,
+       with 2 dummies
+     - 297.8 x 8.1
+     - 2400
+     - 179.3
+
+The detector uses this cell at the sizes of ``aberset/por/sizes.toml``. The
+area and the wiring capacitance are the figures of the sign-off run at the
+detector's sizes, which passed DRC, LVS and extraction on the cell.
 
 Ratio bench
 -----------
 
-The bench ``benches/mirror_ratio.sp`` forces 0.6 uA into in, holds out at
-1.25 V and the source and substrate at 0 V, and prints the output current
-over the input current (``ratio``). The row ``mirror_ratio`` bounds it to
-0.98 to 1.02. An output finger lost halves the ratio (0.500 to 0.501 over the
-corners and temperatures) and an input finger lost doubles it (2.000 to
-2.002), in the schematic netlist run with the kit's models.
+The bench ``benches/mirror_ratio.sp`` forces the detector's branch current of
+0.6 uA into in, holds out0 at 1.1 V (the comparator node's decision level),
+out1 at 1.1 V as well and the source and substrate at 0 V. It prints each
+output current over the input current, ``ratio`` for out0 and
+``ratio_sense`` for out1. The row ``mirror_ratio`` bounds ``ratio`` to 0.98
+to 1.02, and ``ratio_sense`` has no row. An out0 finger lost halves the ratio
+(0.4998 to 0.49999 over the corners and temperatures) and an input finger
+lost doubles it (1.998 to 1.999), in the schematic netlist run with the kit's
+models in ngspice outside ``signoff`` on 2026-12-24.
 
-At tt and 27 C the input sits at 1.046 V, so the output drain stands 0.204 V
-higher. The output conductance over the drain current is 0.0072 per V at the
-input's fingers and 0.0056 per V at the output's, which raises the ratio by
-exp(0.204 x 0.0064) to 1.0013. A unit test holds the bench's ratio on the
-schematic netlist to that figure within 1e-4.
+At tt and 27 C the input sits at 1.173 V, so the outputs stand 73 mV lower.
+The conductance of a finger of two gates is the gds of its drain-side gate,
+cut by the source-side gate under it. Over the drain current it is 0.0032 per
+V at the input's fingers and 0.0036 per V at the outputs', which lowers the
+ratio by exp(-0.073 x 0.0034) to 0.99975. A unit test holds both figures of
+the bench on the schematic netlist to that calculation within 3e-5.
 
-.. list-table:: ``mirror_ratio`` in ``signoff run signoff/por.toml`` on 2026-12-24
+.. list-table:: ``mirror_ratio`` in the sign-off run at the detector's sizes
    :header-rows: 1
 
    * - Where
      - Ratio
    * - tt, 27 C
-     - 1.0013
+     - 0.99975
    * - least, fs 0 C
-     - 1.0008
+     - 0.99958
    * - greatest, sf 85 C
-     - 1.0020
+     - 0.99998
 
-Both cells passed DRC, LVS and extraction in the same run. Mismatch was not
+In that run ``ratio_sense`` stayed within 1e-10 of ``ratio`` at every corner
+and temperature. Over the corners the input sits 4 to 130 mV above the
+outputs (in the schematic runs outside ``signoff``). Mismatch was not
 simulated, so neither row shows the spread of a real pair or mirror.
