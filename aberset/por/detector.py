@@ -85,7 +85,8 @@ class Stack:
 
     def lines(self) -> list[str]:
         rows = []
-        nodes = [self.source] + [f"{self.name}_{index}" for index in range(1, self.size.series)] + [self.drain]
+        inner = self.name.removeprefix("x")
+        nodes = [self.source] + [f"{inner}_{index}" for index in range(1, self.size.series)] + [self.drain]
         for finger in range(self.size.fingers):
             for index in range(self.size.series):
                 suffix = f"_{finger}" if self.size.fingers > 1 else ""
