@@ -96,12 +96,11 @@ S1, a fast partial recovery releases reset below the trip point
    low against a weak pull-up. Whenever the detector loses its bias (ve falls
    or is clamped), nb rises and discharges the timer, so the hold is engaged
    again when ve returns. ``tests/test_detector.py`` steps ve from 1.0 V to
-   2.2 V in 1 us at every corner and at 0, 27 and 85 C. The comparator node
-   stays high for at most 7.1 us after the step starts (ss, 0 C), and the hold
-   is released after at least 17.6 us (ff, 0 C), more than twice that. At
-   tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C det_out stays below
-   2 mV. These figures are from a schematic run of the same sizes on
-   2026-12-24 before the test ran on the committed netlist. The POR's
+   2.2 V in 1 us at every corner and at 0, 27 and 85 C. In ``make test`` on
+   2026-12-24 the comparator node stayed high for at most 7.06 us after the
+   step started (ss, 0 C), and the hold was released after at least 17.59 us
+   (ff, 0 C), more than twice that. At tt and 27 C, sf and 0 C, ss and 0 C
+   and fs and 85 C det_out stayed below 1 mV. The POR's
    partial_recovery bench is not written yet, so the case stands as the
    pending rows ``aberset:review:S1`` and ``aberset:bench:partial_recovery``.
 
@@ -116,9 +115,9 @@ T1, the trip spread at the probe's sizes is twice the limit
    while an offset in a copy or in the mirror reaches it with the loop gain.
    The plan's gain G also leaves out the slopes of VSG and VEB, about 40 %
    at these sizes. With the copies at 320 um2 and the mirror in strong
-   inversion (two 2/20 gates in series), the model gives 25.9 mV at worst,
-   and a 40-sample run at tt and 27 C is held within 25 % of it by
-   ``tests/test_detector.py``. The block's trip_sigma row waits for the POR.
+   inversion (two 2/20 gates in series), the model gives 25.9 mV at worst.
+   ``tests/test_detector.py`` holds a 40-sample run at tt and 27 C within
+   25 % of it; it gave 27.1 mV against the model's 25.8 mV. The block's trip_sigma row waits for the POR.
 
 T2, the sense of det_out
    det_out is the comparator node through an inverter and a NOR gate on ve,
@@ -130,9 +129,9 @@ T3, the agreement of the model and the schematic
    NF, VAR and IKF from the kit, which put delta VBE 1.2 % over VT ln 8
    (``tests/test_trip.py`` compares it with ngspice's operating point). The
    mirror's VGS is kept near the comparator node's decision level, so the
-   decision lies within 0.08 % of the crossover at the six points in a
-   schematic run of the same sizes; ``tests/test_detector.py`` requires
-   0.4 %.
+   decision lay within 0.08 % of the crossover at the six points in
+   ``make test`` on 2026-12-24, and the model within 5 mV of the schematic;
+   ``tests/test_detector.py`` requires 0.4 % and 20 mV.
 
 T4, the brown-out level
    ``python -m aberset.por.trip`` finds the level by a DC sweep of M9 on the

@@ -265,3 +265,75 @@ least 1.2 V at 0 C and at ff and 85 C it stays 0.84 V below the ripple's
 2.9 V trough. The 0.8 V output level is where the NMOS that resets the latch
 starts to conduct. The slow falling ramp on the POR schematic that checks these
 levels is not built yet.
+
+Model and schematic
+-------------------
+
+``tests/test_detector.py`` sweeps ve slowly on the detector's schematic
+netlist (``netlist/detector.spice`` with its cells) and reads the supply at
+which the branch currents cross and the supply at which det_out rises. The
+figures below are from ``make test`` on 2026-12-24.
+
+.. list-table:: Trip (V) from the model and from the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Crossover
+     - det_out rises
+     - I1/I2 at the decision
+   * - tt, 0 C
+     - 2.5758
+     - 2.5748
+     - 2.5745
+     - 0.99990
+   * - tt, 85 C
+     - 2.5311
+     - 2.5297
+     - 2.5275
+     - 0.99947
+   * - ss, 0 C
+     - 2.5959
+     - 2.5948
+     - 2.5955
+     - 1.00023
+   * - ss, 85 C
+     - 2.5443
+     - 2.5428
+     - 2.5415
+     - 0.99967
+   * - ff, 0 C
+     - 2.5611
+     - 2.5602
+     - 2.5595
+     - 0.99978
+   * - ff, 85 C
+     - 2.5253
+     - 2.5240
+     - 2.5205
+     - 0.99922
+
+The model and the schematic agree within 5 mV, against the test's 20 mV, and
+the comparator decides within 0.08 % of the crossover, against 0.4 %. On 40
+mismatch samples at tt and 27 C (seeds 1 to 40), the supply at which det_out
+rises has a sigma of 27.1 mV, where the model gives 25.8 mV; the test allows
+25 %.
+
+The same test steps ve from 1.0 V to 2.2 V in 1 us at every corner and at 0,
+27 and 85 C. The comparator node stays high for at most 7.06 us after the
+step starts (ss, 0 C), while det_out is held low for at least 17.59 us (ff,
+0 C), so the hold lasts more than twice the start-up. det_out stays below
+1 mV at tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C.
+
+Corner crossings
+----------------
+
+A one-off script outside the repository ran the same sweep on the schematic,
+and the model, at the crossings that the specification's corners leave out:
+ss, ff, sf and fs at 0 C and 85 C, each with the resistors high and low. The
+trip lay between 2.413 V (fs, 85 C, resistors high) and 2.686 V (sf, 0 C,
+resistors low), the model within 2 mV of the crossover at all 16 points, the
+decision within 0.09 % of the crossover, and the detection current at most
+2.58 uA. Nothing failed there, so no row was added. The study of the whole
+POR at its crossings stays on ``signoff/pending`` as
+``aberset:study:corner_crossings``.

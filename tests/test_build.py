@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from aberset.build import CELLS
+from aberset.primitives import PnpArray
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,3 +63,42 @@ def test_build_fails_without_kit(tmp_path, monkeypatch):
     print(result.stderr)
     assert result.returncode != 0
     assert "Magic start-up file" in result.stderr
+
+
+def test_build_lists_only_pnp_cells(tmp_path):
+    from aberset.build import write_pnp_list
+    from aberset.primitives import ResistorArray
+
+    write_pnp_list(tmp_path, [ResistorArray(), PnpArray(ratio=8, dummy_ring=True)])
+    assert (tmp_path / "pnp_cells.txt").read_text() == "pnp_array_r8_dummy\n"
+    write_pnp_list(tmp_path, [ResistorArray()])
+    assert (tmp_path / "pnp_cells.txt").read_text() == ""
+
+
+def make_check(folder, listed):
+    # the project's Makefile, environment and built GDS, with a cell list of the test's own
+    for name in ("Makefile", "pyproject.toml", ".venv"):
+        (folder / name).symlink_to(ROOT / name)
+    (folder / "build").mkdir()
+    (folder / "build" / "gds").symlink_to(ROOT / "build" / "gds")
+    if listed is not None:
+        (folder / "build" / "pnp_cells.txt").write_text(listed)
+    result = subprocess.run(["make", "-C", str(folder), "check"], capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    return result
+
+
+@pytest.mark.parametrize("listed", [None, ""])
+def test_check_fails_without_a_pnp_list(tmp_path, listed):
+    result = make_check(tmp_path, listed)
+    assert result.returncode != 0
+    assert "pnp_cells.txt is missing or empty" in result.stdout + result.stderr
+
+
+def test_check_fails_on_a_listed_cell_with_no_pnp(tmp_path):
+    cell = next(cell.name for cell in CELLS if not isinstance(cell, PnpArray))
+    if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
+        pytest.fail(f"build/gds/{cell}.gds is missing; run make build first")
+    result = make_check(tmp_path, f"{cell}\n")
+    assert result.returncode != 0
+    assert f"{cell}: no PNP base found" in result.stdout

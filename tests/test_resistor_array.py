@@ -158,10 +158,11 @@ def test_limits_accepted():
         print(ResistorArray(**values).name, values)
 
 
-@pytest.mark.xfail(strict=True, reason="GuardRing compares 0.41 with 2 * 0.12 + 0.17 in floating point and refuses "
-                                       "the 0.41 um width that the guide gives as its least")
 def test_least_ring_width_accepted():
+    # GuardRing once compared 0.41 with 2 * 0.12 + 0.17 in floating point and refused it
     print(ResistorArray(ring_width=0.41).guard_ring.width)
+    with pytest.raises(ValueError):
+        ResistorArray(ring_width=0.405)
 
 
 # Layout script

@@ -28,7 +28,7 @@ RIPPLE_MARGIN = 0.4
 
 RESISTORS = Resistors(width=1.41, unit_length=10.0, r1_units=6, r2_units=16)
 DIODES = [Transistor(4.0, 20.0, 2), Transistor(4.0, 20.0, 4), Transistor(4.0, 20.0, 2, 2)]
-# 2 um fingers keep the mirror's VGS near the comparator node's decision level, about 1.1 V, so that
+# 2 um fingers keep the mirror's VGS (1.1 V to 1.23 V) near the comparator node's decision level, so that
 # Mn1 and Mn2 see one drain voltage; at 1 um the decision moved up to 0.75 % off the crossover
 MIRRORS = [Transistor(2.0, 20.0, 2), Transistor(2.0, 20.0, 2, 2), Transistor(2.0, 20.0, 2, 3)]
 M10 = [Transistor(0.42, 20.0), Transistor(0.42, 10.0), Transistor(0.42, 5.0)]

@@ -51,7 +51,7 @@ class GuardRing:
     def __post_init__(self):
         if self.kind not in LAYERS:
             raise ValueError(f"guard ring kind {self.kind!r} is not p or n")
-        if self.width < 2 * CONTACT_INSET + 0.17:
+        if round(self.width, 6) < round(2 * CONTACT_INSET + 0.17, 6):
             raise ValueError(f"guard ring width {self.width} um leaves no room for contacts")
 
     @property
