@@ -109,7 +109,12 @@ Sizing
 ``aberset/por/sizes.toml``. It tries three diode sizes and three NMOS mirror
 sizes at tt and 27 C, each with R2 set for 2.55 V, and keeps the least gate
 whose model sigma is at most 25.5 mV, which leaves 15 % of the 30 mV aim for
-the model's own error. The kit's models stop at L = 20 um, so longer channels
+the model's own error. A larger VSG lowers the loop gain, and the series
+gates raise VSG from 1.30 V to 1.45 V at tt and 27 C. The PMOS's
+zero-temperature-coefficient point lies much higher: in a one-off ngspice
+sweep of one 2/20 diode at tt, its currents at 0 C and 85 C crossed near
+VSG = 1.85 V. With VEB near 0.66 V that leaves no room for the R2 term under
+a 2.55 V trip, so the sizing goes only part of the way there. The kit's models stop at L = 20 um, so longer channels
 are two gates in series. The mirror's fingers are 2 um wide, so that its VGS
 sits near the comparator node's decision level of about 1.1 V and Mn1 and Mn2
 see one drain voltage. With 1 um fingers the decision moved up to 0.75 % off
@@ -269,9 +274,11 @@ levels is not built yet.
 Model and schematic
 -------------------
 
-``tests/test_detector.py`` sweeps ve slowly on the detector's schematic
-netlist (``netlist/detector.spice`` with its cells) and reads the supply at
-which the branch currents cross and the supply at which det_out rises. The
+``tests/test_detector.py`` runs ``benches/detector_sweep.sp``, which sweeps
+ve slowly on the detector's schematic netlist (``netlist/detector.spice``
+with its cells) and reads the supply at which the branch currents cross and
+the supply at which det_out rises, and ``benches/detector_step.sp`` for the
+start-up. The
 figures below are from ``make test`` on 2026-12-24.
 
 .. list-table:: Trip (V) from the model and from the schematic

@@ -32,33 +32,12 @@ def netlist(probes: bool = True) -> str:
     return "\n".join([text] + [cell.spice() for cell in cells(sizes)])
 
 
-SWEEP = """vve ve 0 2.5
-xdut ve det_out 0 detector
-.control
-set num_threads=1
-dc vve 1.8 3.3 0.001
-let balance = i(v.xdut.vi1) - i(v.xdut.vi2)
-meas dc crossover when balance=0 cross=last
-let half = v(det_out) - v(ve)/2
-meas dc decision when half=0 rise=last
-let ratio = i(v.xdut.vi1)/i(v.xdut.vi2)
-meas dc decided_ratio find ratio when half=0 rise=last
-.endc
-.end
-"""
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
-STEP = """vve ve 0 pwl(0 1.0 20u 1.0 21u 2.2 200u 2.2)
-xdut ve det_out 0 detector
-.control
-set num_threads=1
-tran 20n 200u
-let half = v(xdut.det) - v(ve)/2
-meas tran node_low when half=0 fall=last
-meas tran released when v(xdut.hold)=1.1 fall=1
-meas tran det_out_max max v(det_out) from=20u to=200u
-.endc
-.end
-"""
+
+def bench(name: str) -> str:
+    """A bench deck without its title line, which the run's own title replaces."""
+    return "\n".join((BENCHES / name).read_text().splitlines()[1:]) + "\n"
 
 
 def deck(name: str, temp: float, body: str, seed: int | None = None) -> str:
@@ -75,7 +54,7 @@ def run(decks: dict[str, str], folder: Path) -> dict[str, dict[str, float]]:
 
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
-    return run({f"{name}_{temp}": deck(name, temp, SWEEP) for name, temp in SIX}, tmp_path_factory.mktemp("sweep"))
+    return run({f"{name}_{temp}": deck(name, temp, bench("detector_sweep.sp")) for name, temp in SIX}, tmp_path_factory.mktemp("sweep"))
 
 
 @pytest.fixture(scope="module")
@@ -119,7 +98,7 @@ def test_release_judge_in_either_order():
 @pytest.fixture(scope="module")
 def steps(tmp_path_factory):
     points = [(name, temp) for name in corners() for temp in trip.TEMPERATURES]
-    return run({f"{name}_{temp}": deck(name, temp, STEP) for name, temp in points}, tmp_path_factory.mktemp("step"))
+    return run({f"{name}_{temp}": deck(name, temp, bench("detector_step.sp")) for name, temp in points}, tmp_path_factory.mktemp("step"))
 
 
 @pytest.mark.parametrize("point", STEPS, ids=[f"{name}_{temp}" for name, temp in STEPS])
@@ -142,7 +121,7 @@ def test_release_delay_is_twice_the_start_up(steps):
 
 
 def test_mismatch_sigma_agrees_with_model(tmp_path, model):
-    decks = {f"seed_{seed}": deck("tt", 27, SWEEP, seed=seed) for seed in range(1, SAMPLES + 1)}
+    decks = {f"seed_{seed}": deck("tt", 27, bench("detector_sweep.sp"), seed=seed) for seed in range(1, SAMPLES + 1)}
     found = run(decks, tmp_path)
     for name in decks:
         assert "decision" in found[name], f"sample {name} printed no decision"
