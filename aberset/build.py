@@ -12,13 +12,17 @@ from pathlib import Path
 
 from aberset.magic import cell_script
 from aberset.por import detector
-from aberset.primitives import PnpArray
+from aberset.primitives import CapacitorArray, PnpArray
+
+
+# the POR's latch capacitors and its brown-out capacitor C2
+CAPACITORS = [CapacitorArray(columns=2, rows=1), CapacitorArray(columns=2, rows=2)]
 
 
 def listed_cells() -> list:
-    """The PNP array, then the detector's cells at the sizes of sizes.toml, each once."""
+    """The PNP array, the detector's cells at the sizes of sizes.toml, then the capacitors, each once."""
     found = {}
-    for cell in [PnpArray(ratio=8, dummy_ring=True), *detector.cells()]:
+    for cell in [PnpArray(ratio=8, dummy_ring=True), *detector.cells(), *CAPACITORS]:
         found.setdefault(cell.name, cell)
     return list(found.values())
 
