@@ -175,13 +175,16 @@ passing cell prints the distance from its ring to the nearest base. A failure
 names the cell and the place of each unguarded base. A layout with no PNP, a
 missing or unreadable GDS and an unknown kit fail as well.
 
-The built cells are the PNP array and the cells that
+The built cells are the PNP array, the cells that
 ``aberset.por.detector.cells()`` returns at the sizes of
-``aberset/por/sizes.toml``. The figures of the built cells and of the four
-bench rows in this guide come from the sign-off run at the detector's sizes,
-the full ``signoff run signoff/por.toml`` of 2026-12-24 that first built the
-detector's cells at those sizes. Its verdict was SIGNOFF OPEN, with every
-failing row on signoff/pending.
+``aberset/por/sizes.toml``, and then the two capacitor cells of
+``aberset.build.CAPACITORS``. The figures of the built cells and of the four
+bench rows of the detector's cells in this guide come from the sign-off run at
+the detector's sizes, the full ``signoff run signoff/por.toml`` of 2026-12-24
+that first built the detector's cells at those sizes. The figures of the
+capacitor cells and of their four rows come from the full ``signoff run
+signoff/por.toml`` of 2026-12-24 that first built them. The verdict of both
+runs was SIGNOFF OPEN, with every failing row on signoff/pending.
 
 ``make signoff`` runs DRC, LVS and extraction of every cell in ``signoff``,
 and plants two faults, each in a copy of the project. In ``no_guard_ring``
@@ -702,3 +705,223 @@ In that run ``ratio_sense`` stayed within 1e-10 of ``ratio`` at every corner
 and temperature. Over the corners the input sits 4 to 130 mV above the
 outputs (in the schematic runs outside ``signoff``). Mismatch was not
 simulated, so neither row shows the spread of a real pair or mirror.
+
+MIM capacitor array
+===================
+
+The capacitor array holds the POR's MIM capacitors: the two latch
+capacitors, one from n1 to vdd and one from n2 to vss, and C2 on the
+brown-out node n4. Each is a grid of equal sky130_fd_pr__cap_mim_m3_1 units
+in parallel. Every unit is its own instance of the kit's device, placed with
+the kit's Magic device generator. The bottom plates (metal3) of all units lie
+on one metal3 plate, which is the port bottom, and the top plates are strapped
+on metal5 to the port top. An optional ring of dummy units can surround the
+active grid.
+
+The bottom plate has the larger capacitance to the substrate (6.4 fF against
+3.6 fF for the top in the two-unit cell), so you should put it on the quieter
+node, vdd or vss in the POR.
+
+Layout
+------
+
+Each unit is drawn by the generator with its own w and l. The generator puts
+a bottom-plate contact, via3 from the unit's metal3 up to a metal4 strip, at
+the right of the plate, and the array uses it only as it stands. The rows of
+units stand 0.84 um apart, plate to plate, which is the least capm spacing
+(capm.2a). It holds because every unit sits on the same metal3 plate; two
+separate bottom plates would have to keep 1.2 um of metal3 between them
+(capm.2b). Across columns the bottom-plate contact lies between the plates,
+and the plates stand 1.845 um apart, which keeps the 0.4 um that met4.5b asks
+between the contact's metal4 and the next top plate.
+
+The top plates are joined on metal5, because a top plate in the middle of a
+dummy ring can't reach the edge of the array on metal4. Magic's rules refuse
+a via4 on the MIM contact (mimcc), and they report it as a contact under
+0.32 um wide. The generator is therefore asked (``ccov``) for a top contact
+1.3 um narrower than its widest, anchored at the right, which leaves a band of
+capm at the left of each plate. A metal4 pad over that band carries a column
+of via4, and a 1.6 um metal5 strap over each column of units joins them to a
+bus 1 um above the metal3 plate. The capacitance of a unit follows from its
+capm alone, so the narrower contact leaves it as it was.
+
+A dummy has its top plate tied on metal4 to its own bottom-plate contact, so
+both of its terminals are on bottom and LVS drops it. Dummies get no via4.
+
+The array has no guard ring and no substrate tie. The MIM lies between
+metal3 and metal4, with nothing drawn in the substrate, and the device has no
+substrate terminal. The kit's DRC deck and Magic's full rules ask for no tap
+near it, and LVS needs none. The extraction puts the plates' capacitance to
+the substrate on a node of its own, which ``signoff`` ties to ground.
+
+The schematic gives each unit its top plate first, as Magic extracts the
+device. With the two terminals exchanged, LVS in ``signoff`` fails.
+
+Parameters
+----------
+
+.. list-table:: ``CapacitorArray``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``w``
+     - 10 um
+     - Width of each unit's plate, 2.02 to 30 um in steps of 0.01 um. Under
+       2.02 um no top contact is left beside the via4 band.
+   * - ``l``
+     - 10 um
+     - Length of each unit's plate, 2 to 30 um in steps of 0.01 um.
+   * - ``columns``
+     - 2
+     - Columns of active units, 1 to 16.
+   * - ``rows``
+     - 1
+     - Rows of active units, 1 to 16.
+   * - ``dummy_ring``
+     - False
+     - Adds a ring of dummy units around the active grid.
+   * - ``spacing``
+     - 0.84 um
+     - Least gap between the plates of neighbouring units, at least 0.84 um.
+       Rows take it as it is. Columns never stand closer than 1.845 um.
+
+The cell name follows the parameters, for example
+``capacitor_array_w10_l10_c2_r1`` for the defaults. A spacing other than
+0.84 um adds its value (``_s1p2`` for 1.2 um), and the dummy ring adds
+``_dummy``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - top
+     - metal5, top edge
+     - Top plates of the active units
+   * - bottom
+     - metal3, bottom edge
+     - Bottom plates of every unit, and the dummies
+
+Built cells
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - ``capacitor_array_w10_l10_c2_r1``
+     - 2 of 10 x 10 um, in one row
+     - 23.7 x 12.4
+     - 294
+     - 30.9
+   * - ``capacitor_array_w10_l10_c2_r2``
+     - 4 of 10 x 10 um, 2 x 2
+     - 23.7 x 23.2
+     - 551
+     - 58.5
+
+The POR uses ``capacitor_array_w10_l10_c2_r1`` for each latch capacitor and
+``capacitor_array_w10_l10_c2_r2`` for C2. Both cells have no dummy ring. A
+dummy ring evens out the surroundings of the units, which matters where units
+must match each other, as in a ratio. The latch capacitors and C2 are matched
+to nothing, and their value moves by -13 % to +14 % over the kit's cap
+corners. A ring around C2 would take 12 more units, and the cell would grow
+from 551 to 2129 um2.
+
+The area and the wiring capacitance are the figures of the sign-off run of
+2026-12-24 (see Building and checking), which passed DRC, LVS and extraction
+on both cells. Other shapes were built once and passed DRC, LVS and
+extraction in ``signoff`` under a configuration outside the project: 10 x 10
+um units in 1 x 1, 2 x 1 and 2 x 2 with the dummy ring and 1 x 1 without,
+2.02 x 2 um units in 3 x 2 and in 2 x 2 with the ring, 30 x 30 um units in
+1 x 2, 7.33 x 12.51 um units in 3 x 1 at a spacing of 2.5 um, and 5 x 20 um
+units in 4 x 3 with the ring. None of these is checked on every run.
+
+Capacitance bench
+-----------------
+
+Each built cell has its own deck, ``benches/cap_value_c2_r1.sp`` and
+``benches/cap_value_c2_r2.sp``, because a deck names the cell it holds. The
+deck drives the top plate with 1 V of AC at 1 MHz and holds the bottom plate
+at 0 V through a source, whose current gives the capacitance from top to
+bottom. The current from either plate to the substrate does not pass through
+that source, so it does not count. The deck prints ``c`` in farads. It
+measures one kit unit of 10 x 10 um the same way, which ``signoff`` notes as
+a kit device in no layout, and prints ``c_unit`` and ``units``, the cell's
+capacitance over that unit's.
+
+.. list-table:: Rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limits
+   * - ``cap_value_c2_r1``
+     - ``cap_c2_r1.c``
+     - 0.31 to 0.525 pF
+   * - ``cap_units_c2_r1``
+     - ``cap_c2_r1.units``
+     - 1.6 to 2.6
+   * - ``cap_value_c2_r2``
+     - ``cap_c2_r2.c``
+     - 0.70 to 1.05 pF
+   * - ``cap_units_c2_r2``
+     - ``cap_c2_r2.units``
+     - 3.7 to 4.7
+
+The kit's cap corner is high at ss and low at ff, which moves a 10 x 10 um
+unit from 206.0 fF at tt to 234.1 fF and 180.0 fF. For the two-unit cell, a
+unit cut off from the strap (0.194 to 0.248 pF) or one more unit (at least
+0.56 pF by the model) falls outside ``cap_value_c2_r1`` at every corner. For
+the four-unit cell the corners span more than a unit, so ``cap_value_c2_r2``
+bounds the value with margin and catches a unit lost or added only at tt and
+one extreme. ``units`` takes the corner out, and each ``cap_units`` row
+catches a unit lost or added at every corner (1.06 to 1.08 and 3.15 to 3.20
+with a unit cut off). The figures of a unit cut off come from a layout
+without one unit's via4, simulated with ``signoff sim`` under a configuration
+outside the project. No fault in ``signoff`` plants it.
+
+.. list-table:: Capacitance rows in the sign-off run of 2026-12-24
+   :header-rows: 1
+
+   * - Cell
+     - tt (pF)
+     - least, ff (pF)
+     - greatest, ss (pF)
+     - units, ss to ff
+   * - ``capacitor_array_w10_l10_c2_r1``
+     - 0.4330
+     - 0.3808
+     - 0.4890
+     - 2.089 to 2.116
+   * - ``capacitor_array_w10_l10_c2_r2``
+     - 0.8668
+     - 0.7624
+     - 0.9788
+     - 4.182 to 4.237
+
+All five process corners at 0, 27 and 85 C were run, and each cell read the
+same at the three temperatures, because the kit's MIM model has no
+temperature or voltage term. At tt and 27 C two units of the model give
+412.1 fF, and the extraction adds 20.9 fF between the plates, which is the
+metal4 of the top plates over the metal3 plate. Magic counts it although the
+capm plate at the top plate's net lies between the two, so the extracted
+value is likely 4 to 5 % above the silicon's. The unit tests hold the bench
+on the extracted cell to the kit's area term and width growth plus that
+wiring within 1e-4, and the wiring to 3 to 7 % of the units. C2 reads
+0.867 pF at tt, under the 1 pF or so that the POR asks of C2. Mismatch was
+not simulated.
+
+You can run a bench at one corner while you work::
+
+    signoff sim signoff/por.toml cap_c2_r2 --corner ss

@@ -160,7 +160,7 @@ def painted(tcl, layer):
     return [tuple(float(value) for value in box[:4]) for box in boxes if box[4] == layer]
 
 
-def box(rect):
+def box_of(rect):
     return snap(rect.x0), snap(rect.y0), snap(rect.x1), snap(rect.y1)
 
 
@@ -205,14 +205,14 @@ def test_via4_only_on_active_pads(columns, rows, dummy_ring):
         pad = array.pad(unit)
         x, _ = array.origin(unit)
         contact_left = x + PLATE_INSET + CONTACT_SURROUND + BAND
-        on_unit = [via for via in vias if overlapping(via, box(array.plate(unit)))]
+        on_unit = [via for via in vias if overlapping(via, box_of(array.plate(unit)))]
         if unit.dummy:
             assert not on_unit
             continue
         assert on_unit
         for via in on_unit:
             assert via[2] - via[0] == pytest.approx(VIA4)
-            assert inside(via, box(pad))
+            assert inside(via, box_of(pad))
             assert via[2] < contact_left
             assert any(inside(via, strap) for strap in metal5)
 
@@ -228,11 +228,11 @@ def test_dummy_top_plates_tied_to_their_contacts():
 
 def test_bottom_plate_covers_every_unit():
     array = CapacitorArray(columns=3, rows=2, dummy_ring=True)
-    plate = box(array.bottom_plate)
+    plate = box_of(array.bottom_plate)
     assert plate in painted(array.magic_tcl(), "metal3")
     for unit in array.units():
-        assert inside(box(array.contact(unit)), plate)
-        assert inside(box(array.plate(unit)), plate)
+        assert inside(box_of(array.contact(unit)), plate)
+        assert inside(box_of(array.plate(unit)), plate)
 
 
 # Built cells
@@ -259,6 +259,7 @@ def test_build_draws_the_outline_and_labels(tmp_path):
     print(box)
     # two columns at 11.845 um, a unit's 11.86 um, and the 1 um stubs above and below 10.4 um
     assert (box.width(), box.height()) == (pytest.approx(23.705), pytest.approx(12.4))
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx(box_of(cell.outline))
     texts = set()
     for index in layout.layer_indexes():
         shapes = top.begin_shapes_rec(index)

@@ -1,6 +1,6 @@
 # aberset
 
-aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. The detector with its comparator exists as a schematic, tested against the model. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. So are the POR's MIM capacitors, the two latch capacitors and C2, built from the capacitor array. The detector with its comparator exists as a schematic, tested against the model. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
 
 ## Set-up
 
