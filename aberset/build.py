@@ -11,20 +11,13 @@ import time
 from pathlib import Path
 
 from aberset.magic import cell_script
-from aberset.por import detector
-from aberset.primitives import CapacitorArray, PnpArray
-
-
-# the POR's latch capacitors and its brown-out capacitor C2
-CAPACITORS = [CapacitorArray(columns=2, rows=1), CapacitorArray(columns=2, rows=2)]
+from aberset.por import block
+from aberset.primitives import PnpArray
 
 
 def listed_cells() -> list:
-    """The PNP array, the detector's cells at the sizes of sizes.toml, then the capacitors, each once."""
-    found = {}
-    for cell in [PnpArray(ratio=8, dummy_ring=True), *detector.cells(), *CAPACITORS]:
-        found.setdefault(cell.name, cell)
-    return list(found.values())
+    """The POR's cells: the detector's at the sizes of sizes.toml, then the capacitors, each once."""
+    return block.cells()
 
 
 # cells that make build writes and signoff checks
@@ -41,7 +34,8 @@ def schematics() -> list:
     from aberset.por.detector import Detector
     from aberset.por.sizes import load
 
-    return [Detector(load())]
+    sizes = load()
+    return [Detector(sizes), block.Por(sizes)]
 
 
 def write_pnp_list(root: Path, built: list) -> None:

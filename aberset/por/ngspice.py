@@ -37,7 +37,7 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
     errors = [line for line in output.splitlines()
-              if re.match(r"\s*(Error|error:|.*simulation\(s\) aborted|.*singular matrix|.*Timestep too small)", line)]
+              if re.match(r"\s*(Error|error:|.*simulation\(s\) aborted|.*Timestep too small|.*[Tt]imestep too small)", line)]
     if result.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit {result.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {detail}")

@@ -58,7 +58,8 @@ class Sizes:
     charge: Transistor = Transistor(1.0, 1.0, 1)
     m9: Transistor = Transistor(2.0, 0.5, 1)
     m10: Transistor = Transistor(0.42, 20.0, 1)
-    c2: float = 1e-12
+    # C2, four 10 x 10 um MIM units
+    c2: float = 0.87e-12
 
     @property
     def copy(self) -> Transistor:

@@ -31,7 +31,9 @@ DIODES = [Transistor(4.0, 20.0, 2), Transistor(4.0, 20.0, 4), Transistor(4.0, 20
 # 2 um fingers keep the mirror's VGS (1.1 V to 1.23 V) near the comparator node's decision level, so that
 # Mn1 and Mn2 see one drain voltage; at 1 um the decision moved up to 0.75 % off the crossover
 MIRRORS = [Transistor(2.0, 20.0, 2), Transistor(2.0, 20.0, 2, 2), Transistor(2.0, 20.0, 2, 3)]
-M10 = [Transistor(0.42, 20.0), Transistor(0.42, 10.0), Transistor(0.42, 5.0)]
+# weakest first: M10 also drains C2 during a dip, and at 1.0 V one 0.42/20 gate emptied n4 in about
+# 10 us at sf and 85 C, so the brown-out let go before the 20 us dip had ended
+M10 = [Transistor(0.42, 20.0, 1, 4), Transistor(0.42, 20.0, 1, 2), Transistor(0.42, 20.0), Transistor(0.42, 10.0)]
 
 
 def misses(least: float, greatest: float, sigma: float, detection: float, faulted: float) -> list[str]:
@@ -132,12 +134,12 @@ def main(argv: list[str] | None = None) -> int:
         m10_note = ""
         for m10 in M10:
             trial = dataclasses.replace(chosen, m10=m10)
-            levels = trip.brownout(corners, trial, work / f"brownout_{m10.l:g}")
+            levels = trip.brownout(corners, trial, work / f"brownout_{m10.l:g}_{m10.series}")
             low = min(level for key, (_, level) in levels.items() if key.endswith("_0"))
             ripple = levels["ff_85"][1]
             if brownout_fits(low, ripple):
                 chosen = trial
-                m10_note = f"M10 {m10.w}/{m10.l}: brown-out {low:.3f} V least at 0 C, {ripple:.3f} V at ff 85 C"
+                m10_note = f"M10 {m10.w}/{m10.l} x {m10.series}: brown-out {low:.3f} V least at 0 C, {ripple:.3f} V at ff 85 C"
                 break
         if not m10_note:
             raise ValueError("no M10 size gives a brown-out level inside its bounds")

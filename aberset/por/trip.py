@@ -214,16 +214,16 @@ def brownout_decks(kit: Kit, sizes: Sizes, top: float) -> tuple[str, str]:
     charging = "\n".join([
         f"* n4 charge from {top} V at {kit.corner.label}", head,
         f"vdd vdd 0 pwl(0 0 1m {top} 1.5m {top})",
-        f"xch n4 n4 vdd n4 {PFET} w={charge.w} l={charge.l}",
-        f"xm9 o vdd n4 n4 {PFET} w={m9.w} l={m9.l}",
-        f"xm10 o vdd 0 0 {NFET} w={m10.w} l={m10.l}",
+        *Stack("xch", "n4", "n4", "vdd", "n4", PFET, charge).lines(),
+        *Stack("xm9", "o", "vdd", "n4", "n4", PFET, m9).lines(),
+        *Stack("xm10", "o", "vdd", "0", "0", NFET, m10).lines(),
         f"c2 n4 0 {sizes.c2}",
         ".control", "set num_threads=1", "tran 1u 1.5m", "meas tran n4 find v(n4) at=1.5m", ".endc", ".end"]) + "\n"
     sweep = "\n".join([
         f"* M9 against M10 at {kit.corner.label}", head,
         "vn4 n4 0 N4LEVEL", f"vdd vdd 0 {top}",
-        f"xm9 o vdd n4 n4 {PFET} w={m9.w} l={m9.l}",
-        f"xm10 o vdd 0 0 {NFET} w={m10.w} l={m10.l}",
+        *Stack("xm9", "o", "vdd", "n4", "n4", PFET, m9).lines(),
+        *Stack("xm10", "o", "vdd", "0", "0", NFET, m10).lines(),
         ".control", "set num_threads=1", f"dc vdd {top} 0 -0.002",
         f"meas dc level when v(o)={BROWNOUT_OUTPUT} cross=1", ".endc", ".end"]) + "\n"
     return charging, sweep
@@ -336,7 +336,7 @@ def report(model: Model, brownouts: dict[str, tuple[float, float]]) -> tuple[lis
                      f"{part.copies * 1e3:>8.2f}{part.mirror * 1e3:>8.2f}{part.resistors * 1e3:>8.2f}"
                      f"{part.pnp * 1e3:>8.2f}{part.total * 1e3:>8.2f}")
     lines.append("")
-    lines.append(f"Brown-out level (V), M9 {sizes.m9.w}/{sizes.m9.l} against M10 {sizes.m10.w}/{sizes.m10.l}, "
+    lines.append(f"Brown-out level (V), M9 {shape(sizes.m9)} against M10 {shape(sizes.m10)}, "
                  f"output at {BROWNOUT_OUTPUT} V")
     for key, (n4, level) in brownouts.items():
         name, temp = key.split("_")

@@ -1,0 +1,37 @@
+POR brown-out: the ramp, then a dip to 1.0 V for 20 us and a recovery to the corner's supply
+
+vvdd vdd 0 pwl(0 0 1m {vdd} 1.5m {vdd} 1.501m 1.0 1.521m 1.0 1.522m {vdd} 2.022m {vdd})
+vvss vss 0 0
+xdut vdd vss por_n por por
+cpor_n por_n 0 1p
+cpor por 0 1p
+
+* Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
+* tolerance took ngspice minutes to cross it; 100 uV moves the trip by well under 1 mV
+.option vntol=1e-4 reltol=1e-4
+
+.control
+set num_threads=1
+tran 0.1u 2.022m
+
+* Reasserted: por_n below 0.3 V from 2 us after the fall until vdd passes 2.3 V on the recovery
+meas tran t_recovered when v(vdd)=2.3 rise=last
+meas tran held_max max v(por_n) from=1.502m to=t_recovered
+let reasserted = held_max lt 0.3
+print reasserted
+
+* Released: the last rising crossing of por_n through vdd/2 comes after the recovery passes 2.3 V,
+* and por_n ends above 0.9 vdd
+let half = v(por_n) - v(vdd)/2
+meas tran t_release when half=0 rise=last
+meas tran end_por_n find v(por_n) at=2.022m
+meas tran end_vdd find v(vdd) at=2.022m
+let end_ratio = end_por_n / end_vdd
+let released = (t_release gt t_recovered) * (end_ratio gt 0.9)
+print released
+
+* Reset width: from the end of the recovery's rising edge to that crossing
+let reset_width = t_release - 1.522m
+print reset_width
+.endc
+.end

@@ -1,0 +1,22 @@
+POR partial recovery: the dip, but the supply comes back only to 2.2 V and holds for 0.2 ms
+
+vvdd vdd 0 pwl(0 0 1m {vdd} 1.5m {vdd} 1.501m 1.0 1.521m 1.0 1.522m 2.2 1.722m 2.2)
+vvss vss 0 0
+xdut vdd vss por_n por por
+cpor_n por_n 0 1p
+cpor por 0 1p
+
+* Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
+* tolerance took ngspice minutes to cross it; 100 uV moves the trip by well under 1 mV
+.option vntol=1e-4 reltol=1e-4
+
+.control
+set num_threads=1
+tran 0.1u 1.722m
+
+* Held: por_n below 0.3 V from 2 us after the fall until the end
+meas tran held_max max v(por_n) from=1.502m to=1.722m
+let held = held_max lt 0.3
+print held
+.endc
+.end

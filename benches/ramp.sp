@@ -1,0 +1,43 @@
+POR supply ramp from 0 V to the corner's supply in 1 ms, held for 1 ms
+
+vvdd vdd 0 pwl(0 0 1m {vdd} 2m {vdd})
+vvss vss 0 0
+xdut vdd vss por_n por por
+cpor_n por_n 0 1p
+cpor por 0 1p
+
+* Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
+* tolerance took ngspice minutes to cross it; 100 uV moves the trip by well under 1 mV
+.option vntol=1e-4 reltol=1e-4
+
+.control
+set num_threads=1
+tran 0.5u 2m
+
+* Trip: vdd at the last rising crossing of por_n through vdd/2 during the ramp
+let half = v(por_n) - v(vdd)/2
+meas tran t_release when half=0 rise=last to=1m
+meas tran trip_rise find v(vdd) at=t_release
+
+* Steady current: mean supply current over the last 0.5 ms
+let supply = -i(vvdd)
+meas tran i_steady avg supply from=1.5m to=2m
+
+* Peak detection current: largest 1 us average before por_n passes 0.1 vdd, so the output edge is left out
+let tenth = v(por_n) - v(vdd)/10
+meas tran t_tenth when tenth=0 rise=last to=1m
+* The charge is integrated on the simulator's own points, so a short pulse counts in full, and then
+* put on an even grid; linearize opens a plot of its own, so the cut-off travels in a variable
+let charge = integ(supply)
+set cutoff = $&t_tenth
+linearize charge
+let step = time[1] - time[0]
+let window = floor(1e-6 / step + 0.5)
+let last = length(time) - 1
+let average = (charge[window,last] - charge[0,last - window]) / (window * step)
+let ends = time[window,last]
+let before = ends le $cutoff
+let i_peak = vecmax(average * before)
+print i_peak
+.endc
+.end
