@@ -7,8 +7,10 @@ cpor_n por_n 0 1p
 cpor por 0 1p
 
 * Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
-* tolerance took ngspice minutes to cross it; 100 uV moves the trip by well under 1 mV
-.option vntol=1e-4 reltol=1e-4
+* tolerance took ngspice minutes to cross it, so vntol is 100 uV. The tighter reltol and gear
+* keep the latch's set edge resolved: looser steps let the latch fall back in some runs, and
+* one mismatch sample stopped on a too small time step under trapezoidal integration
+.option vntol=1e-4 reltol=1e-4 method=gear
 
 .control
 set num_threads=1

@@ -229,6 +229,15 @@ def brownout_decks(kit: Kit, sizes: Sizes, top: float) -> tuple[str, str]:
     return charging, sweep
 
 
+def brownout_level(kit: Kit, sizes: Sizes, top: float, n4: float, work: Path) -> float:
+    """Supply at which M9, on n4 held at the given level, overcomes M10."""
+    deck = brownout_decks(kit, sizes, top)[1].replace("N4LEVEL", f"{n4:.6f}")
+    found = ngspice.figures(ngspice.run(deck, work))
+    if "level" not in found:
+        raise ngspice.SimulationError(f"M9 never overcomes M10 at {kit.corner.label} with n4 at {n4:.3f} V")
+    return found["level"]
+
+
 BROWNOUT_CASES = (("ss", 0, 3.0), ("sf", 0, 3.0), ("fs", 0, 3.0), ("ff", 85, 3.1))
 
 
