@@ -1,18 +1,18 @@
-* POR stand-in whose reset, once asserted after the first release, stays asserted
+* POR stand-in that never releases after a dip
 .param standin_release = 2.5 standin_delay = 20u
 .subckt por vdd vss por_n por
 
-* Detector
+* Detect the release supply
 bdetect detect vss v = 0.5 * (1 + tanh((v(vdd, vss) - {standin_release}) / 0.1m))
 
-* Release timer
+* Time the release
 .param tau = {standin_delay / ln(2)}
 ctimer timer vss 1n
 rtimer timer vss 1e12
 btimer vss timer i = 1n * (v(detect) * (1 - v(timer)) / {tau} - (1 - v(detect)) * v(timer) / 10n)
 breleased released vss v = v(detect) * 0.5 * (1 + tanh((v(timer) - 0.5) / 50m))
 
-* Armed at the first release, stuck once the detector falls after that
+* Arm at the first release, stick once the detector falls after that
 carmed armed vss 1n
 rarmed armed vss 1e12
 barmed vss armed i = 1n * max(tanh((v(released) - 0.5) / 50m), 0) * (1 - v(armed)) / 100n
@@ -20,11 +20,11 @@ cstuck stuck vss 1n
 rstuck stuck vss 1e12
 bstuck vss stuck i = 1n * v(armed) * (1 - v(detect)) * (1 - v(stuck)) / 100n
 
-* Outputs
+* Drive the outputs
 bready ready vss v = v(released) * (1 - v(stuck))
 bpor_n por_n vss v = v(vdd, vss) * v(ready)
 bpor por vss v = v(vdd, vss) * (1 - v(ready))
 
-* Supply current
+* Draw the supply current
 bsupply vdd vss i = 2u * (1 - v(ready)) + 100n * v(ready)
 .ends por

@@ -1,37 +1,50 @@
-* POR stand-in with a set release supply, delay, levels and currents
-.param standin_release = 2.5 standin_delay = 20u
+* POR stand-in with set levels, delays and currents
+.param standin_release = 2.5 standin_delay = 20u standin_lag = 10n
 .param standin_high = 1.0 standin_low = 0
 .param standin_detect = 2u standin_steady = 100n
 .param standin_pulse = 0 standin_pulse_start = -1u standin_pulse_end = -0.4u
 .param standin_second = 0 standin_second_start = -3u standin_second_end = -2.4u
+.param standin_blip_low = -2 standin_blip_high = -1
 .subckt por vdd vss por_n por
 
-* Detector
+* Detect the release supply
 bdetect detect vss v = 0.5 * (1 + tanh((v(vdd, vss) - {standin_release}) / 0.1m))
 
-* Timer crosses 0.5 V one delay after the detector, emptied in 10 ns when it falls
+* Assert reset one lag after the detector falls
+.param lag_tau = {standin_lag / ln(2)}
+clag lag vss 1n
+rlag lag vss 1e12
+blag vss lag i = 1n * ((1 - v(detect)) * (1 - v(lag)) / {lag_tau} - v(detect) * v(lag) / 10n)
+balive alive vss v = v(detect) + (1 - v(detect)) * 0.5 * (1 - tanh((v(lag) - 0.5) / 1m))
+
+* Time the release, 0.5 V one delay after the detector rises, emptied in 10 ns on reset
 .param tau = {standin_delay / ln(2)}
 ctimer timer vss 1n
 rtimer timer vss 1e12
-btimer vss timer i = 1n * (v(detect) * (1 - v(timer)) / {tau} - (1 - v(detect)) * v(timer) / 10n)
+btimer vss timer i = 1n * (v(detect) * (1 - v(timer)) / {tau} - (1 - v(alive)) * v(timer) / 10n)
 
-* Outputs, por_n at half its high level when the timer is at 0.5 V
-bready ready vss v = v(detect) * 0.5 * (1 + tanh((v(timer) - 0.5) / 50m))
-bpor_n por_n vss v = {standin_high} * v(vdd, vss) * v(ready) + {standin_low} * (1 - v(ready))
-bpor por vss v = v(vdd, vss) * (1 - v(ready))
+* Drive the outputs, por_n at half its high level when the timer is at 0.5 V, and high on its own
+* while the supply is inside the blip's range
+bready ready vss v = v(alive) * 0.5 * (1 + tanh((v(timer) - 0.5) / 50m))
+bblip blip vss v = 0.25 * (1 + tanh((v(vdd, vss) - {standin_blip_low}) / 1m)) * (1 + tanh(({standin_blip_high} - v(vdd, vss)) / 1m))
+bshown shown vss v = v(ready) + v(blip) * (1 - v(ready))
+bpor_n por_n vss v = {standin_high} * v(vdd, vss) * v(shown) + {standin_low} * (1 - v(shown))
+bpor por vss v = v(vdd, vss) * (1 - v(shown))
 
-* Two pulses timed from the timer level at which por_n passes 0.1 vdd. Each goes through a 1 ns RC
-* so that the simulator's step control sees its edges.
+* Shape two pulses, timed from the timer level at which por_n passes 0.1 vdd. Each goes through a
+* 20 ns RC so that the simulator's step control sees its edges.
 .param tenth = {0.5 - 50m * atanh(0.8)}
 .func level(offset) {1 - (1 - tenth) * exp(-offset / tau)}
-.func inside(x, low, high) {0.25 * (1 + tanh((x - low) / 10u)) * (1 + tanh((high - x) / 10u))}
+.func inside(x, low, high) {0.25 * (1 + tanh((x - low) / 0.3m)) * (1 + tanh((high - x) / 0.3m))}
 bfirst first vss v = inside(v(timer), level(standin_pulse_start), level(standin_pulse_end))
-rfirst first first_pulse 1k
-cfirst first_pulse vss 1p
+rfirst first first_pulse 20
+cfirst first_pulse vss 1n
 bsecond second vss v = inside(v(timer), level(standin_second_start), level(standin_second_end))
-rsecond second second_pulse 1k
-csecond second_pulse vss 1p
+rsecond second second_pulse 20
+csecond second_pulse vss 1n
 
-* Supply current
-bsupply vdd vss i = {standin_detect} * (1 - v(ready)) + {standin_steady} * v(ready) + {standin_pulse} * v(first_pulse) + {standin_second} * v(second_pulse)
+* Draw the supply current, which steps from detection to steady once por_n is past 0.98 vdd so that
+* it holds through the edge
+bsteady steady vss v = v(detect) * 0.5 * (1 + tanh((v(timer) - 0.6) / 1m))
+bsupply vdd vss i = {standin_detect} * (1 - v(steady)) + {standin_steady} * v(steady) + {standin_pulse} * v(first_pulse) + {standin_second} * v(second_pulse)
 .ends por
