@@ -12,7 +12,9 @@ cpor por 0 1p
 
 .control
 set num_threads=1
-tran 0.5u 2m
+* The 50 ns print step is the grid that linearize uses below, so the last 1 us window before the
+* cut-off ends within 50 ns of it; 0.5 us stays the largest step
+tran 0.05u 2m 0 0.5u
 
 * Trip: vdd at the last rising crossing of por_n through vdd/2 during the ramp
 let half = v(por_n) - v(vdd)/2
