@@ -29,9 +29,10 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    # ngspice can print stray bytes after a broken expression, so undecodable output is replaced, not raised
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+                                errors="replace", timeout=TIMEOUT, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{path} did not finish in {TIMEOUT} s") from error
     output = result.stdout + result.stderr
