@@ -1,0 +1,390 @@
+"""POR benches on behavioural stand-ins"""
+
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from aberset.por import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases" / "benches"
+CLEAN = CASES / "por_standin.spice"
+
+# The clean stand-in's own values
+RELEASE = 2.5
+DELAY = 20e-6
+DETECT = 2e-6
+STEADY = 100e-9
+
+# Supply of the dip and its recovery
+FALL_START = 1.5e-3
+FALL_END = 1.501e-3
+DIP_LEVEL = 1.0
+RECOVERY_START = 1.521e-3
+RECOVERY_END = 1.522e-3
+
+SUPPLIES = [3.3, 3.0]
+
+# The early release stand-in's RC, by which por_n lags the supply's crossing of its release level
+EDGE_LAG = 5e-9
+
+
+def rows():
+    """Limits of every row that judges a POR bench's figure run by run, by figure."""
+    found = {}
+    for name in ("por.limits.toml", "por.toml"):
+        config = tomllib.loads((ROOT / "signoff" / name).read_text())
+        for row in config.get("spec", []):
+            # a statistic over mismatch samples, such as trip_sigma, judges no single run
+            if "statistic" in row:
+                continue
+            found.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max")))
+    return found
+
+
+ROWS = rows()
+
+
+def passes(bench, name, value):
+    limits = ROWS[f"{bench}.{name}"]
+    return all((low is None or value >= low) and (high is None or value <= high) for _, low, high in limits)
+
+
+def standin(path, **values):
+    text = path.read_text()
+    for name, value in values.items():
+        text, found = re.subn(rf"\b{name} = \S+", f"{name} = {value!r}", text)
+        assert found == 1, name
+    return text
+
+
+def deck(bench, cells, vdd):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    if bench != "ripple":
+        assert "{vdd}" in text, f"{bench}.sp takes no {{vdd}}"
+    lines = text.replace("{vdd}", repr(vdd)).splitlines()
+    end = lines.index(".end")
+    return "\n".join(lines[:end] + [cells] + lines[end:]) + "\n"
+
+
+def simulate(tmp_path, bench, cells, vdd=3.3, label="clean"):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    output = ngspice.run(deck(bench, cells, vdd), tmp_path, bench)
+    figures = ngspice.figures(output)
+    print(f"{bench} at {vdd} V on {label}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()),
+          flush=True)
+    return figures
+
+
+def attempt(tmp_path, bench, cells, vdd=3.3):
+    """Whether the run went through, and the figures that it printed."""
+    try:
+        return True, simulate(tmp_path, bench, cells, vdd, "a broken stand-in")
+    except ngspice.SimulationError as error:
+        print(f"{bench}: {error}", flush=True)
+        return False, ngspice.figures((tmp_path / f"{bench}.out").read_text())
+
+
+def clean(**values):
+    return standin(CLEAN, **values)
+
+
+def trip(vdd, release=RELEASE, delay=DELAY):
+    """Supply at the release: the ramp rises at vdd per ms for one delay past the release level."""
+    return release + vdd / 1e-3 * delay
+
+
+def crossing(vdd, level):
+    """Time at which the recovery from 1.0 V passes a level."""
+    return RECOVERY_START + (level - DIP_LEVEL) / (vdd - DIP_LEVEL) * (RECOVERY_END - RECOVERY_START)
+
+
+def falling(vdd, level):
+    """Time at which the fall to 1.0 V passes a level."""
+    return FALL_START + (vdd - level) / (vdd - DIP_LEVEL) * (FALL_END - FALL_START)
+
+
+def reset_width(vdd, release=RELEASE, delay=DELAY):
+    return crossing(vdd, release) + delay - RECOVERY_END
+
+
+def test_hand_values():
+    # 2.5 V plus 3.3 V/ms for 20 us, and 20 us less the 0.348 us from 2.5 V to the end of the recovery
+    print(trip(3.3), trip(3.0), reset_width(3.3), crossing(3.0, 2.3))
+    assert trip(3.3) == pytest.approx(2.566)
+    assert trip(3.0) == pytest.approx(2.56)
+    assert reset_width(3.3) == pytest.approx(19.652e-6, abs=1e-9)
+    assert crossing(3.0, 2.3) == pytest.approx(1.52165e-3)
+
+
+def test_rows_are_found():
+    for figure in ("ramp.trip_rise", "ramp.i_steady", "ramp.i_peak", "dip.reasserted", "dip.released",
+                   "dip.reset_width", "ripple.false_resets", "partial_recovery.held"):
+        print(figure, ROWS[figure])
+        assert ROWS[figure]
+
+
+# Ramp
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_ramp_clean(tmp_path, vdd):
+    # por_n passes 0.1 vdd 3 us before vdd/2 and 0.9 vdd 3.4 us after, 10 and 11 mV away on the ramp
+    figures = simulate(tmp_path, "ramp", clean(), vdd)
+    assert figures["trip_rise"] == pytest.approx(trip(vdd), abs=1e-3)
+    assert figures["i_steady"] == pytest.approx(STEADY, rel=1e-3)
+    assert figures["i_peak"] == pytest.approx(DETECT, rel=1e-3)
+    for name in ("trip_rise", "i_steady", "i_peak"):
+        assert passes("ramp", name, figures[name]), name
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_ramp_takes_the_last_release(tmp_path, vdd):
+    # por_n is also high while the supply is between 1.5 V and 1.6 V
+    figures = simulate(tmp_path, "ramp", clean(standin_blip_low=1.5, standin_blip_high=1.6), vdd, "an early blip")
+    assert figures["trip_rise"] == pytest.approx(trip(vdd), abs=1e-3)
+    assert figures["i_peak"] == pytest.approx(DETECT, rel=1e-3)
+
+
+@pytest.mark.parametrize("target, within", [(2.295, False), (2.305, True), (2.795, True), (2.805, False)])
+def test_ramp_trip_just_past_the_limits(tmp_path, target, within):
+    release = target - (trip(3.3) - RELEASE)
+    figures = simulate(tmp_path, "ramp", clean(standin_release=release), label=f"release at {release:.4f} V")
+    assert figures["trip_rise"] == pytest.approx(target, abs=1e-3)
+    assert passes("ramp", "trip_rise", figures["trip_rise"]) == within
+
+
+@pytest.mark.parametrize("steady, row, within", [(149e-9, "i_steady_typ", True), (151e-9, "i_steady_typ", False),
+                                                 (0.99e-6, "i_steady_max", True), (1.01e-6, "i_steady_max", False)])
+def test_ramp_steady_current_just_past_the_limits(tmp_path, steady, row, within):
+    figures = simulate(tmp_path, "ramp", clean(standin_steady=steady), label=f"{steady:.3g} A steady")
+    assert figures["i_steady"] == pytest.approx(steady, rel=1e-3)
+    limit = [high for name, _, high in ROWS["ramp.i_steady"] if name == row][0]
+    assert (figures["i_steady"] <= limit) == within
+
+
+@pytest.mark.parametrize("detect, within", [(4.9e-6, True), (5.1e-6, False)])
+def test_ramp_detection_current_just_past_the_limit(tmp_path, detect, within):
+    figures = simulate(tmp_path, "ramp", clean(standin_detect=detect), label=f"{detect:.3g} A detection")
+    assert figures["i_peak"] == pytest.approx(detect, rel=1e-3)
+    assert passes("ramp", "i_peak", figures["i_peak"]) == within
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_ramp_leaves_the_output_edge_out(tmp_path, vdd):
+    # 50 uA for 4 us from where por_n passes 0.1 vdd; counted, it would read 52 uA
+    cells = clean(standin_pulse=50e-6, standin_pulse_start=0.0, standin_pulse_end=4e-6)
+    figures = simulate(tmp_path, "ramp", cells, vdd, "a pulse at the output edge")
+    assert figures["i_peak"] == pytest.approx(DETECT, abs=0.05e-6)
+    assert passes("ramp", "i_peak", figures["i_peak"])
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+@pytest.mark.parametrize("start, counted", [(-0.7e-6, True), (0.1e-6, False)], ids=["before", "after"])
+def test_ramp_pulse_just_past_the_cutoff(tmp_path, vdd, start, counted):
+    # 10 uA for 0.6 us ending 0.1 us before or starting 0.1 us after por_n passes 0.1 vdd,
+    # which adds 6 uA to a 1 us window
+    cells = clean(standin_pulse=10e-6, standin_pulse_start=start, standin_pulse_end=start + 0.6e-6)
+    figures = simulate(tmp_path, "ramp", cells, vdd, f"a pulse from {start * 1e6:+.1f} us")
+    expected = DETECT + 6e-6 if counted else DETECT
+    assert figures["i_peak"] == pytest.approx(expected, abs=0.1e-6)
+    assert passes("ramp", "i_peak", figures["i_peak"]) != counted
+
+
+@pytest.mark.parametrize("first, second", [(10e-6, 5e-6), (5e-6, 10e-6)])
+def test_ramp_takes_the_larger_pulse(tmp_path, first, second):
+    # Pulses of 0.6 us end 0.4 us and 2.4 us before the cutoff; the 10 uA one gives 8 uA, the 5 uA one 5 uA
+    figures = simulate(tmp_path, "ramp", clean(standin_pulse=first, standin_second=second),
+                       label=f"pulses of {first * 1e6:.0f} and {second * 1e6:.0f} uA")
+    assert figures["i_peak"] == pytest.approx(DETECT + 6e-6, abs=0.1e-6)
+
+
+# Dip
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_dip_clean(tmp_path, vdd):
+    figures = simulate(tmp_path, "dip", clean(), vdd)
+    assert figures["reasserted"] == 1
+    assert figures["released"] == 1
+    assert figures["reset_width"] == pytest.approx(reset_width(vdd), abs=20e-9)
+    for name in ("reasserted", "released", "reset_width"):
+        assert passes("dip", name, figures[name]), name
+
+
+@pytest.mark.parametrize("target, within", [(9.9e-6, False), (10.1e-6, True)])
+def test_dip_reset_width_just_past_the_limit(tmp_path, target, within):
+    delay = target - reset_width(3.3, delay=0.0)
+    figures = simulate(tmp_path, "dip", clean(standin_delay=delay), label=f"{delay * 1e6:.3f} us delay")
+    assert figures["reset_width"] == pytest.approx(target, abs=20e-9)
+    assert passes("dip", "reset_width", figures["reset_width"]) == within
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_dip_reset_ending_inside_the_dip(tmp_path, vdd):
+    # por_n is back at 1.0 V 5 us into the dip, then released as usual after the recovery
+    figures = simulate(tmp_path, "dip", (CASES / "por_short_dip.spice").read_text(), vdd, "short dip reset")
+    assert figures["reasserted"] == 0
+    assert figures["released"] == 1
+    assert figures["reset_width"] == pytest.approx(reset_width(vdd), abs=20e-9)
+    assert not passes("dip", "reasserted", figures["reasserted"])
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_dip_release_before_the_recovery(tmp_path, vdd):
+    # por_n follows the supply from 2.0 V up, 0.13 us before the recovery passes 2.3 V at 3.3 V
+    figures = simulate(tmp_path, "dip", (CASES / "por_early_release.spice").read_text(), vdd, "early release")
+    assert figures["t_release"] == pytest.approx(crossing(vdd, 2.0) + EDGE_LAG, abs=2e-9)
+    assert figures["reasserted"] == 0
+    assert figures["released"] == 0
+    assert not passes("dip", "reasserted", figures["reasserted"])
+    assert not passes("dip", "released", figures["released"])
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_dip_release_that_never_comes(tmp_path, vdd):
+    figures = simulate(tmp_path, "dip", (CASES / "por_no_release.spice").read_text(), vdd, "no release")
+    assert figures["reasserted"] == 1
+    assert figures["released"] == 0
+    # the last release is the ramp's, 0.74 ms before the end of the recovery
+    assert figures["t_release"] == pytest.approx(trip(vdd) / vdd * 1e-3, abs=0.1e-6)
+    assert not passes("dip", "released", figures["released"])
+    assert not passes("dip", "reset_width", figures["reset_width"])
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+@pytest.mark.parametrize("offset", [-10e-9, 10e-9], ids=["before", "after"])
+def test_dip_release_just_past_2v3(tmp_path, vdd, offset):
+    # por_n passes vdd/2 10 ns before or after the recovery passes 2.3 V, some 23 mV of supply at 3.3 V
+    release = 2.3 + (offset - EDGE_LAG) * (vdd - DIP_LEVEL) / (RECOVERY_END - RECOVERY_START)
+    cells = standin(CASES / "por_early_release.spice", standin_release=release)
+    figures = simulate(tmp_path, "dip", cells, vdd, f"release at {release:.4f} V")
+    assert figures["t_recovered"] == pytest.approx(crossing(vdd, 2.3), abs=1e-9)
+    assert figures["t_release"] == pytest.approx(figures["t_recovered"] + offset, abs=2e-9)
+    assert figures["released"] == int(offset > 0)
+    assert figures["reasserted"] == int(offset > 0)
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+@pytest.mark.parametrize("low, held", [(0.29, True), (0.31, False)])
+def test_dip_reset_level_just_past_0v3(tmp_path, vdd, low, held):
+    figures = simulate(tmp_path, "dip", clean(standin_low=low), vdd, f"por_n at {low} V in reset")
+    assert figures["held_max"] == pytest.approx(low, abs=1e-6)
+    assert figures["reasserted"] == int(held)
+    assert figures["released"] == 1
+
+
+@pytest.mark.parametrize("bench", ["dip", "partial_recovery"])
+@pytest.mark.parametrize("vdd", SUPPLIES)
+@pytest.mark.parametrize("offset", [-0.1e-6, 0.1e-6], ids=["before", "after"])
+def test_reset_just_past_the_window_start(tmp_path, bench, vdd, offset):
+    # por_n stays at 1.0 V until 0.1 us before or after the window opens 2 us into the fall
+    lag = FALL_START + 2e-6 + offset - falling(vdd, RELEASE)
+    figures = simulate(tmp_path, bench, clean(standin_lag=lag), vdd, f"reset {lag * 1e6:.3f} us late")
+    figure = "reasserted" if bench == "dip" else "held"
+    assert figures["held_max"] == pytest.approx(0.0 if offset < 0 else DIP_LEVEL, abs=1e-6)
+    assert figures[figure] == int(offset < 0)
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+@pytest.mark.parametrize("high, released", [(0.89, False), (0.91, True)])
+def test_dip_end_level_just_past_0p9_vdd(tmp_path, vdd, high, released):
+    figures = simulate(tmp_path, "dip", clean(standin_high=high), vdd, f"por_n at {high} vdd when released")
+    assert figures["end_por_n"] / figures["end_vdd"] == pytest.approx(high, abs=1e-6)
+    assert figures["released"] == int(released)
+    assert figures["reasserted"] == 1
+
+
+# Partial recovery
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_partial_recovery_clean(tmp_path, vdd):
+    figures = simulate(tmp_path, "partial_recovery", clean(), vdd)
+    assert figures["held"] == 1
+    assert passes("partial_recovery", "held", figures["held"])
+
+
+@pytest.mark.parametrize("case", ["por_fast_set", "por_short_dip", "por_early_release"])
+def test_partial_recovery_that_releases(tmp_path, case):
+    # The fast rise to 2.2 V starts the release timer, the reset ends inside the dip, or por_n follows from 2.0 V
+    figures = simulate(tmp_path, "partial_recovery", (CASES / f"{case}.spice").read_text(), label=case)
+    assert figures["held_max"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["held"] == 0
+    assert not passes("partial_recovery", "held", figures["held"])
+
+
+def test_fast_set_passes_the_dip(tmp_path):
+    # The same stand-in releases after a full recovery, so only the partial recovery finds it
+    figures = simulate(tmp_path, "dip", (CASES / "por_fast_set.spice").read_text(), label="fast set")
+    assert figures["reasserted"] == 1
+    assert figures["released"] == 1
+
+
+@pytest.mark.parametrize("low, held", [(0.29, True), (0.31, False)])
+def test_partial_recovery_level_just_past_0v3(tmp_path, low, held):
+    figures = simulate(tmp_path, "partial_recovery", clean(standin_low=low), label=f"por_n at {low} V in reset")
+    assert figures["held_max"] == pytest.approx(low, abs=1e-6)
+    assert figures["held"] == int(held)
+
+
+# Ripple
+
+def test_ripple_clean(tmp_path):
+    figures = simulate(tmp_path, "ripple", clean())
+    assert figures["false_resets"] == 0
+    assert passes("ripple", "false_resets", figures["false_resets"])
+
+
+def test_ripple_late_release_is_no_false_reset(tmp_path):
+    # A 500 us delay releases at 1.33 ms, a rising crossing after 1.2 ms
+    figures = simulate(tmp_path, "ripple", clean(standin_delay=500e-6), label="release at 1.33 ms")
+    assert figures["false_resets"] == 0
+
+
+def test_ripple_one_glitch(tmp_path):
+    figures = simulate(tmp_path, "ripple", (CASES / "por_ripple_glitch.spice").read_text(), label="one glitch")
+    assert figures["false_resets"] == 1
+    assert not passes("ripple", "false_resets", figures["false_resets"])
+
+
+# Missing and garbled stand-ins
+
+FIGURES = {
+    "ramp": ["trip_rise", "i_steady", "i_peak"],
+    "dip": ["reasserted", "released", "reset_width"],
+    "partial_recovery": ["held"],
+    "ripple": ["false_resets"],
+}
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_missing_standin_gives_no_figure(tmp_path, bench):
+    ran, figures = attempt(tmp_path, bench, "* no cell")
+    assert not ran
+    assert not set(FIGURES[bench]) & set(figures)
+
+
+def truncated():
+    """The first half of the stand-in's lines."""
+    lines = CLEAN.read_text().splitlines()
+    return "\n".join(lines[:len(lines) // 2])
+
+
+def broken_expression():
+    """The stand-in with por_n's expression cut off halfway."""
+    lines = CLEAN.read_text().splitlines()
+    index = [number for number, line in enumerate(lines) if line.startswith("bpor_n ")]
+    assert len(index) == 1
+    lines[index[0]] = lines[index[0]][:len(lines[index[0]]) // 2]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+@pytest.mark.parametrize("garble", [truncated, broken_expression], ids=["truncated", "broken_expression"])
+def test_garbled_standin_gives_no_passing_figure(tmp_path, bench, garble):
+    ran, figures = attempt(tmp_path, bench, garble())
+    for name in FIGURES[bench]:
+        assert not ran or name not in figures or not passes(bench, name, figures[name]), name
