@@ -76,7 +76,8 @@ def simulate(tmp_path, bench, cells, vdd=3.3, label="clean"):
         pytest.fail("ngspice is not on PATH")
     output = ngspice.run(deck(bench, cells, vdd), tmp_path, bench)
     figures = ngspice.figures(output)
-    print(f"{bench} at {vdd} V on {label}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()),
+    supply = "" if bench == "ripple" else f" at {vdd} V"
+    print(f"{bench}{supply} on {label}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()),
           flush=True)
     return figures
 
