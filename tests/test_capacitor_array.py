@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from aberset.build import CAPACITORS, CELLS
+from aberset.build import CELLS
+from aberset.por.block import HOLD_CAP, LATCH_CAP
 from aberset.magic import snap
 from aberset.primitives import CapacitorArray
 from aberset.primitives.capacitor_array import (BAND, COLUMN_GAP_MIN, CONTACT_SURROUND, DEVICE, PLATE_INSET,
@@ -240,7 +241,7 @@ def test_bottom_plate_covers_every_unit():
 def test_built_cells_listed_after_the_others():
     names = [cell.name for cell in CELLS]
     print(names)
-    assert [cell.name for cell in CAPACITORS] == [BUILT[2][0], BUILT[4][0]]
+    assert [LATCH_CAP.name, HOLD_CAP.name] == [BUILT[2][0], BUILT[4][0]]
     assert names[-2:] == [BUILT[2][0], BUILT[4][0]]
     config = tomllib.loads((ROOT / "signoff" / "por.toml").read_text())
     assert {BUILT[2][0], BUILT[4][0]} <= set(config["library"]["cells"])
