@@ -33,17 +33,22 @@ Findings of the first review
    * - R3
      - The brown-out detector could not fire at ss from 3.0 V
      - ``python -m aberset.por.trip`` gives the level where M9, with its well on n4,
-       overcomes M10, at ss, sf and fs at 0 C from 3.0 V (least 1.649 V) and at ff
-       and 85 C from 3.1 V (2.059 V). The dip bench at ss and 0 C waits for the POR
-       schematic under the pending row ``por:spec:dip_reassert``.
+       overcomes M10 (four 0.42/20 gates in series), at ss, sf and fs at 0 C from
+       3.0 V (least 1.727 V) and at ff and 85 C from 3.1 V (2.159 V). The dip bench
+       reasserts reset at ss and 0 C and at every other corner on the POR
+       schematic (dip_reassert in ``signoff run``), and ``tests/test_por.py`` holds a
+       slow fall against the model's sweep within 50 mV.
    * - R4
      - M13 could not set a latch that is skewed towards reset
-     - Pending row ``aberset:review:R4``, until the ramp and dip benches run
-       on the schematic at sf and fs, 0 C.
+     - M13 passes det_out to Mset, which pulls n1 low; the latch is built of two NOR
+       gates, so the set input also cuts n1's pull-up and nothing fights it. The
+       ramp and dip benches release at sf and fs at 0, 27 and 85 C on the POR
+       schematic (trip_rise and dip_release in ``signoff run``).
    * - R5
      - A reset that ends inside the dip passed both dip figures
-     - Pending row ``aberset:review:R5``, until the dip bench and its
-       stand-ins exist.
+     - The clamp holds ve at vss while M0 is off, and det_out is held low until the
+       detector is biased. The dip bench's stand-in with a reset that ends inside
+       the dip gives reasserted = 0 (``tests/test_por_benches.py``).
    * - R6
      - The kit's PNP rings could satisfy the guard ring rule
      - The guard ring rule's unit tests (``tests/test_guard_ring_rule.py``),
@@ -53,8 +58,9 @@ Findings of the first review
        plants in a copy and checks with ``make check``.
    * - R7
      - Opening the latch's cross-coupling need not keep the switch on
-     - Pending row ``aberset:review:R7``, until the POR schematic and the
-       latch feedback faults exist.
+     - The faults ``latch_feedback_typ`` and ``latch_feedback_max`` tie M0's gate
+       to vss and the clamp off; ``signoff run`` sees i_steady_typ and i_steady_max
+       fail on the patched copy.
    * - R8
      - The fault entries had no build step
      - Every ``[[fault]]`` entry of ``signoff/por.toml`` has
@@ -64,16 +70,23 @@ Findings of the first review
    * - R9
      - i_peak measured the output edge, and the detection current passes
        5 uA at ff
-     - Pending row ``aberset:review:R9``, until the ramp bench and its
-       stand-ins exist.
+     - The ramp bench stops the window where por_n passes 0.1 vdd; a stand-in with
+       a large pulse after that point gives the detection current alone
+       (``tests/test_por_benches.py``). The detection current at the crossover is
+       at most 2.58 uA (k = 1, R1 = 8 units). The stretch row i_peak is still
+       missed on the schematic (5.8 uA at ff and 27 C), because the latch's skew
+       capacitors are charged in the last 0.5 us before por_n passes 0.1 vdd; it
+       stands on ``signoff/pending``.
    * - R10
      - The PNP 1:4 fault barely moved the trip
      - ``python -m aberset.por.trip`` gives the 1:4 trip at every corner and
        temperature: below 2.3 V at 7 of 15 points, least 2.144 V at fs and 85 C,
-       with no change to the design (``doc/trip_model.rst``). The fault itself
-       waits for the POR schematic under ``aberset:fault:pnp_ratio``. The array's
-       own delta VBE row ``pnp_ratio`` and its ``open_q1_emitter`` fault hold the
-       array's ratio, not the trip.
+       with no change to the design (Trip model of the POR detector, Results). The
+       fault ``pnp_ratio_1_4`` makes four Q1 units dummies and ``signoff run`` sees
+       trip_rise fail; ``tests/test_por.py`` compares the faulted schematic with the
+       model at every corner at 27 C within 30 mV. The array's own delta VBE row
+       ``pnp_ratio`` and its ``open_q1_emitter`` fault hold the array's ratio, not
+       the trip.
 
 Cases of the second review
 --------------------------
@@ -100,9 +113,9 @@ S1, a fast partial recovery releases reset below the trip point
    2026-12-24 the comparator node stayed high for at most 7.06 us after the
    step started (ss, 0 C), and the hold was released after at least 17.59 us
    (ff, 0 C), more than twice that. At tt and 27 C, sf and 0 C, ss and 0 C
-   and fs and 85 C det_out stayed below 1 mV. The POR's
-   partial_recovery bench is not written yet, so the case stands as the
-   pending rows ``aberset:review:S1`` and ``aberset:bench:partial_recovery``.
+   and fs and 85 C det_out stayed below 1 mV. On the POR schematic the
+   partial_recovery row holds por_n low at every corner and at 0, 27 and
+   85 C in ``signoff run``.
 
 Review of the changed parts
 ---------------------------
@@ -117,12 +130,15 @@ T1, the trip spread at the probe's sizes is twice the limit
    at these sizes. With the copies at 320 um2 and the mirror in strong
    inversion (two 2/20 gates in series), the model gives 25.9 mV at worst.
    ``tests/test_detector.py`` holds a 40-sample run at tt and 27 C within
-   25 % of it; it gave 27.1 mV against the model's 25.8 mV. The block's trip_sigma row waits for the POR.
+   25 % of it; it gave 27.1 mV against the model's 25.8 mV. On the POR
+   schematic, trip_sigma gave 29.2 mV to 29.7 mV at tt, ss and ff in
+   ``signoff run``.
 
 T2, the sense of det_out
    det_out is the comparator node through an inverter and a NOR gate on ve,
    so it rises above the trip. ``tests/test_detector.py`` reads the supply at
-   which det_out rises. The sense of every control node is below.
+   which det_out rises, and trip_rise is met at every corner on the POR
+   schematic. The sense of every control node is below.
 
 T3, the agreement of the model and the schematic
    The model solves the PNP's emitter-fed Gummel-Poon currents with ISE, NE,
@@ -136,8 +152,13 @@ T3, the agreement of the model and the schematic
 T4, the brown-out level
    ``python -m aberset.por.trip`` finds the level by a DC sweep of M9 on the
    held n4 against M10 (0.42/20), with n4 charged by a transient from 3.0 V
-   (3.1 V at ff and 85 C). The comparison with a slow falling ramp of the POR
-   schematic waits for that schematic, under ``aberset:bench:long``.
+   (3.1 V at ff and 85 C). ``tests/test_por.py`` lets vdd fall from 3.0 V to
+   0.8 V in 100 us on the POR schematic at ss and sf, 0 C. C2 drains through
+   M9 as the supply nears the level, so n4 is read where the brown-out output
+   fires and the model's sweep is taken at that n4; they agreed within 16 mV.
+   The slower the fall, the lower the level (1.09 V at ss with n4 down to
+   1.93 V), so the detector answers fast drops such as the dip, as in the
+   paper.
 
 .. list-table:: Sense of the control nodes
    :header-rows: 1
@@ -158,5 +179,4 @@ T4, the brown-out level
      - low, so M0 conducts and ve follows vdd
      - high, so M0 is off and the clamp holds ve at vss
 
-The latch, M0 and the clamp are not built yet; the table gives the sense that
-the POR schematic must follow.
+The POR schematic follows this table.

@@ -1,0 +1,198 @@
+POR block
+=========
+
+The ``por`` cell asserts reset while the 3.3 V I/O supply rises and releases
+it once the supply passes the detector's trip point. A latch then holds the
+released state and turns the detector's supply off, so the block draws only
+leakage. A fast drop of the supply asserts reset again through the brown-out
+detector, and reset stays asserted until the supply is back above the trip.
+The block is drawn as a schematic (``netlist/por.spice``, rendered from
+``aberset/templates/por.spice.j2`` with the sizes of
+``aberset/por/sizes.toml``); its layout is not drawn yet.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 3.3 V I/O supply, 3.0 V to 3.6 V when settled
+   * - vss
+     - ground
+     - Ground and substrate
+   * - por_n
+     - output
+     - Reset, active low, in the vdd domain
+   * - por
+     - output
+     - Reset, active high, in the vdd domain
+
+Schematic
+---------
+
+The detector (Trip model of the POR detector) runs from ve, which the PMOS
+switch M0 connects to vdd while the latch is in reset. An NMOS clamps ve to
+vss once M0 is off. det_out rises above the trip, once the detector's
+start-up timer has run.
+
+M13, a PMOS with its gate on n2, passes det_out to the set node gset, which
+drives Mset. The latch is two NOR gates: n1 = NOR(n2, gset) and
+n2 = NOR(n1, bor). A rising gset pulls n1 low and cuts n1's pull-up at the
+same time, so the set needs no ratio against the latch. MIM capacitors of
+0.43 pF from n1 to vdd and from n2 to vss, a strong pull-down and a weak
+pull-up on n2 make the latch power up in reset. latch_out is n2.
+
+n2 drives a buffer whose first inverter switches late (nq) and two small
+inverters that sharpen it (nd, ns). ns drives the gate of M0 through one
+more inverter (g0), the output stages and the weak pull-down that holds gset
+low in reset. M0 therefore turns off only after n2 is well up and M13 is
+off.
+
+The brown-out detector follows Part C of Fig. 2 of the paper. A PMOS diode
+with its well on n4 charges C2 (0.87 pF) from vdd. M9, with its source and
+well on n4 and its gate on vdd, fights M10, four 0.42/20 gates in series with
+their gate on vdd. When vdd falls faster than n4 and M9 wins, the output bo
+pulls n2 and por_n low, pulls n1 up to vdd through an NMOS follower, and
+clears gset; a buffered copy (bor) opens the latch's n2 pull-up. These paths
+use NMOS gates on bo, which is near n4, because at vdd = 1.0 V a slow PMOS
+(sf) hardly conducts. M10 is weak so that C2 holds n4 for the whole 20 us of
+the dip; one 0.42/20 gate emptied n4 in about 10 us at sf and 85 C.
+
+The outputs are an inverter from ns (por_n) and two inverters from ns
+(por), each sized for 1 pF.
+
+.. list-table:: Sense of the control nodes
+   :header-rows: 1
+
+   * - Node
+     - In reset
+     - After release
+   * - det_out
+     - low
+     - high while ve is above the trip
+   * - n1
+     - high
+     - low
+   * - n2 (latch_out)
+     - low
+     - high
+   * - g0 (M0's gate)
+     - low, M0 on
+     - high, M0 off and ve clamped
+   * - bo
+     - high only during a brown-out
+     - low
+
+Benches and figures
+-------------------
+
+The benches in ``benches/`` are the plan's: ramp, dip, ripple and
+partial_recovery, each with 1 pF on por_n and por. ``signoff run
+signoff/por.toml`` runs them on the schematic at every corner and at 0, 27
+and 85 C. Every binding row and partial_recovery are met there. The figures
+below are from that run on 2026-12-24 (spec table of ``build/signoff/por``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - trip_rise
+     - 2.3 V to 2.8 V
+     - 2.459 V to 2.671 V
+     - fs, 85 C and sf, 0 C
+   * - trip_sigma
+     - at most 50 mV
+     - 29.7 mV
+     - ff, 40 samples
+   * - i_steady_typ
+     - at most 150 nA
+     - 0.13 nA
+     - tt, 27 C
+   * - i_steady_max
+     - at most 1 uA
+     - 4.2 nA
+     - sf, 85 C
+   * - dip_reassert, dip_release
+     - 1
+     - 1 everywhere
+     -
+   * - ripple_immunity
+     - 0
+     - 0 everywhere
+     -
+   * - partial_recovery
+     - 1
+     - 1 everywhere
+     -
+   * - reset_width (stretch)
+     - at least 10 us
+     - 6.2 us, missed at 9 of 15 points
+     - ff, 0 C
+   * - i_peak (stretch)
+     - at most 5 uA
+     - 5.8 uA
+     - ff, 27 C
+
+The trip sigma on the schematic (29.2 mV to 29.7 mV at tt, ss and ff)
+compares with the model's 25.6 mV to 25.9 mV for the detector alone; the
+ramp reads por_n, through the latch, where the model reads the branch
+crossover.
+
+The two stretch rows are missed. The reset width is the start-up timer's
+delay after the recovery, and the timer's charging PMOS carries more current
+at the higher supply of ff. The peak current counts the charge of the latch's
+skew capacitors, which flows in the last 0.5 us before por_n passes 0.1 vdd.
+Both stand on ``signoff/pending``.
+
+Transients use ``.option vntol=1e-4 reltol=1e-4 method=gear``. Below about
+0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
+tolerance took ngspice minutes. Looser steps let the latch fall back after it
+had set in some runs, and one mismatch sample stopped on a too small time
+step under trapezoidal integration. A ramp run takes about 6 s to 12 s on
+one thread.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - pnp_ratio_1_4
+     - four of the eight Q1 units become dummies, in the generator and the
+       committed netlist
+     - trip_rise; at 27 C the faulted schematic trips at 2.234 V (fs) to 2.397 V
+       (sf), within 10 mV of the model's 1:4 trip (``tests/test_por.py``)
+   * - latch_feedback_typ, latch_feedback_max
+     - M0's gate tied to vss and the clamp off
+     - i_steady_typ and i_steady_max
+
+Hand checks
+-----------
+
+``tests/test_por.py`` holds the schematic against figures from elsewhere:
+the ramp's trip at tt and 27 C against the model (2.5737 V against 2.5619 V),
+the steady current against an operating point of the set block (0.130 nA
+against 0.092 nA of leakage; the ramp's window still holds the last charging
+of floating nodes), and a fall of vdd from 3.0 V to 0.8 V in 100 us at ss and
+sf, 0 C, against the model's sweep of M9 and M10 at the n4 that the fall
+leaves (1.089 V against 1.100 V at ss, 0.938 V against 0.954 V at sf). The
+bench figures themselves are checked on stand-ins of known behaviour in
+``tests/test_por_benches.py``.
+
+Corner crossings
+----------------
+
+The ramp was run once outside CI at vdd = 3.0 V at ss, ff, sf and fs, at 0 C
+and 85 C, each with the resistors and capacitors high and low (16 runs). The
+trip lay between 2.427 V (fs, 85 C, high) and 2.698 V (sf, 0 C, low), and the
+steady current was at most 3.9 nA. The peak current reached 6.65 uA (sf,
+85 C, low), over the stretch row as at the specification's corners. No
+binding figure failed there.

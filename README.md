@@ -24,7 +24,7 @@ The detector's trip model and its sizing run in the same environment:
     .venv/bin/python -m aberset.por.trip     # trip at every corner, 1:4 trip, sigma by part, brown-out levels
     .venv/bin/python -m aberset.por.sizing   # chooses the detector's sizes and writes aberset/por/sizes.toml
 
-doc/trip_model.rst explains the model and gives its figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
+The guide "Trip model of the POR detector" in doc/ explains the model and gives its figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
 
 ## Tools
 
