@@ -98,9 +98,9 @@ def main(argv: list[str] | None = None) -> int:
     write_pnp_list(root, chosen)
     if not args.cells:
         (root / "spice").mkdir(parents=True, exist_ok=True)
-        for block in schematics():
-            (root / "spice" / f"{block.name}.spice").write_text(block.spice())
-            print(f"build: {block.name} netlist written", flush=True)
+        for design in schematics():
+            (root / "spice" / f"{design.name}.spice").write_text(design.spice())
+            print(f"build: {design.name} netlist written", flush=True)
     return 0
 
 

@@ -8,6 +8,11 @@ from dataclasses import dataclass
 GRID = 0.005
 
 
+def number(value: float) -> str:
+    """Value in a cell name: 4 for 4.0, 0p42 for 0.42."""
+    return f"{value:g}".replace(".", "p")
+
+
 def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 3)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from aberset.por import ngspice, trip
-from aberset.por.detector import AGREEMENT, COMPARATOR, Detector, cells, misses, release_rule
+from aberset.por.detector import Detector, cells, misses, release_rule
 from aberset.por.kit import Kit, corners
 from aberset.por.sizes import load
 

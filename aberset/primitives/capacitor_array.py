@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from aberset.magic import Rect, Script, snap
+from aberset.magic import Rect, Script, number, snap
 from aberset.templates import render
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -50,9 +50,6 @@ STUB = 1.0
 # least w that leaves a top contact beside the band
 W_MIN = round(2 * CONTACT_SURROUND + BAND + CONTACT_MIN, 3)
 
-
-def number(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
 
 
 @dataclass(frozen=True)

@@ -4,9 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from aberset.magic import Rect, Script
-from aberset.primitives.guard_ring import GuardRing
-from aberset.primitives.mos_row import (DEVICES, Finger, Row, check_device, check_row, name_options, number,
+from aberset.magic import Script
+from aberset.primitives.mos_row import (Finger, Row, RowCell, check_device, check_row, name_options, number,
                                         with_dummies)
 from aberset.templates import render
 
@@ -17,7 +16,7 @@ PERIOD = ("a", "b", "b", "a")
 
 
 @dataclass(frozen=True)
-class MatchedPair:
+class MatchedPair(RowCell):
     kind: str = "p"
     w: float = 4.0
     l: float = 20.0
@@ -39,10 +38,6 @@ class MatchedPair:
         return name + name_options(self.dummies, self.series, self.ring_gap, self.ring_width)
 
     @property
-    def device(self) -> str:
-        return DEVICES[self.kind]
-
-    @property
     def order(self) -> list[str]:
         return list(PERIOD) * (self.fingers // 2)
 
@@ -58,14 +53,6 @@ class MatchedPair:
     def row(self) -> Row:
         return Row(self.kind, self.w, self.l, tuple(self.units()), PORTS,
                    ring_gap=self.ring_gap, ring_width=self.ring_width)
-
-    @property
-    def guard_ring(self) -> GuardRing:
-        return self.row.guard_ring
-
-    @property
-    def outline(self) -> Rect:
-        return self.row.outline
 
     def spice(self) -> str:
         return render("matched_pair.spice.j2", pair=self, ports=PORTS)

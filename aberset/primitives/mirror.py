@@ -4,9 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from aberset.magic import Rect, Script
-from aberset.primitives.guard_ring import GuardRing
-from aberset.primitives.mos_row import (DEVICES, Finger, Row, check_device, check_row, name_options, number,
+from aberset.magic import Script
+from aberset.primitives.mos_row import (Finger, Row, RowCell, check_device, check_row, name_options, number,
                                         with_dummies)
 from aberset.templates import render
 
@@ -26,7 +25,7 @@ def interleave(counts: list[int]) -> list[int]:
 
 
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(RowCell):
     kind: str = "n"
     w: float = 2.0
     l: float = 20.0
@@ -53,10 +52,6 @@ class Mirror:
         return name + name_options(self.dummies, self.series, self.ring_gap, self.ring_width)
 
     @property
-    def device(self) -> str:
-        return DEVICES[self.kind]
-
-    @property
     def output_ports(self) -> list[str]:
         if len(self.outputs) == 1:
             return ["out"]
@@ -80,14 +75,6 @@ class Mirror:
     def row(self) -> Row:
         return Row(self.kind, self.w, self.l, tuple(self.units()), self.ports,
                    ring_gap=self.ring_gap, ring_width=self.ring_width)
-
-    @property
-    def guard_ring(self) -> GuardRing:
-        return self.row.guard_ring
-
-    @property
-    def outline(self) -> Rect:
-        return self.row.outline
 
     def spice(self) -> str:
         return render("mirror.spice.j2", mirror=self, ports=self.ports)

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from aberset.magic import Rect, Script, snap
+from aberset.magic import Rect, Script, number, snap
 from aberset.primitives.guard_ring import GuardRing
 
 DEVICES = {
@@ -47,10 +47,6 @@ STUB = 1.0
 
 GENERATOR_OPTIONS = "nf 1 guard 0 topc 1 botc 0"
 
-
-def number(value: float) -> str:
-    """Value in a cell name: 4 for 4.0, 0p42 for 0.42."""
-    return f"{value:g}".replace(".", "p")
 
 
 def check_device(kind: str, w: float, l: float) -> None:
@@ -128,6 +124,22 @@ def with_dummies(active: list[Finger], dummies: int, bulk: str) -> list[Finger]:
     left = [dummy_finger(index, bulk) for index in range(dummies)]
     right = [dummy_finger(dummies + index, bulk) for index in range(dummies)]
     return left + active + right
+
+
+class RowCell:
+    """What a cell drawn as one row of fingers shares: its device, ring and outline."""
+
+    @property
+    def device(self) -> str:
+        return DEVICES[self.kind]
+
+    @property
+    def guard_ring(self) -> GuardRing:
+        return self.row.guard_ring
+
+    @property
+    def outline(self) -> Rect:
+        return self.row.outline
 
 
 @dataclass(frozen=True)

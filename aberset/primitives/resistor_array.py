@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from fractions import Fraction
 
-from aberset.magic import GRID, Rect, Script
+from aberset.magic import GRID, Rect, Script, number
 from aberset.primitives.guard_ring import GuardRing
 from aberset.templates import render
 
@@ -40,9 +40,6 @@ STUB_HALF = 0.3
 # port stubs reach this far past the guard ring
 STUB = 1.0
 
-
-def number(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
 
 
 @dataclass(frozen=True)
