@@ -74,7 +74,7 @@ Findings of the first review
        a large pulse after that point gives the detection current alone
        (``tests/test_por_benches.py``). The detection current at the crossover is
        at most 2.58 uA (k = 1, R1 = 8 units). The stretch row i_peak is still
-       missed on the schematic (5.8 uA at ff and 27 C), because the latch's skew
+       missed on the schematic (7.7 uA at sf and 27 C), because the latch's skew
        capacitors are charged in the last 0.5 us before por_n passes 0.1 vdd; it
        stands on ``signoff/pending``.
    * - R10
@@ -131,7 +131,7 @@ T1, the trip spread at the probe's sizes is twice the limit
    inversion (two 2/20 gates in series), the model gives 25.9 mV at worst.
    ``tests/test_detector.py`` holds a 40-sample run at tt and 27 C within
    25 % of it; it gave 27.1 mV against the model's 25.8 mV. On the POR
-   schematic, trip_sigma gave 29.2 mV to 29.7 mV at tt, ss and ff in
+   schematic, trip_sigma gave 29.2 mV to 29.9 mV at tt, ss and ff in
    ``signoff run``.
 
 T2, the sense of det_out

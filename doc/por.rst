@@ -92,7 +92,8 @@ The benches in ``benches/`` are the plan's: ramp, dip, ripple and
 partial_recovery, each with 1 pF on por_n and por. ``signoff run
 signoff/por.toml`` runs them on the schematic at every corner and at 0, 27
 and 85 C. Every binding row and partial_recovery are met there. The figures
-below are from that run on 2026-12-24 (spec table of ``build/signoff/por``).
+below are from that run in ``.ci/run`` on a clean clone of commit b168c31 on
+2026-12-24 (the spec table of ``build/signoff/por``).
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +104,11 @@ below are from that run on 2026-12-24 (spec table of ``build/signoff/por``).
      - Where
    * - trip_rise
      - 2.3 V to 2.8 V
-     - 2.459 V to 2.671 V
+     - 2.457 V to 2.671 V
      - fs, 85 C and sf, 0 C
    * - trip_sigma
      - at most 50 mV
-     - 29.7 mV
+     - 29.9 mV
      - ff, 40 samples
    * - i_steady_typ
      - at most 150 nA
@@ -135,10 +136,10 @@ below are from that run on 2026-12-24 (spec table of ``build/signoff/por``).
      - ff, 0 C
    * - i_peak (stretch)
      - at most 5 uA
-     - 5.8 uA
-     - ff, 27 C
+     - 7.7 uA
+     - sf, 27 C
 
-The trip sigma on the schematic (29.2 mV to 29.7 mV at tt, ss and ff)
+The trip sigma on the schematic (29.2 mV to 29.9 mV at tt, ss and ff)
 compares with the model's 25.6 mV to 25.9 mV for the detector alone; the
 ramp reads por_n, through the latch, where the model reads the branch
 crossover.
@@ -168,17 +169,20 @@ Faults
    * - pnp_ratio_1_4
      - four of the eight Q1 units become dummies, in the generator and the
        committed netlist
-     - trip_rise; at 27 C the faulted schematic trips at 2.234 V (fs) to 2.397 V
-       (sf), within 10 mV of the model's 1:4 trip (``tests/test_por.py``)
+     - trip_rise, at 2.150 V (fs, 85 C) and below 2.3 V at 7 of 15 points in
+       ``.ci/run``; at 27 C the faulted schematic trips at 2.234 V (fs) to
+       2.397 V (sf), within 10 mV of the model's 1:4 trip (``tests/test_por.py``)
    * - latch_feedback_typ, latch_feedback_max
      - M0's gate tied to vss and the clamp off
-     - i_steady_typ and i_steady_max
+     - i_steady_typ (4.0 uA at tt, 27 C) and i_steady_max (2.5 uA to 6.6 uA)
+       in ``.ci/run``
 
 Hand checks
 -----------
 
-``tests/test_por.py`` holds the schematic against figures from elsewhere:
-the ramp's trip at tt and 27 C against the model (2.5737 V against 2.5619 V),
+``tests/test_por.py`` holds the schematic against figures from elsewhere.
+The figures here are from ``pytest -s tests/test_por.py`` on 2026-12-24: the
+ramp's trip at tt and 27 C against the model (2.5735 V against 2.5619 V),
 the steady current against an operating point of the set block (0.130 nA
 against 0.092 nA of leakage; the ramp's window still holds the last charging
 of floating nodes), and a fall of vdd from 3.0 V to 0.8 V in 100 us at ss and
