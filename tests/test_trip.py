@@ -208,3 +208,13 @@ def test_sizes_file_names_its_generator(tmp_path):
     stray.write_text("copy_fingers = 2\n")
     with pytest.raises(ValueError, match="generator"):
         load(stray)
+
+
+def test_stacked_fingers_keep_their_own_inner_nodes():
+    from aberset.por.detector import Stack
+    from aberset.por.sizes import Transistor
+
+    rows = [line.split() for line in Stack("xd", "d", "d", "s", "s", kitmod.PFET, Transistor(4, 20, 2, 2)).lines()]
+    print(rows)
+    inner = [row[1] for row in rows if row[1] != "d"]
+    assert len(rows) == 4 and len(set(inner)) == 2

@@ -8,6 +8,7 @@ from aberset.por.detector import Detector, Stack, cells as detector_cells
 from aberset.por.kit import NFET, PFET
 from aberset.por.sizes import Sizes, Transistor, load
 from aberset.primitives import CapacitorArray
+from aberset.templates import render
 
 # the latch's skew capacitors and C2, in 10 x 10 um MIM units
 LATCH_CAP = CapacitorArray(w=10, l=10, columns=2, rows=1)
@@ -92,11 +93,5 @@ class Por:
         ]
 
     def spice(self) -> str:
-        return render_por(self)
-
-
-def render_por(block: Por) -> str:
-    from aberset.templates import render
-
-    return render("por.spice.j2", block=block, detector=Detector(block.sizes), latch_cap=LATCH_CAP,
-                  hold_cap=HOLD_CAP)
+        return render("por.spice.j2", block=self, detector=Detector(self.sizes), latch_cap=LATCH_CAP,
+                      hold_cap=HOLD_CAP)

@@ -86,8 +86,10 @@ class Stack:
     def lines(self) -> list[str]:
         rows = []
         inner = self.name.removeprefix("x")
-        nodes = [self.source] + [f"{inner}_{index}" for index in range(1, self.size.series)] + [self.drain]
         for finger in range(self.size.fingers):
+            # each finger has its own inner nodes, so fingers meet only at source, gate and drain
+            tag = f"{inner}_{finger}" if self.size.fingers > 1 else inner
+            nodes = [self.source] + [f"{tag}_{index}" for index in range(1, self.size.series)] + [self.drain]
             for index in range(self.size.series):
                 suffix = f"_{finger}" if self.size.fingers > 1 else ""
                 suffix += f"_{index}" if self.size.series > 1 else ""
