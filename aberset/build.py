@@ -16,8 +16,10 @@ from aberset.primitives import PnpArray
 
 
 def listed_cells() -> list:
-    """The POR's cells: the detector's at the sizes of sizes.toml, then the capacitors, each once."""
-    return block.cells()
+    """The POR's cells: the detector's at the sizes of sizes.toml, the capacitors, each once, then the block."""
+    from aberset.por.layout import PorLayout
+
+    return block.cells() + [PorLayout()]
 
 
 # cells that make build writes and signoff checks
@@ -34,12 +36,11 @@ def schematics() -> list:
     from aberset.por.detector import Detector
     from aberset.por.sizes import load
 
-    sizes = load()
-    return [Detector(sizes), block.Por(sizes)]
+    return [Detector(load())]
 
 
 def write_pnp_list(root: Path, built: list) -> None:
-    names = [cell.name for cell in built if isinstance(cell, PnpArray)]
+    names = [cell.name for cell in built if isinstance(cell, PnpArray) or getattr(cell, "draws_pnp", False)]
     (root / PNP_LIST).write_text("".join(f"{name}\n" for name in names))
 
 
@@ -62,7 +63,8 @@ def build_cell(cell, root: Path) -> None:
     # Render netlist and Tcl
     (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
     script = tcl_dir / f"{cell.name}.tcl"
-    script.write_text(cell_script(cell.name, cell.magic_tcl()))
+    subcells = [(sub.name, sub.magic_tcl()) for sub in getattr(cell, "subcells", lambda: [])()]
+    script.write_text(cell_script(cell.name, cell.magic_tcl(), subcells))
 
     # Run Magic in batch
     gds = gds_dir / f"{cell.name}.gds"

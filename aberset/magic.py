@@ -82,12 +82,16 @@ class Script:
         return "\n".join(self.lines) + "\n"
 
 
-def cell_script(cell: str, body: str) -> str:
-    """Whole batch script that draws one cell and writes its .mag and GDS."""
-    head = [
-        f"# {cell}",
-        "drc off",
-        f"cellname rename (UNNAMED) {cell}",
+def cell_script(cell: str, body: str, subcells: list[tuple[str, str]] = ()) -> str:
+    """Whole batch script that draws one cell, after the subcells that it places, and writes its .mag and GDS."""
+    head = [f"# {cell}", "drc off"]
+    first = True
+    for name, text in subcells:
+        head += [f"# subcell {name}", f"cellname rename (UNNAMED) {name}" if first else f"cellname create {name}",
+                 f"load {name}", text]
+        first = False
+    head += [
+        f"cellname rename (UNNAMED) {cell}" if first else f"cellname create {cell}",
         f"load {cell}",
         "",
     ]

@@ -6,10 +6,8 @@ from dataclasses import dataclass
 
 from aberset.por.kit import NFET, PFET
 from aberset.por.sizes import Sizes, Transistor, load
-from aberset.primitives import MatchedPair, Mirror, PnpArray, ResistorArray
+from aberset.primitives import CapacitorArray, MatchedPair, Mirror, PnpArray, ResistorArray
 from aberset.templates import render
-
-CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
 # the detector's agreement with the trip model, and the comparator's error at its decision
 AGREEMENT = 0.020
@@ -62,11 +60,16 @@ def mirror(sizes: Sizes) -> Mirror:
                   series=size.series)
 
 
+def timer_capacitor(sizes: Sizes) -> CapacitorArray:
+    return CapacitorArray(w=sizes.timer_cap, l=sizes.timer_cap, columns=1, rows=1)
+
+
 def cells(sizes: Sizes | None = None) -> list:
     """The primitives that the detector instantiates, each built once."""
     sizes = sizes or load()
     found = {}
-    for cell in (pnp_array(), resistor_array(sizes), diode_pair(sizes), copy_pair(sizes), mirror(sizes)):
+    for cell in (pnp_array(), resistor_array(sizes), diode_pair(sizes), copy_pair(sizes), mirror(sizes),
+                 timer_capacitor(sizes)):
         found.setdefault(cell.name, cell)
     return list(found.values())
 
@@ -128,4 +131,4 @@ class Detector:
         sizes = self.sizes
         return render("detector.spice.j2", detector=self, pnp=pnp_array(), resistors=resistor_array(sizes),
                       diodes=diode_pair(sizes), copies=copy_pair(sizes), mirror=mirror(sizes),
-                      capacitor=CAPACITOR, timer_cap=sizes.timer_cap)
+                      timer_cap=timer_capacitor(sizes))

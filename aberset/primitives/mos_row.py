@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
+from functools import cached_property
 
 from aberset.magic import Rect, Script, number, snap
 from aberset.primitives.guard_ring import GuardRing
@@ -94,6 +96,8 @@ class Finger:
     gate: str
     source: str
     series: int = 1
+    w: float | None = None
+    l: float | None = None
 
     @property
     def dummy(self) -> bool:
@@ -112,7 +116,8 @@ class Finger:
         if self.series == 1:
             return [self]
         nodes = [self.drain, *(self.inner(index) for index in range(1, self.series)), self.source]
-        return [Finger(f"{self.name}_{index}", self.role, nodes[index], self.gate, nodes[index + 1])
+        return [Finger(f"{self.name}_{index}", self.role, nodes[index], self.gate, nodes[index + 1],
+                       w=self.w, l=self.l)
                 for index in range(self.series)]
 
 
@@ -157,7 +162,7 @@ class Row:
     def device(self) -> str:
         return DEVICES[self.kind]
 
-    @property
+    @cached_property
     def devices(self) -> list[Finger]:
         """Every kit instance in the row, left to right."""
         return [device for finger in self.fingers for device in finger.devices()]
@@ -170,22 +175,49 @@ class Row:
     def diff_length(self) -> float:
         return self.l + 2 * DIFF_END
 
+    def width(self, index: int) -> float:
+        device = self.devices[index]
+        return self.w if device.w is None else device.w
+
+    def length(self, index: int) -> float:
+        device = self.devices[index]
+        return self.l if device.l is None else device.l
+
+    def diffusion(self, index: int) -> float:
+        return self.length(index) + 2 * DIFF_END
+
+    @cached_property
+    def lefts(self) -> list[float]:
+        edges, left = [], 0.0
+        for index in range(len(self.devices)):
+            edges.append(round(left, 6))
+            left += self.diffusion(index) + FINGER_GAP
+        return edges
+
     def left(self, index: int) -> float:
-        return index * self.pitch
+        return self.lefts[index]
 
     def drain_centre(self, index: int) -> float:
         return self.left(index) + (STRIP[0] + STRIP[1]) / 2
 
     def source_centre(self, index: int) -> float:
-        return self.left(index) + self.diff_length - (STRIP[0] + STRIP[1]) / 2
+        return self.left(index) + self.diffusion(index) - (STRIP[0] + STRIP[1]) / 2
 
     def gate_centre(self, index: int) -> float:
-        return self.left(index) + DIFF_END + self.l / 2
+        return self.left(index) + DIFF_END + self.length(index) / 2
+
+    @property
+    def widest(self) -> float:
+        return max(self.width(index) for index in range(len(self.devices)))
+
+    def gate_strip_of(self, index: int) -> tuple[float, float]:
+        bottom, top = GATE_STRIP[self.kind]
+        return self.width(index) + bottom, self.width(index) + top
 
     @property
     def gate_strip(self) -> tuple[float, float]:
         bottom, top = GATE_STRIP[self.kind]
-        return self.w + bottom, self.w + top
+        return self.widest + bottom, self.widest + top
 
     @property
     def bottom_nets(self) -> list[str]:
@@ -207,15 +239,22 @@ class Row:
         index = self.bottom_nets.index(net)
         return -(BOTTOM_CLEAR + TRACK_WIDTH / 2 + index * TRACK_PITCH)
 
+    @property
+    def top_base(self) -> float:
+        """Centre of the lowest gate track, on the bottom tracks' pitch so that a router's grid meets both."""
+        lowest = self.gate_strip[1] + TOP_CLEAR + TRACK_WIDTH / 2
+        steps = math.ceil(round((lowest - self.bottom_track(self.bottom_nets[0])) / TRACK_PITCH, 6))
+        return round(self.bottom_track(self.bottom_nets[0]) + steps * TRACK_PITCH, 6)
+
     def top_track(self, net: str) -> float:
         index = self.top_nets.index(net)
-        return self.gate_strip[1] + TOP_CLEAR + TRACK_WIDTH / 2 + index * TRACK_PITCH
+        return self.top_base + index * TRACK_PITCH
 
     @property
     def guard_ring(self) -> GuardRing:
         lowest = min(self.bottom_track(net) for net in self.bottom_nets) - TRACK_WIDTH / 2
         highest = max(self.top_track(net) for net in self.top_nets) + TRACK_WIDTH / 2
-        right = self.left(len(self.devices) - 1) + self.diff_length
+        right = self.left(len(self.devices) - 1) + self.diffusion(len(self.devices) - 1)
         inner = Rect(-self.ring_gap, lowest - self.ring_gap, right + self.ring_gap, highest + self.ring_gap)
         # a p device sits in an n-well, so its ring is an n-tap
         ring_kind = "n" if self.kind == "p" else "p"
@@ -237,7 +276,6 @@ class Row:
         ring = self.guard_ring
         inner, outer = ring.inner, ring.outer
         origin_x, origin_y = ORIGIN[self.kind]
-        gate_bottom, gate_top = self.gate_strip
         half = STUB_WIDTH / 2
 
         script.comment("Place gates")
@@ -246,7 +284,7 @@ class Row:
             # gencell puts the instance's lower left corner on the box, which must exist first
             script.lines.append(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
             script.lines.append(f"magic::gencell sky130::{self.device} {device.name} "
-                                f"w {self.w:g} l {self.l:g} {GENERATOR_OPTIONS}")
+                                f"w {self.width(index):g} l {self.length(index):g} {GENERATOR_OPTIONS}")
 
         if self.kind == "p":
             script.comment("Fill the n-well")
@@ -259,7 +297,7 @@ class Row:
             for centre in (self.drain_centre(index), self.source_centre(index)):
                 script.paint("metal1", Rect(centre - half, inner.y0, centre + half, 0))
             centre = self.gate_centre(index)
-            script.paint("metal1", Rect(centre - half, gate_bottom, centre + half, inner.y1))
+            script.paint("metal1", Rect(centre - half, self.gate_strip_of(index)[0], centre + half, inner.y1))
 
         # The drain strip and the gate strip lie 0.05 um apart, so the join covers the corner
         # between them and leaves no notch
@@ -267,8 +305,8 @@ class Row:
         for index, device in enumerate(devices):
             if device.diode:
                 left = self.left(index)
-                script.paint("metal1", Rect(left + STRIP[0], max(0, self.w - 0.2),
-                                            left + GATE_STRIP_INSET + 0.14, gate_top))
+                script.paint("metal1", Rect(left + STRIP[0], max(0, self.width(index) - 0.2),
+                                            left + GATE_STRIP_INSET + 0.14, self.gate_strip_of(index)[1]))
 
         # The bar spans the 0.5 um diffusion gap between the source strip of one gate and the drain
         # strip of the next, level with the strips, so it stays clear of both gate contacts
@@ -276,9 +314,9 @@ class Row:
         for index, (device, following) in enumerate(zip(devices, devices[1:])):
             if device.dummy or device.source != following.drain:
                 continue
-            right_strip = self.left(index) + self.diff_length - STRIP[1]
+            right_strip = self.left(index) + self.diffusion(index) - STRIP[1]
             left_strip = self.left(index + 1) + STRIP[1]
-            script.paint("metal1", Rect(right_strip, 0, left_strip, self.w))
+            script.paint("metal1", Rect(right_strip, 0, left_strip, min(self.width(index), self.width(index + 1))))
 
         script.comment("Drop sources and drains to their tracks")
         for index, device in enumerate(devices):
@@ -299,7 +337,8 @@ class Row:
             if device.dummy:
                 continue
             centre, track = self.gate_centre(index), self.top_track(device.gate)
-            script.paint("metal1", Rect(centre - half, gate_bottom, centre + half, track + TRACK_WIDTH / 2))
+            script.paint("metal1", Rect(centre - half, self.gate_strip_of(index)[0], centre + half,
+                                        track + TRACK_WIDTH / 2))
             script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
 
         script.comment("Draw tracks on metal2")
