@@ -60,6 +60,8 @@ class Grid:
         self.first = (max(0, math.ceil((area.x0 - self.x0) / PITCH)), max(0, math.ceil((area.y0 - self.y0) / PITCH)))
         self.owner: list[dict[tuple[int, int], str]] = [{}, {}]
         self.soft: list[dict[tuple[int, int], set[str]]] = [{}, {}]
+        # places where a via2 lands on a small pad; a via3 there would leave too little metal3
+        self.pads: set[tuple[int, int]] = set()
 
     def x(self, column: int) -> float:
         return round(self.x0 + column * PITCH, 6)
@@ -110,12 +112,10 @@ class Grid:
         else:
             self.owner[layer][node] = BLOCKED
 
-    def block(self, layer: int, rect: Rect, net: str | None = None) -> None:
-        """Metal of net (None: of no net a route may join) on one layer; nodes too near it are kept from others."""
-        for node in self.nodes_near(rect, SPACING):
+    def block(self, layer: int, rect: Rect, net: str | None = None, margin: float = SPACING) -> None:
+        """Metal of net (None: of no net a route may join) on one layer; nodes nearer than margin are kept from others."""
+        for node in self.nodes_near(rect, margin):
             self.claim(layer, node, net or BLOCKED)
-        if net is not None:
-            return
 
     def free(self, layer: int, node: tuple[int, int], net: str) -> bool:
         if not self.inside(*node):
@@ -137,6 +137,8 @@ class Router:
         self.routes: dict[str, Route] = {}
 
     def add(self, pin: Pin) -> None:
+        if pin.layer == 0 and pin.shapes:
+            self.grid.pads.update(pin.places)
         for place in pin.places:
             if not self.grid.inside(*place):
                 raise RouteError(f"pin {pin.name} of {pin.net} lies off the grid at {place}")
@@ -228,7 +230,8 @@ class Router:
             for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 along = (dc != 0) == (layer == 0)
                 steps.append(((layer, column + dc, row + dr), PITCH * (1 if along else WRONG_WAY)))
-            steps.append(((1 - layer, column, row), VIA_COST))
+            if (column, row) not in grid.pads:
+                steps.append(((1 - layer, column, row), VIA_COST))
             for following, step in steps:
                 if not grid.free(following[0], following[1:], net):
                     continue

@@ -10,12 +10,12 @@ from aberset.magic import Rect, Script, snap
 from aberset.por import block, detector
 from aberset.por.sizes import Sizes, load
 from aberset.primitives import CapacitorArray, Device, DeviceRow, GuardRing, PnpArray, ResistorArray
-from aberset.primitives.mos_row import STUB as ROW_STUB, RowCell
+from aberset.primitives.mos_row import RowCell
 from aberset.primitives.pnp_array import BUS_LANE, BUS_ROW, PITCH as PNP_PITCH, Q0_LANE, STUB as PNP_STUB
 from aberset.route import HALF, PITCH, Grid, Pin, RouteError, Router
 
 # space between cells and between a cell and the block's ring
-GAP = 2.4
+GAP = 2.8
 
 # the block's p-tap ring, its sides centred on the routing lattice
 RING_WIDTH = 1.2
@@ -23,13 +23,16 @@ RING_WIDTH = 1.2
 # centre of the ring's left and bottom sides
 RING_CENTRE = 0.8
 
+# metal3 keeps this far from a MIM bottom plate unless it is part of it (capm.2b_a, capm.11)
+MIM_KEEP_OUT = 1.25
+
 # vdd rail along the top, three lattice rows of metal3
 RAIL_ROWS = 3
 
 # via shapes around a landing, relative to the node
 VIA2 = Rect(-HALF, -HALF, HALF, HALF)
-VIA1_BELOW = Rect(-0.15, -0.3, 0.15, 0.0)
-VIA1 = Rect(-0.15, -0.15, 0.15, 0.15)
+VIA1_BELOW = Rect(-0.2, -0.35, 0.2, 0.0)
+VIA1 = Rect(-0.2, -0.2, 0.2, 0.2)
 VIA4 = 1.18
 
 # a row's ring sits this far below its lowest track, so the ring's landing falls on the lattice
@@ -238,15 +241,13 @@ class PorLayout:
     def track_pins(self, item: Placed) -> list[Pin]:
         row = item.cell.row
         ring = row.guard_ring
-        left = item.x + ring.outer.x0 - ROW_STUB
-        _, right = row.active_span()
-        right += item.x
-        places_x = list(range(self.grid.column(lattice_up(left + HALF)),
-                              self.grid.column(lattice_down(right - HALF)) + 1))
         pins = []
-        tracks = [(net, row.bottom_track(net)) for net in row.bottom_nets]
-        tracks += [(net, row.top_track(net)) for net in row.top_nets]
-        for port, track in tracks:
+        tracks = [(net, row.bottom_track(net), "bottom") for net in row.bottom_nets]
+        tracks += [(net, row.top_track(net), "top") for net in row.top_nets]
+        for port, track, side in tracks:
+            left, right = row.track_span(port, side)
+            places_x = list(range(self.grid.column(lattice_up(item.x + left + HALF)),
+                                  self.grid.column(lattice_down(item.x + right - HALF)) + 1))
             level = self.grid.row(round(item.y + track, 6))
             pins.append(Pin(item.net(port), f"{item.name}.{port}", 0,
                             tuple((column, level) for column in places_x), (("via2", VIA2),)))
@@ -351,13 +352,16 @@ class PorLayout:
         plate = cell.bottom_plate.moved(item.x, item.y)
         from aberset.primitives.capacitor_array import STUB, STUB_WIDTH, STRAP_WIDTH
         top_net, bottom_net = item.net("top"), item.net("bottom")
-        blocks = [(0, Rect(plate.x0, plate.y0 - STUB, plate.x1, plate.y1), bottom_net),
-                  (1, plate.grown(0.1), None)]
+        # metal3 that is not the bottom plate keeps 1.2 um from it (capm.2b_a)
+        blocks = [(0, plate, None, MIM_KEEP_OUT), (1, plate.grown(0.1), None)]
 
-        # bottom: a node inside the metal3 stub under the plate
+        # bottom: the metal3 stub carried down past the keep-out to a lattice node
         centre = (plate.x0 + plate.x1) / 2
         node_x = nearest(centre)
-        node_y = lattice_up(plate.y0 - STUB + HALF)
+        node_y = lattice_down(plate.y0 - MIM_KEEP_OUT - HALF - 0.05)
+        tail = Rect(node_x - HALF, node_y - HALF, node_x + HALF, plate.y0 - STUB + 0.1)
+        drawing = [("metal3", tail)]
+        blocks.append((0, tail, bottom_net))
         bottom = Pin(bottom_net, f"{item.name}.bottom", 0, ((self.grid.column(node_x), self.grid.row(node_y)),),
                      (), reserved=True)
 
@@ -367,9 +371,9 @@ class PorLayout:
         node_x = lattice_up(first + VIA4 / 2 + 0.2)
         node_y = lattice_up(plate.y1 + 0.3 + VIA4 / 2)
         landing = Rect(node_x - VIA4 / 2, node_y - VIA4 / 2, node_x + VIA4 / 2, node_y + VIA4 / 2)
-        drawing = [("metal5", Rect(first, bus_top - STRAP_WIDTH, max(first + STRAP_WIDTH, landing.x1 + 0.2),
-                                   max(bus_top, landing.y1 + 0.2))),
-                   ("via4", landing)]
+        drawing += [("metal5", Rect(first, bus_top - STRAP_WIDTH, max(first + STRAP_WIDTH, landing.x1 + 0.2),
+                                    max(bus_top, landing.y1 + 0.2))),
+                    ("via4", landing)]
         blocks.append((1, landing, top_net))
         top = Pin(top_net, f"{item.name}.top", 1, ((self.grid.column(node_x), self.grid.row(node_y)),),
                   (), reserved=True)
@@ -412,8 +416,8 @@ class PorLayout:
     def router(self) -> Router:
         router = Router(self.grid)
         pins, blocks, self._drawing = self.pins()
-        for layer, rect, net in blocks:
-            router.grid.block(layer, rect, net)
+        for layer, rect, net, *margin in blocks:
+            router.grid.block(layer, rect, net, *margin)
         for pin in self.fixed_pins() + pins:
             router.add(pin)
         router.run()

@@ -74,7 +74,7 @@ class DeviceRow(RowCell):
     def row(self) -> Row:
         first = self.parts[0]
         return Row(self.kind, first.w, first.l, tuple(self.fingers()), self.ports, bulk=self.bulk,
-                   ring_gap=self.ring_gap, ring_width=self.ring_width)
+                   ring_gap=self.ring_gap, ring_width=self.ring_width, short_tracks=True)
 
     def magic_tcl(self) -> str:
         return self.script().text()

@@ -47,6 +47,9 @@ TOP_CLEAR = 0.4
 # port stubs reach this far past the guard ring
 STUB = 1.0
 
+# a short track reaches this far past its outer terminals, which leaves a router at least two landings
+SHORT_REACH = 0.8
+
 GENERATOR_OPTIONS = "nf 1 guard 0 topc 1 botc 0"
 
 
@@ -157,6 +160,7 @@ class Row:
     bulk: str = "bulk"
     ring_gap: float = 0.5
     ring_width: float = 0.5
+    short_tracks: bool = False
 
     @property
     def device(self) -> str:
@@ -270,6 +274,30 @@ class Row:
         return (self.drain_centre(active[0]) - STUB_WIDTH / 2,
                 self.source_centre(active[-1]) + STUB_WIDTH / 2)
 
+    def terminals(self, net: str, side: str) -> list[float]:
+        """Centres of the drops (bottom) or lifts (top) that meet one net's track."""
+        found = []
+        for index, device in enumerate(self.devices):
+            if device.dummy:
+                continue
+            if side == "top":
+                if device.gate == net:
+                    found.append(self.gate_centre(index))
+                continue
+            if device.source == net:
+                found.append(self.source_centre(index))
+            if device.drain == net and not device.diode:
+                found.append(self.drain_centre(index))
+        return found
+
+    def track_span(self, net: str, side: str) -> tuple[float, float]:
+        """Ends of a track: from the stub left of the ring to the last active device, or, for short
+        tracks, just past the net's own terminals, so that unrelated nets do not run side by side."""
+        if not self.short_tracks:
+            return self.guard_ring.outer.x0 - STUB, self.active_span()[1]
+        centres = self.terminals(net, side)
+        return min(centres) - SHORT_REACH, max(centres) + SHORT_REACH
+
     def script(self) -> Script:
         script = Script()
         devices = self.devices
@@ -342,18 +370,19 @@ class Row:
             script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
 
         script.comment("Draw tracks on metal2")
-        _, right = self.active_span()
-        tracks = [(net, self.bottom_track(net)) for net in self.bottom_nets]
-        tracks += [(net, self.top_track(net)) for net in self.top_nets]
-        for net, track in tracks:
-            script.paint("metal2", Rect(outer.x0 - STUB, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2))
+        tracks = [(net, self.bottom_track(net), "bottom") for net in self.bottom_nets]
+        tracks += [(net, self.top_track(net), "top") for net in self.top_nets]
+        for net, track, side in tracks:
+            left, right = self.track_span(net, side)
+            script.paint("metal2", Rect(left, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2))
 
         script.comment("Guard ring")
         script.extend(ring.script())
 
         script.comment("Label ports")
-        for net, track in tracks:
-            label = Rect(outer.x0 - STUB, track - TRACK_WIDTH / 2, outer.x0 - STUB + 0.5, track + TRACK_WIDTH / 2)
+        for net, track, side in tracks:
+            left, _ = self.track_span(net, side)
+            label = Rect(left, track - TRACK_WIDTH / 2, left + 0.5, track + TRACK_WIDTH / 2)
             script.port(net, "metal2", label, self.ports.index(net) + 1)
         bottom = ring.sides()[0]
         script.port(self.bulk, "metal1", Rect(bottom.x0 + 0.5, bottom.y0, bottom.x0 + 1.5, bottom.y1),
