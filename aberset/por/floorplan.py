@@ -121,7 +121,7 @@ def read(path: Path) -> tuple[db.Layout, db.Cell]:
 
 
 def table(layout: db.Layout, top: db.Cell) -> Table:
-    # areas from the integer boxes, so that they are exact to the database unit
+    # take areas from the integer boxes, so that they are exact to the database unit
     units = round(1 / layout.dbu)
     parts = []
     for instance in top.each_inst():
@@ -134,7 +134,7 @@ def table(layout: db.Layout, top: db.Cell) -> Table:
     if not parts:
         raise FloorplanError(f"cell {TOP} places no instance")
 
-    # list by kind, then from the bottom left
+    # sort by kind, then from the bottom left
     order = list(KINDS)
     parts.sort(key=lambda part: (order.index(part.kind), part.box.bottom, part.box.left, part.name))
     block = top.bbox()
@@ -166,7 +166,7 @@ def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path) -> int:
     inches = WIDTH / 100
     figure, axes = plt.subplots(figsize=(inches, inches * block.height() / block.width() + 0.9), dpi=100)
 
-    # parts, then routing over them
+    # draw parts, then routing over them
     for part in plan.parts:
         box = part.box
         axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), facecolor=COLOURS[part.kind],
@@ -178,7 +178,7 @@ def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path) -> int:
         patches = [Polygon([(point.x, point.y) for point in polygon.each_point_hull()]) for polygon in metal[name]]
         axes.add_collection(PatchCollection(patches, facecolor=colour, edgecolor="none", alpha=0.45))
 
-    # block outline
+    # draw block outline
     axes.add_patch(Rectangle((block.left, block.bottom), block.width(), block.height(), fill=False,
                              edgecolor="black", linewidth=1.0))
 
