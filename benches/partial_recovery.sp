@@ -14,7 +14,10 @@ cpor por 0 1p
 
 .control
 set num_threads=1
-tran 0.1u 1.722m
+* The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
+* can overflow the power in the kit's xhigh_po body expression on its first Newton steps,
+* which ngspice reports as an error although it recovers
+tran 0.1u 1.722m 0 0.1u uic
 
 * Held: por_n below 0.3 V from 2 us after the fall until the end
 meas tran held_max max v(por_n) from=1.502m to=1.722m

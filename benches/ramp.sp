@@ -16,7 +16,10 @@ cpor por 0 1p
 set num_threads=1
 * The 50 ns print step is the grid that linearize uses below, so the last 1 us window before the
 * cut-off ends within 50 ns of it; 0.5 us stays the largest step
-tran 0.05u 2m 0 0.5u
+* The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
+* can overflow the power in the kit's xhigh_po body expression on its first Newton steps,
+* which ngspice reports as an error although it recovers
+tran 0.05u 2m 0 0.5u uic
 
 * Trip: vdd at the last rising crossing of por_n through vdd/2 during the ramp
 let half = v(por_n) - v(vdd)/2

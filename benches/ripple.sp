@@ -18,7 +18,10 @@ cpor por 0 1p
 
 .control
 set num_threads=1
-tran 0.1u 1.6m
+* The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
+* can overflow the power in the kit's xhigh_po body expression on its first Newton steps,
+* which ngspice reports as an error although it recovers
+tran 0.1u 1.6m 0 0.1u uic
 
 * False resets: falling crossings of por_n through vdd/2 after 1.2 ms, counted on the simulator's own points
 let above = (v(por_n) - v(vdd)/2) gt 0
