@@ -242,7 +242,9 @@ def test_built_cells_listed_after_the_others():
     names = [cell.name for cell in CELLS]
     print(names)
     assert [LATCH_CAP.name, HOLD_CAP.name] == [BUILT[2][0], BUILT[4][0]]
-    assert names[-2:] == [BUILT[2][0], BUILT[4][0]]
+    # the block itself is built last, after every cell that it places
+    assert names[-3:-1] == [BUILT[2][0], BUILT[4][0]]
+    assert names[-1] == "por"
     config = tomllib.loads((ROOT / "signoff" / "por.toml").read_text())
     assert {BUILT[2][0], BUILT[4][0]} <= set(config["library"]["cells"])
 

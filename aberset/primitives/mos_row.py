@@ -267,7 +267,9 @@ class Row:
     @property
     def outline(self) -> Rect:
         outer = self.guard_ring.outer
-        return Rect(outer.x0 - STUB, outer.y0, outer.x1, outer.y1)
+        # short tracks stay inside the ring, so only full tracks have stubs past it
+        left = outer.x0 if self.short_tracks else outer.x0 - STUB
+        return Rect(left, outer.y0, outer.x1, outer.y1)
 
     def active_span(self) -> tuple[float, float]:
         active = [index for index, device in enumerate(self.devices) if not device.dummy]
