@@ -6,9 +6,10 @@ it once the supply passes the detector's trip point. A latch then holds the
 released state and turns the detector's supply off, so the block draws only
 leakage. A fast drop of the supply asserts reset again through the brown-out
 detector, and reset stays asserted until the supply is back above the trip.
-The block is drawn as a schematic (``netlist/por.spice``, rendered from
+The schematic is ``netlist/por.spice``, rendered from
 ``aberset/templates/por.spice.j2`` with the sizes of
-``aberset/por/sizes.toml``); its layout is not drawn yet.
+``aberset/por/sizes.toml``. The layout is described in POR layout, which
+also gives the figures of the extracted block.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -90,10 +91,12 @@ Benches and figures
 
 The benches in ``benches/`` are the plan's: ramp, dip, ripple and
 partial_recovery, each with 1 pF on por_n and por. ``signoff run
-signoff/por.toml`` runs them on the schematic at every corner and at 0, 27
-and 85 C. Every binding row and partial_recovery are met there. The figures
-below are from that run in ``.ci/run`` on a clean clone of commit b168c31 on
-2026-12-24 (the spec table of ``build/signoff/por``).
+signoff/por.toml`` runs them on the extracted block at every corner and at 0,
+27 and 85 C. Before the layout was drawn it ran them on the schematic, where
+every binding row and partial_recovery were met. The figures below are from
+that schematic run in ``.ci/run`` on a clean clone of commit b168c31 on
+2026-12-24 (the spec table of ``build/signoff/por``); POR layout sets the
+extracted figures beside them.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +153,11 @@ at the higher supply of ff. The peak current counts the charge of the latch's
 skew capacitors, which flows in the last 0.5 us before por_n passes 0.1 vdd.
 Both stand on ``signoff/pending``.
 
-Transients use ``.option vntol=1e-4 reltol=1e-4 method=gear``. Below about
+Transients start from rest (``uic``), since every source is at 0 V at
+t = 0: an operating point there can overflow the power in the kit's xhigh_po
+body expression on its first Newton steps, which ngspice reports as an error
+although it recovers, and which voided two of the 120 mismatch runs on the
+extracted block. They use ``.option vntol=1e-4 reltol=1e-4 method=gear``. Below about
 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
 tolerance took ngspice minutes. Looser steps let the latch fall back after it
 had set in some runs, and one mismatch sample stopped on a too small time
@@ -194,9 +201,11 @@ bench figures themselves are checked on stand-ins of known behaviour in
 Corner crossings
 ----------------
 
-The ramp was run once outside CI at vdd = 3.0 V at ss, ff, sf and fs, at 0 C
-and 85 C, each with the resistors and capacitors high and low (16 runs). The
-trip lay between 2.427 V (fs, 85 C, high) and 2.698 V (sf, 0 C, low), and the
-steady current was at most 3.9 nA. The peak current reached 6.65 uA (sf,
-85 C, low), over the stretch row as at the specification's corners. No
-binding figure failed there.
+On the schematic, the ramp was run once outside CI at vdd = 3.0 V at ss, ff,
+sf and fs, at 0 C and 85 C, each with the resistors and capacitors high and
+low (16 runs). The trip lay between 2.427 V (fs, 85 C, high) and 2.698 V (sf,
+0 C, low), and the steady current was at most 3.9 nA. The peak current
+reached 6.65 uA (sf, 85 C, low), over the stretch row as at the
+specification's corners. No binding figure failed there. The study was
+repeated on the extracted block with ``python -m aberset.por.crossings``, at
+both ends of the supply; POR layout gives its result.

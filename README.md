@@ -1,6 +1,6 @@
 # aberset
 
-aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. So are the POR's MIM capacitors, the two latch capacitors and C2, built from the capacitor array. The detector with its comparator exists as a schematic, tested against the model. The rest of the block is listed in signoff/pending, so the verdict stays SIGNOFF OPEN until it is built.
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. So are the POR's MIM capacitors, the two latch capacitors, C2 and the start-up timer's capacitor, built from the capacitor array. The block `por` is laid out whole from these cells and rows of single transistors, routed on metal3 and metal4 by the project's own lattice router, and every row of the specification is checked on its extracted netlist. What is not built yet stands in signoff/pending.
 
 ## Set-up
 
@@ -24,7 +24,12 @@ The detector's trip model and its sizing run in the same environment:
     .venv/bin/python -m aberset.por.trip     # trip at every corner, 1:4 trip, sigma by part, brown-out levels
     .venv/bin/python -m aberset.por.sizing   # chooses the detector's sizes and writes aberset/por/sizes.toml
 
-The guide "Trip model of the POR detector" in doc/ explains the model and gives its figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
+The floorplan picture with its area table, and the ramp and dip of the extracted block at the corner crossings, run in the same environment after `make build` (and `signoff extract signoff/por.toml por` for the second):
+
+    .venv/bin/python -m aberset.por.floorplan    # draws doc/figures/por_floorplan.png and prints the area by part
+    .venv/bin/python -m aberset.por.crossings    # 32 crossings of process, temperature, passives and supply
+
+The guide "Trip model of the POR detector" in doc/ explains the model and gives its figures, and "POR layout" the floorplan, the routing and the extracted figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
 
 ## Tools
 
@@ -49,7 +54,8 @@ The process kit is the machine's sky130A under $PDK_ROOT (/opt/pdk). It is not s
 | aberset/primitives/ | one module for each primitive |
 | aberset/templates/ | Jinja2 SPICE templates |
 | aberset/rules/ | the project's KLayout rules |
-| aberset/magic.py, aberset/build.py | Magic Tcl writer, netlist and layout build |
+| aberset/por/ | the POR block: trip model, sizing, schematic and top layout |
+| aberset/magic.py, aberset/route.py, aberset/build.py | Magic Tcl writer, lattice router, netlist and layout build |
 | netlist/ | committed netlists, equal to the built ones |
 | benches/ | ngspice benches that `signoff` runs on the extracted cells |
 | signoff/ | por.toml, the locked por.limits.toml and the pending list |
