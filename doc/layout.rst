@@ -145,14 +145,121 @@ extra).
 Extracted figures
 -----------------
 
-EXTRACTED_TABLE
+Every binding row is met on the extracted block at every corner and
+temperature that it names. The extracted figures are from ``signoff run
+signoff/por.toml`` in ``.ci/run`` on a clean clone of commit cc20181 (SIGNOFF
+PASS, with lock, rebuilt, drc, lvs, pex, spec and faults passing). The
+schematic figures are from ``signoff sim signoff/por.toml BENCH
+--schematic`` for each of the four benches at commit 429d59e, with the same
+decks. Both runs hold 40 mismatch samples at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Worst extracted at
+   * - trip_rise
+     - 2.3 V to 2.8 V
+     - 2.459 V to 2.671 V
+     - 2.489 V to 2.703 V
+     - fs, 85 C and sf, 0 C
+   * - trip_sigma
+     - at most 50 mV
+     - 29.2 mV to 29.6 mV
+     - 28.3 mV to 29.2 mV
+     - ff
+   * - i_steady_typ
+     - at most 150 nA
+     - 0.130 nA
+     - 0.131 nA
+     - tt, 27 C
+   * - i_steady_max
+     - at most 1 uA
+     - 4.23 nA
+     - 4.24 nA
+     - sf, 85 C
+   * - dip_reassert, dip_release
+     - 1
+     - 1 everywhere
+     - 1 everywhere
+     -
+   * - ripple_immunity
+     - 0
+     - 0 everywhere
+     - 0 everywhere
+     -
+   * - partial_recovery
+     - 1
+     - 1 everywhere
+     - 1 everywhere
+     -
+   * - area
+     - at most 40000 um2
+     -
+     - 33262 um2
+     -
+   * - reset_width (stretch)
+     - at least 10 us
+     - 6.21 us, 9 of 15 points under
+     - 7.03 us, 3 of 15 points under
+     - ff, 0 C
+   * - i_peak (stretch)
+     - at most 5 uA
+     - 6.34 uA at ff, 85 C, 3 of 15 over
+     - 5.91 uA, 7 of 15 over
+     - sf, 27 C
+
+The primitives' rows (pnp_ratio, res_ratio, mirror_ratio, pair_dvsg and the
+capacitors' cap_value and cap_units) are met in the same run. The three
+circuit faults are caught on the extracted block: pnp_ratio_1_4 trips at
+2.187 V at fs and 85 C and under 2.3 V at 5 of 15 points, latch_feedback_typ
+draws 4.0 uA at tt and 27 C, and latch_feedback_max 2.5 uA to 6.6 uA. The
+extraction adds 2421 fF of wiring capacitance (``por.wiring_fF``).
+
+Three rows moved by more than 20 mV or 10 %:
+
+* trip_rise rose by 27 mV (ff, 85 C) to 37 mV (ss and fs, 0 C) at every
+  point. The comparator node det carries about 80 fF of wiring, most of it
+  along the full-length metal2 tracks of the copy pair and the mirror, where
+  det runs beside y and nb. Near the crossover the difference of the two
+  copies' currents grows slowly with the ramp, so it needs longer to move
+  that node, and the latch sets later. Without the wiring capacitance on
+  det the extracted ramp trips within 2 mV of the schematic at tt and 27 C.
+  The static trip is unchanged, and the extracted range stays 97 mV inside
+  the limits.
+* reset_width grew from 6.21 us to 7.03 us at ff and 0 C (13 %). The wiring
+  adds capacitance on the timer node t and on det, which both lengthen the
+  delay after the recovery. The extracted runs were not taken apart further.
+* i_peak moved by more than 10 % at most points, in both directions. On the
+  schematic its window held the charging of the latch's skew capacitors; the
+  extracted runs were not taken apart by node, so the later set edge is the
+  only change known. It stays a missed stretch row.
 
 Corner crossings
 ----------------
 
-CROSSINGS
+Before the corners were closed, ``python -m aberset.por.crossings`` ran the
+ramp and the dip once outside CI on the extracted netlist of commit bafa17d,
+at ss, ff, sf and fs, at 0 C and 85 C, with the resistors and capacitors both
+high and both low, at vdd = 3.0 V and 3.6 V (32 points, 64 runs). No binding
+figure was missed. The trip lay between 2.459 V (fs, 85 C, passives high,
+3.0 V) and 2.732 V (sf, 0 C, passives low, 3.6 V), the steady current was at
+most 4.6 nA (sf, 85 C, 3.6 V), and every dip asserted and released reset.
+The peak current reached 6.7 uA (sf, 85 C, low, 3.6 V) and the reset width
+fell to 7.0 us (ff, 0 C, low, 3.6 V), as on the stretch rows at the
+specification's corners. These runs use the project's own ngspice set-up,
+which gives the same nominal figures as signoff's.
 
 Run time
 --------
 
-RUN_TIME
+A ramp run on the extracted netlist took 5.9 s (ff, 85 C) to 7.1 s (fs,
+0 C) on one thread, against the budget of 20 s, timed on this 8-core machine
+with nothing else running, on the decks of the signoff run of commit bafa17d.
+In the ``.ci/run`` of commit cc20181 the signoff run took 446 s (spec 335 s,
+faults 109 s) and the whole run 652 s, using 54 CPU-minutes. A 2-core
+machine therefore needs about 27 minutes of simulation and checks, plus the
+set-up, inside the 60 minutes that CI may take.
