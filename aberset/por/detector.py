@@ -61,7 +61,7 @@ def mirror(sizes: Sizes) -> Mirror:
 
 
 def timer_capacitor(sizes: Sizes) -> CapacitorArray:
-    return CapacitorArray(w=sizes.timer_cap, l=sizes.timer_cap, columns=1, rows=1)
+    return CapacitorArray(w=sizes.timer_cap, l=sizes.timer_cap, columns=sizes.timer_units, rows=1)
 
 
 def cells(sizes: Sizes | None = None) -> list:

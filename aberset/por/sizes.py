@@ -45,10 +45,11 @@ class Sizes:
     mirror: Transistor = Transistor(2.0, 20.0, 2)
     # outputs of the mirror: Mn2 to the comparator node, Mn3 to the bias sense
     mirror_outputs: tuple = (2, 2)
-    # bias sense pull-up, timer charge, timer capacitor (MIM side in um), timer reset
+    # bias sense pull-up, timer charge, timer capacitor (MIM side in um, and units side by side), timer reset
     sense: Transistor = Transistor(0.42, 20.0, 1, 8)
     timer: Transistor = Transistor(0.42, 20.0, 1, 8)
     timer_cap: float = 24.0
+    timer_units: int = 2
     reset: Transistor = Transistor(2.0, 0.5)
     # comparator node inverter, NOR and timer inverter
     inverter: Transistor = Transistor(0.42, 8.0)
