@@ -37,7 +37,7 @@ That spacing keeps two thick-oxide n-wells on different nets 2.0 um apart
      - xcopies (Mc, Md), xsense_low
    * - 3
      - xres (R1, R2), xpnp (Q0 and the eight Q1 units), xct (timer
-       capacitor), xlogic_n, xlogic_p, xbrownout_p, xc1 under xc2, xchold (C2)
+       capacitor, two units), xlogic_n, xlogic_p, xbrownout_p, xc1 under xc2, xchold (C2)
    * - 4
      - xdiodes (Ma, Mb), xsense_high
    * - 5
@@ -97,12 +97,12 @@ placed on a via2 landing, which would leave less than 0.24 um2 of metal3.
 Area
 ----
 
-The block measures 310.4 um x 107.2 um, 33262 um2, against the
+The block measures 318.4 um x 107.2 um, 34120 um2, against the
 specification's 40000 um2 and the plan's estimate of about 20000 um2. The
-parts take 55 % of it. The L = 20 um gates set the width: the mirror is
+parts take 56 % of it. The L = 20 um gates set the width: the mirror is
 298 um long, the pairs 214 um and the timer row 189 um, so the short rows and
 the capacitors share the middle slot and still leave space there. The table
-is from ``python -m aberset.por.floorplan`` on the build of commit 429d59e,
+is from ``python -m aberset.por.floorplan`` on the build of commit f1a1293,
 and takes each part's bounding box in the GDS, wells and implants included.
 
 .. list-table:: Area by part
@@ -115,28 +115,28 @@ and takes each part's bounding box in the GDS, wells and implants included.
    * - matched pairs and mirror
      - xdiodes, xcopies, xmirror
      - 7559.9
-     - 22.7 %
+     - 22.2 %
    * - resistor array and PNP array
      - xres, xpnp
      - 2911.2
-     - 8.8 %
+     - 8.5 %
    * - MIM capacitors
      - xct, xc1, xc2, xchold
-     - 1821.5
-     - 5.5 %
+     - 2503.8
+     - 7.3 %
    * - rows of single transistors
      - xtimer, xsense_low, xsense_high, xbrownout_n, xlogic_n, xlogic_p,
        xdetector_n, xbrownout_p
      - 6137.0
-     - 18.5 %
+     - 18.0 %
    * - all parts
      -
-     - 18429.7
-     - 55.4 %
+     - 19112.0
+     - 56.0 %
    * - routing, spacing, ring and rail
      -
-     - 14832.7
-     - 44.6 %
+     - 15007.7
+     - 44.0 %
 
 You rebuild the picture and the table after ``make build`` with ``python -m
 aberset.por.floorplan``, which needs matplotlib (installed with the test
@@ -147,11 +147,11 @@ Extracted figures
 
 Every binding row is met on the extracted block at every corner and
 temperature that it names. The extracted figures are from ``signoff run
-signoff/por.toml`` in ``.ci/run`` on a clean clone of commit cc20181 (SIGNOFF
-PASS, with lock, rebuilt, drc, lvs, pex, spec and faults passing). The
-schematic figures are from ``signoff sim signoff/por.toml BENCH
---schematic`` for each of the four benches at commit 429d59e, with the same
-decks. Both runs hold 40 mismatch samples at tt, ss and ff.
+signoff/por.toml`` at commit f1a1293 (SIGNOFF PASS, with lock, rebuilt, drc,
+lvs, pex, spec and faults passing). The schematic figures are from
+``signoff sim signoff/por.toml BENCH --schematic`` for each of the four
+benches on the same design and decks. Both hold 40 mismatch samples at tt, ss
+and ff.
 
 .. list-table::
    :header-rows: 1
@@ -163,13 +163,13 @@ decks. Both runs hold 40 mismatch samples at tt, ss and ff.
      - Worst extracted at
    * - trip_rise
      - 2.3 V to 2.8 V
-     - 2.459 V to 2.671 V
+     - 2.457 V to 2.671 V
      - 2.489 V to 2.703 V
      - fs, 85 C and sf, 0 C
    * - trip_sigma
      - at most 50 mV
-     - 29.2 mV to 29.6 mV
-     - 28.3 mV to 29.2 mV
+     - 29.4 mV to 30.0 mV
+     - 24.9 mV to 25.8 mV
      - ff
    * - i_steady_typ
      - at most 150 nA
@@ -199,40 +199,49 @@ decks. Both runs hold 40 mismatch samples at tt, ss and ff.
    * - area
      - at most 40000 um2
      -
-     - 33262 um2
+     - 34120 um2
      -
-   * - reset_width (stretch)
+   * - reset_width (stretch, and the project row reset_width_held)
      - at least 10 us
-     - 6.21 us, 9 of 15 points under
-     - 7.03 us, 3 of 15 points under
+     - 11.48 us
+     - 12.63 us
      - ff, 0 C
    * - i_peak (stretch)
      - at most 5 uA
-     - 6.34 uA at ff, 85 C, 3 of 15 over
-     - 5.91 uA, 7 of 15 over
-     - sf, 27 C
+     - 7.47 uA at sf, 0 C, 3 of 15 over
+     - 5.95 uA, 3 of 15 over
+     - sf, 85 C
 
 The primitives' rows (pnp_ratio, res_ratio, mirror_ratio, pair_dvsg and the
 capacitors' cap_value and cap_units) are met in the same run. The three
 circuit faults are caught on the extracted block: pnp_ratio_1_4 trips at
 2.187 V at fs and 85 C and under 2.3 V at 5 of 15 points, latch_feedback_typ
 draws 4.0 uA at tt and 27 C, and latch_feedback_max 2.5 uA to 6.6 uA. The
-extraction adds 2421 fF of wiring capacitance (``por.wiring_fF``).
+extraction adds 2479 fF of wiring capacitance (``por.wiring_fF``).
 
-Three rows moved by more than 20 mV or 10 %:
+The start-up timer's capacitor is two 24 um MIM units. With one unit the
+reset after the dip lasted only 6.2 us on the schematic and 7.0 us after
+extraction at ff and 0 C, because the timer's PMOS charges faster at the
+higher supply. Once the stretch row was met, the project row
+reset_width_held was added so that it stays met.
 
-* trip_rise rose by 27 mV (ff, 85 C) to 37 mV (ss and fs, 0 C) at every
-  point. The comparator node det carries about 80 fF of wiring, most of it
-  along the full-length metal2 tracks of the copy pair and the mirror, where
-  det runs beside y and nb. Near the crossover the difference of the two
-  copies' currents grows slowly with the ramp, so it needs longer to move
-  that node, and the latch sets later. Without the wiring capacitance on
-  det the extracted ramp trips within 2 mV of the schematic at tt and 27 C.
-  The static trip is unchanged, and the extracted range stays 97 mV inside
-  the limits.
-* reset_width grew from 6.21 us to 7.03 us at ff and 0 C (13 %). The wiring
-  adds capacitance on the timer node t and on det, which both lengthen the
-  delay after the recovery. The extracted runs were not taken apart further.
+Four rows moved by more than 20 mV or 10 %:
+
+* trip_rise rose by 27 mV (ff, 85 C) to 36 mV (fs, 0 C) at every point. The
+  comparator node det carries about 80 fF of wiring, most of it along the
+  full-length metal2 tracks of the copy pair and the mirror, where det runs
+  beside y and nb. Near the crossover the difference of the two copies'
+  currents grows slowly with the ramp, so it needs longer to move that node,
+  and the latch sets later. Without the wiring capacitance on det the
+  extracted ramp trips within 2 mV of the schematic at tt and 27 C (2.5755 V
+  against 2.5735 V). The extracted range stays 97 mV inside the limits.
+* trip_sigma fell by 14 %. The two netlists list their devices in a
+  different order, so the same seeds draw different samples, and a sigma
+  from 40 samples carries about 11 % of statistical spread. The layout was
+  not searched for another cause.
+* reset_width grew by 10 % at ff and 0 C. The wiring adds capacitance on the
+  timer node t and on det, which both lengthen the delay after the recovery.
+  The extracted runs were not taken apart further.
 * i_peak moved by more than 10 % at most points, in both directions. On the
   schematic its window held the charging of the latch's skew capacitors; the
   extracted runs were not taken apart by node, so the later set edge is the
@@ -242,24 +251,25 @@ Corner crossings
 ----------------
 
 Before the corners were closed, ``python -m aberset.por.crossings`` ran the
-ramp and the dip once outside CI on the extracted netlist of commit bafa17d,
+ramp and the dip once outside CI on the extracted netlist of commit f1a1293,
 at ss, ff, sf and fs, at 0 C and 85 C, with the resistors and capacitors both
 high and both low, at vdd = 3.0 V and 3.6 V (32 points, 64 runs). No binding
 figure was missed. The trip lay between 2.459 V (fs, 85 C, passives high,
 3.0 V) and 2.732 V (sf, 0 C, passives low, 3.6 V), the steady current was at
-most 4.6 nA (sf, 85 C, 3.6 V), and every dip asserted and released reset.
-The peak current reached 6.7 uA (sf, 85 C, low, 3.6 V) and the reset width
-fell to 7.0 us (ff, 0 C, low, 3.6 V), as on the stretch rows at the
+most 4.6 nA (sf, 85 C, 3.6 V), every dip asserted and released reset, and the
+reset lasted at least 12.6 us (ff, 0 C, low, 3.6 V). The peak current
+reached 6.8 uA (sf, 85 C, low, 3.0 V), over its stretch row as at the
 specification's corners. These runs use the project's own ngspice set-up,
 which gives the same nominal figures as signoff's.
 
 Run time
 --------
 
-A ramp run on the extracted netlist took 5.9 s (ff, 85 C) to 7.1 s (fs,
-0 C) on one thread, against the budget of 20 s, timed on this 8-core machine
-with nothing else running, on the decks of the signoff run of commit bafa17d.
-In the ``.ci/run`` of commit cc20181 the signoff run took 446 s (spec 335 s,
-faults 109 s) and the whole run 652 s, using 54 CPU-minutes. A 2-core
-machine therefore needs about 27 minutes of simulation and checks, plus the
-set-up, inside the 60 minutes that CI may take.
+A ramp run on the extracted netlist of commit f1a1293 took 5.7 s (ss, 85 C)
+to 8.5 s (tt, 27 C) on one thread, against the budget of 20 s, timed one
+after another on this 8-core machine. ``.ci/run`` on a clean clone of commit
+cc20181 took 652 s on eight cores (signoff run 446 s), using 54 CPU-minutes.
+The same run on a clean clone of commit 01aa5f6, pinned to two cores with
+``taskset -c 0,1``, took 1808 s (signoff run 1460 s, unit tests 310 s),
+inside the 60 minutes that CI may take. The timer's second capacitor unit
+and the project row reset_width_held add no run.

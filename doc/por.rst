@@ -151,7 +151,9 @@ The two stretch rows are missed. The reset width is the start-up timer's
 delay after the recovery, and the timer's charging PMOS carries more current
 at the higher supply of ff. The peak current counts the charge of the latch's
 skew capacitors, which flows in the last 0.5 us before por_n passes 0.1 vdd.
-Both stand on ``signoff/pending``.
+Since that run the timer's capacitor has two 24 um units instead of one, and
+the reset width is met on the schematic and after extraction (POR layout).
+The peak current stays on ``signoff/pending``.
 
 Transients start from rest (``uic``), since every source is at 0 V at
 t = 0: an operating point there can overflow the power in the kit's xhigh_po

@@ -330,7 +330,9 @@ The same test steps ve from 1.0 V to 2.2 V in 1 us at every corner and at 0,
 27 and 85 C. The comparator node stays high for at most 7.06 us after the
 step starts (ss, 0 C), while det_out is held low for at least 17.59 us (ff,
 0 C), so the hold lasts more than twice the start-up. det_out stays below
-1 mV at tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C.
+1 mV at tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C. These figures are
+from the timer capacitor of one 24 um unit; it has two units since, which
+lengthens the hold and leaves the start-up as it was.
 
 Corner crossings
 ----------------
