@@ -242,10 +242,12 @@ Four rows moved by more than 20 mV or 10 %:
 * reset_width grew by 10 % at ff and 0 C. The wiring adds capacitance on the
   timer node t and on det, which both lengthen the delay after the recovery.
   The extracted runs were not taken apart further.
-* i_peak moved by more than 10 % at most points, in both directions. On the
-  schematic its window held the charging of the latch's skew capacitors; the
-  extracted runs were not taken apart by node, so the later set edge is the
-  only change known. It stays a missed stretch row.
+* i_peak moved by more than 10 % at most points, in both directions, because
+  its 1 us window ends on the set edge, whose timing extraction moves. At sf
+  and 85 C the detector draws 2.5 uA to 2.7 uA, and the window's last 0.4 us
+  holds the rise of det_out and the start of the latch's set (3.7 uA 0.39 us
+  and 5.8 uA 0.24 us before por_n passes 0.1 vdd), which lifts the mean to
+  5.95 uA. It stays a missed stretch row.
 
 Corner crossings
 ----------------
