@@ -157,10 +157,8 @@ class Router:
             return (max(columns) - min(columns)) + (max(rows) - min(rows))
         return sorted(self.pins, key=lambda net: (span(net), net))
 
-    def run(self, first: list[str] | None = None) -> dict[str, Route]:
-        nets = list(first or [])
-        nets += [net for net in self.order() if net not in nets]
-        for net in nets:
+    def run(self) -> dict[str, Route]:
+        for net in self.order():
             self.routes[net] = self.connect(net)
         return self.routes
 

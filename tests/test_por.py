@@ -33,8 +33,7 @@ def netlist(ratio: int = 8) -> str:
 
 
 def bench(name: str, vdd: float) -> str:
-    lines = (BENCHES / f"{name}.sp").read_text().splitlines()[1:]
-    return "\n".join(lines).replace("{vdd}", f"{vdd:g}") + "\n"
+    return ngspice.bench(BENCHES / f"{name}.sp", vdd)
 
 
 def deck(name: str, temp: float, body: str, ratio: int = 8) -> str:

@@ -34,14 +34,10 @@ def crossings() -> list[Corner]:
             for vdd, process, temp, passive in product(SUPPLIES, PROCESSES, TEMPS, PASSIVES)]
 
 
-def bench(name: str, vdd: float) -> str:
-    lines = (BENCHES / f"{name}.sp").read_text().splitlines()[1:]
-    return "\n".join(lines).replace("{vdd}", f"{vdd:g}") + "\n"
-
-
 def deck(corner: Corner, bench_name: str, netlist: Path) -> str:
+    body = ngspice.bench(BENCHES / f"{bench_name}.sp", corner.vdd)
     return (f"* por {bench_name} at {corner.process}, {corner.temp:g} C, passives {corner.res}\n"
-            f"{Kit(corner).header()}\n.include {netlist}\n{bench(bench_name, corner.vdd)}")
+            f"{Kit(corner).header()}\n.include {netlist}\n{body}")
 
 
 def misses(found: dict[str, float]) -> list[str]:

@@ -11,8 +11,8 @@ from aberset.por import block, detector
 from aberset.por.sizes import Sizes, load
 from aberset.primitives import CapacitorArray, Device, DeviceRow, GuardRing, PnpArray, ResistorArray
 from aberset.primitives.mos_row import RowCell
-from aberset.primitives.pnp_array import BUS_LANE, BUS_ROW, PITCH as PNP_PITCH, Q0_LANE, STUB as PNP_STUB
-from aberset.route import HALF, PITCH, Grid, Pin, RouteError, Router
+from aberset.primitives.capacitor_array import STRAP_WIDTH
+from aberset.route import HALF, PITCH, Grid, Pin, Router
 
 # space between cells and between a cell and the block's ring
 GAP = 2.8
@@ -35,13 +35,10 @@ VIA1_BELOW = Rect(-0.2, -0.35, 0.2, 0.0)
 VIA1 = Rect(-0.2, -0.2, 0.2, 0.2)
 VIA4 = 1.18
 
-# a row's ring sits this far below its lowest track, so the ring's landing falls on the lattice
-RING_BELOW_TRACK = 0.95
 
-
-def lattice_up(value: float, phase: float = 0.0) -> float:
-    """Smallest value on the lattice (plus phase) at or above value."""
-    return round(math.ceil(round((value - phase) / PITCH, 6)) * PITCH + phase, 6)
+def lattice_up(value: float) -> float:
+    """Smallest value on the lattice at or above value."""
+    return round(math.ceil(round(value / PITCH, 6)) * PITCH, 6)
 
 
 def lattice_down(value: float) -> float:
@@ -298,28 +295,21 @@ class PorLayout:
             if isinstance(cell, RowCell):
                 pins += self.track_pins(item)
             elif isinstance(cell, PnpArray):
-                pins.append(self.ring_pin(item, cell.guard_ring, [(cell.centre - 1) * PNP_PITCH + 2.25]))
-                outer = cell.guard_ring.outer
-                # e0 leaves on metal2 at the top, e1 on metal3 at the bottom
-                centre = cell.centre * PNP_PITCH
-                low = (cell.centre - 1) * PNP_PITCH
-                e0 = Rect(centre + Q0_LANE[0], outer.y1, centre + Q0_LANE[1], outer.y1 + PNP_STUB)
-                e1 = Rect(low + BUS_LANE[0], outer.y0 - PNP_STUB, low + BUS_LANE[1], outer.y0)
-                pin, kept = self.stub_pin(item, "e0", e0, "metal2", 1)
-                pins.append(pin)
-                blocks += kept
-                pin, kept = self.stub_pin(item, "e1", e1, "metal3", 0)
-                pins.append(pin)
-                blocks += kept
-                # the e1 bus runs on metal3 around the centre unit
-                high = (cell.centre + 1) * PNP_PITCH
-                bus = Rect(low + BUS_LANE[0], low + BUS_ROW[0], high + BUS_LANE[1], high + BUS_ROW[1])
-                blocks.append((0, bus.moved(item.x, item.y), item.net("e1")))
+                # e0 leaves on metal2 at the top, e1 on metal3 at the bottom, across the ring
+                e1 = cell.e1_stub
+                pins.append(self.ring_pin(item, cell.guard_ring, [(e1.x0 + e1.x1) / 2]))
+                for port, stub, layer, end in (("e0", cell.e0_lane, "metal2", 1), ("e1", e1, "metal3", 0)):
+                    pin, kept = self.stub_pin(item, port, stub, layer, end)
+                    pins.append(pin)
+                    blocks += kept
+                # the e1 bus and its stub are metal3 of q1
+                for rect in (cell.e1_bus, e1):
+                    blocks.append((0, rect.moved(item.x, item.y), item.net("e1")))
             elif isinstance(cell, ResistorArray):
-                stubs = self.resistor_stubs(cell)
-                bottom = [(stub.x0 + stub.x1) / 2 for _, stub, end in stubs if end == 0]
+                terminals = cell.terminals()
+                bottom = [(stub.x0 + stub.x1) / 2 for _, end, _, stub, _ in terminals if end == 0]
                 pins.append(self.ring_pin(item, cell.guard_ring, bottom))
-                for port, stub, end in stubs:
+                for port, end, _, stub, _ in terminals:
                     pin, kept = self.stub_pin(item, port, stub, "metal2", end)
                     pins.append(pin)
                     blocks += kept
@@ -330,49 +320,30 @@ class PorLayout:
                 drawing += drawn
         return pins, blocks, drawing
 
-    def resistor_stubs(self, cell: ResistorArray) -> list:
-        from aberset.primitives.resistor_array import STUB, STUB_HALF
-        outer = cell.guard_ring.outer
-        found = []
-        for strip in cell.strips():
-            for end in (0, 1):
-                net = strip.ends[end]
-                if strip.role == "dummy" or net not in (f"{strip.role}a", f"{strip.role}b"):
-                    continue
-                x = strip.slot * cell.pitch + cell.width / 2
-                if end == 0:
-                    stub = Rect(x - STUB_HALF, outer.y0 - STUB, x + STUB_HALF, outer.y0)
-                else:
-                    stub = Rect(x - STUB_HALF, outer.y1, x + STUB_HALF, outer.y1 + STUB)
-                found.append((net, stub, end))
-        return found
-
     def capacitor_pins(self, item: Placed) -> tuple[list, list, list]:
         cell = item.cell
         plate = cell.bottom_plate.moved(item.x, item.y)
-        from aberset.primitives.capacitor_array import STUB, STUB_WIDTH, STRAP_WIDTH
+        stub = cell.bottom_stub.moved(item.x, item.y)
+        bus = cell.top_bus.moved(item.x, item.y)
         top_net, bottom_net = item.net("top"), item.net("bottom")
         # metal3 that is not the bottom plate keeps 1.2 um from it (capm.2b_a)
         blocks = [(0, plate, None, MIM_KEEP_OUT), (1, plate.grown(0.1), None)]
 
         # bottom: the metal3 stub carried down past the keep-out to a lattice node
-        centre = (plate.x0 + plate.x1) / 2
-        node_x = nearest(centre)
+        node_x = nearest((stub.x0 + stub.x1) / 2)
         node_y = lattice_down(plate.y0 - MIM_KEEP_OUT - HALF - 0.05)
-        tail = Rect(node_x - HALF, node_y - HALF, node_x + HALF, plate.y0 - STUB + 0.1)
+        tail = Rect(node_x - HALF, node_y - HALF, node_x + HALF, stub.y0 + 0.1)
         drawing = [("metal3", tail)]
         blocks.append((0, tail, bottom_net))
         bottom = Pin(bottom_net, f"{item.name}.bottom", 0, ((self.grid.column(node_x), self.grid.row(node_y)),),
                      (), reserved=True)
 
         # top: the metal5 bus carried up past the plate to a via4 on a metal4 landing
-        first = cell.strap_x(min(unit.column for unit in cell.units() if not unit.dummy))[0] + item.x
-        bus_top = plate.y1 + STUB
-        node_x = lattice_up(first + VIA4 / 2 + 0.2)
+        node_x = lattice_up(bus.x0 + VIA4 / 2 + 0.2)
         node_y = lattice_up(plate.y1 + 0.3 + VIA4 / 2)
         landing = Rect(node_x - VIA4 / 2, node_y - VIA4 / 2, node_x + VIA4 / 2, node_y + VIA4 / 2)
-        drawing += [("metal5", Rect(first, bus_top - STRAP_WIDTH, max(first + STRAP_WIDTH, landing.x1 + 0.2),
-                                    max(bus_top, landing.y1 + 0.2))),
+        drawing += [("metal5", Rect(bus.x0, bus.y0, max(bus.x0 + STRAP_WIDTH, landing.x1 + 0.2),
+                                    max(bus.y1, landing.y1 + 0.2))),
                     ("via4", landing)]
         blocks.append((1, landing, top_net))
         top = Pin(top_net, f"{item.name}.top", 1, ((self.grid.column(node_x), self.grid.row(node_y)),),
@@ -413,9 +384,13 @@ class PorLayout:
         return [vss, vdd] + outputs
 
     @cached_property
+    def parts(self) -> tuple[list[Pin], list, list]:
+        return self.pins()
+
+    @cached_property
     def router(self) -> Router:
         router = Router(self.grid)
-        pins, blocks, self._drawing = self.pins()
+        pins, blocks, _ = self.parts
         for layer, rect, net, *margin in blocks:
             router.grid.block(layer, rect, net, *margin)
         for pin in self.fixed_pins() + pins:
@@ -443,7 +418,7 @@ class PorLayout:
 
         script.comment("Place cells")
         for item in self.placed:
-            script.lines.append(f"box 0 0 0 0")
+            script.lines.append("box 0 0 0 0")
             script.lines.append(f"getcell {item.cell.name} child 0 0 parent {snap(item.x):.3f}um {snap(item.y):.3f}um")
             script.lines.append(f"identify {item.name}")
 
@@ -451,8 +426,8 @@ class PorLayout:
         script.extend(self.ring.script())
         script.paint("metal3", self.rail)
 
-        script.comment("Capacitor top landings")
-        for layer, rect in self._drawing:
+        script.comment("Capacitor landings")
+        for layer, rect in self.parts[2]:
             script.paint(layer, rect)
 
         script.comment("Routes")
@@ -460,7 +435,7 @@ class PorLayout:
             script.paint(layer, rect)
 
         script.comment("Label ports")
-        for index, (net, layer, rect) in enumerate(self.port_shapes(), start=1):
+        for net, layer, rect in self.port_shapes():
             script.port(net, layer, rect, ("vdd", "vss", "por_n", "por").index(net) + 1)
         return script
 

@@ -45,6 +45,12 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     return output
 
 
+def bench(path: Path, vdd: float) -> str:
+    """A bench deck without its title line, at one supply, for a deck of the project's own."""
+    lines = path.read_text().splitlines()[1:]
+    return "\n".join(lines).replace("{vdd}", f"{vdd:g}") + "\n"
+
+
 def figures(output: str) -> dict[str, float]:
     return {name: float(value) for name, value in FIGURE.findall(output)}
 

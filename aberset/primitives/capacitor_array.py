@@ -169,6 +169,20 @@ class CapacitorArray:
         centre = column * self.pitch[0] + TOP_INSET + VIA4 / 2
         return centre - STRAP_WIDTH / 2, centre + STRAP_WIDTH / 2
 
+    @property
+    def top_bus(self) -> Rect:
+        """metal5 across the top-plate straps, above the bottom plate."""
+        columns = sorted({unit.column for unit in self.units() if not unit.dummy})
+        top = self.bottom_plate.y1 + STUB
+        return Rect(self.strap_x(columns[0])[0], top - STRAP_WIDTH, self.strap_x(columns[-1])[1], top)
+
+    @property
+    def bottom_stub(self) -> Rect:
+        """metal3 from the middle of the bottom plate down past its edge."""
+        plate = self.bottom_plate
+        centre = (plate.x0 + plate.x1) / 2
+        return Rect(centre - STUB_WIDTH / 2, plate.y0 - STUB, centre + STUB_WIDTH / 2, plate.y0 + 0.5)
+
     def vias(self, unit: Unit) -> list[Rect]:
         """via4 along the strap over one top plate."""
         metal = self.top_metal(unit)
@@ -215,16 +229,14 @@ class CapacitorArray:
         for column in columns:
             left, right = self.strap_x(column)
             script.paint("metal5", Rect(left, lowest, right, plate.y1 + STUB))
-        first, last = self.strap_x(columns[0])[0], self.strap_x(columns[-1])[1]
-        bus = Rect(first, plate.y1 + STUB - STRAP_WIDTH, last, plate.y1 + STUB)
+        bus = self.top_bus
         script.paint("metal5", bus)
 
         script.comment("Bottom port stub")
-        centre = (plate.x0 + plate.x1) / 2
-        stub = Rect(centre - STUB_WIDTH / 2, plate.y0 - STUB, centre + STUB_WIDTH / 2, plate.y0 + 0.5)
+        stub = self.bottom_stub
         script.paint("metal3", stub)
 
         script.comment("Label ports")
-        script.port("top", "metal5", Rect(first, bus.y1 - 0.5, first + STRAP_WIDTH, bus.y1), 1)
+        script.port("top", "metal5", Rect(bus.x0, bus.y1 - 0.5, bus.x0 + STRAP_WIDTH, bus.y1), 1)
         script.port("bottom", "metal3", Rect(stub.x0, stub.y0, stub.x1, stub.y0 + 0.5), 2)
         return script

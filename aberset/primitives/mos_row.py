@@ -172,10 +172,6 @@ class Row:
         return [device for finger in self.fingers for device in finger.devices()]
 
     @property
-    def pitch(self) -> float:
-        return self.l + 2 * DIFF_END + FINGER_GAP
-
-    @property
     def diff_length(self) -> float:
         return self.l + 2 * DIFF_END
 
@@ -304,7 +300,7 @@ class Row:
         script = Script()
         devices = self.devices
         ring = self.guard_ring
-        inner, outer = ring.inner, ring.outer
+        inner = ring.inner
         origin_x, origin_y = ORIGIN[self.kind]
         half = STUB_WIDTH / 2
 

@@ -103,6 +103,25 @@ class PnpArray:
         outer = self.guard_ring.outer
         return Rect(outer.x0, outer.y0 - STUB, outer.x1, outer.y1 + STUB)
 
+    @property
+    def e0_lane(self) -> Rect:
+        """metal2 from the Q0 emitter's via up past the guard ring."""
+        centre = self.centre * PITCH
+        return Rect(centre + Q0_LANE[0], centre + Q0_VIA1.y0 - 0.05, centre + Q0_LANE[1],
+                    self.guard_ring.outer.y1 + STUB)
+
+    @property
+    def e1_bus(self) -> Rect:
+        """Span of the metal3 square that joins the Q1 emitters around Q0."""
+        low, high = (self.centre - 1) * PITCH, (self.centre + 1) * PITCH
+        return Rect(low + BUS_LANE[0], low + BUS_ROW[0], high + BUS_LANE[1], high + BUS_ROW[1])
+
+    @property
+    def e1_stub(self) -> Rect:
+        """metal3 from the bus down past the guard ring."""
+        low = (self.centre - 1) * PITCH
+        return Rect(low + BUS_LANE[0], self.guard_ring.outer.y0 - STUB, low + BUS_LANE[1], low + BUS_ROW[1])
+
     def spice(self) -> str:
         return render("pnp_array.spice.j2", array=self, device=DEVICE)
 
@@ -164,13 +183,12 @@ class PnpArray:
             script.paint("metal3", Rect(low + BUS_LANE[0], row + BUS_ROW[0], high + BUS_LANE[1], row + BUS_ROW[1]))
         for column in (low, high):
             script.paint("metal3", Rect(column + BUS_LANE[0], low + BUS_ROW[0], column + BUS_LANE[1], high + BUS_ROW[1]))
-        e1_stub = Rect(low + BUS_LANE[0], outer.y0 - STUB, low + BUS_LANE[1], low + BUS_ROW[1])
+        e1_stub = self.e1_stub
         script.paint("metal3", e1_stub)
 
         script.comment("Route e0 on metal2")
         centre = self.centre * PITCH
-        script.paint("metal2", Rect(centre + Q0_LANE[0], centre + Q0_VIA1.y0 - 0.05,
-                                    centre + Q0_LANE[1], outer.y1 + STUB))
+        script.paint("metal2", self.e0_lane)
         script.paint("via1", Q0_VIA1.moved(centre, centre))
 
         script.comment("Label ports")

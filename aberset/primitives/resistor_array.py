@@ -188,12 +188,33 @@ class ResistorArray:
             return Rect(x, low, x + self.width, PAD_REACH)
         return Rect(x, top - PAD_REACH, x + self.width, high)
 
+    def terminals(self) -> list[tuple[str, int, Rect, Rect, Rect]]:
+        """Each end of R1 and R2: its net, end (0 bottom, 1 top), via1, metal2 stub and port label."""
+        outer = self.guard_ring.outer
+        top = self.strip_height
+        found = []
+        for strip in self.strips():
+            for end in (0, 1):
+                net = strip.ends[end]
+                if strip.role == "dummy" or net not in (f"{strip.role}a", f"{strip.role}b"):
+                    continue
+                x = strip.slot * self.pitch + self.width / 2
+                if end == 0:
+                    via = Rect(x - 0.25, VIA_SPAN[0], x + 0.25, VIA_SPAN[1])
+                    stub = Rect(x - STUB_HALF, outer.y0 - STUB, x + STUB_HALF, via.y1 + 0.05)
+                    label = Rect(stub.x0, stub.y0, stub.x1, stub.y0 + 0.5)
+                else:
+                    via = Rect(x - 0.25, top - VIA_SPAN[1], x + 0.25, top - VIA_SPAN[0])
+                    stub = Rect(x - STUB_HALF, via.y0 - 0.05, x + STUB_HALF, outer.y1 + STUB)
+                    label = Rect(stub.x0, stub.y1 - 0.5, stub.x1, stub.y1)
+                found.append((net, end, via, stub, label))
+        return found
+
     def script(self) -> Script:
         script = Script()
         strips = self.strips()
         ring = self.guard_ring
-        outer = ring.outer
-        width, top = self.width, self.strip_height
+        width = self.width
 
         script.comment("Place strips")
         for strip in strips:
@@ -227,25 +248,11 @@ class ResistorArray:
                         script.paint(layer, Rect(strip.slot * self.pitch, low, right, high))
 
         script.comment("Bring terminals out on metal2")
-        centre_x = width / 2
         ports = {}
-        for strip in strips:
-            for end in (0, 1):
-                net = strip.ends[end]
-                if strip.role == "dummy" or net not in (f"{strip.role}a", f"{strip.role}b"):
-                    continue
-                x = strip.slot * self.pitch + centre_x
-                if end == 0:
-                    via = Rect(x - 0.25, VIA_SPAN[0], x + 0.25, VIA_SPAN[1])
-                    stub = Rect(x - STUB_HALF, outer.y0 - STUB, x + STUB_HALF, via.y1 + 0.05)
-                    label = Rect(stub.x0, stub.y0, stub.x1, stub.y0 + 0.5)
-                else:
-                    via = Rect(x - 0.25, top - VIA_SPAN[1], x + 0.25, top - VIA_SPAN[0])
-                    stub = Rect(x - STUB_HALF, via.y0 - 0.05, x + STUB_HALF, outer.y1 + STUB)
-                    label = Rect(stub.x0, stub.y1 - 0.5, stub.x1, stub.y1)
-                script.paint("via1", via)
-                script.paint("metal2", stub)
-                ports[net] = label
+        for net, _, via, stub, label in self.terminals():
+            script.paint("via1", via)
+            script.paint("metal2", stub)
+            ports[net] = label
 
         script.comment("Guard ring")
         script.extend(ring.script())
