@@ -58,7 +58,9 @@ is joined inside the row, so the NOR gates' inner nodes and the 0.42/20
 stacks need no route. A row's metal2 tracks reach only just past the
 terminals of their own net. Tracks that ran the whole row first coupled the
 comparator node det to the comparator's output cinv by 16 fF, which slowed
-the decision by Miller feedback and moved the trip by 53 mV at tt and 27 C.
+the decision by Miller feedback and moved the trip by 53 mV at tt and 27 C
+(``signoff sim signoff/por.toml ramp --corner tt`` on the extraction of a
+working tree between commits 10cd746 and fd3edf0, with the full tracks).
 
 The ports are labelled in the top cell: vdd on the rail (metal3), vss on the
 ring's bottom side (metal1), por_n and por on their metal3 landings under the
@@ -220,21 +222,23 @@ draws 4.0 uA at tt and 27 C, and latch_feedback_max 2.5 uA to 6.6 uA. The
 extraction adds 2479 fF of wiring capacitance (``por.wiring_fF``).
 
 The start-up timer's capacitor is two 24 um MIM units. With one unit the
-reset after the dip lasted only 6.2 us on the schematic and 7.0 us after
-extraction at ff and 0 C, because the timer's PMOS charges faster at the
+reset after the dip lasted only 6.2 us on the schematic (``signoff sim``
+at commit 429d59e) and 7.0 us after extraction (``.ci/run`` at commit
+cc20181) at ff and 0 C, because the timer's PMOS charges faster at the
 higher supply. Once the stretch row was met, the project row
 reset_width_held was added so that it stays met.
 
 Four rows moved by more than 20 mV or 10 %:
 
 * trip_rise rose by 27 mV (ff, 85 C) to 36 mV (fs, 0 C) at every point. The
-  comparator node det carries about 80 fF of wiring, most of it along the
+  comparator node det carries about 80 fF of wiring in the extraction of
+  commit cc20181, most of it along the
   full-length metal2 tracks of the copy pair and the mirror, where det runs
   beside y and nb. Near the crossover the difference of the two copies'
   currents grows slowly with the ramp, so it needs longer to move that node,
-  and the latch sets later. Without the wiring capacitance on det the
+  and the latch sets later. Without the wiring capacitance on det, that
   extracted ramp trips within 2 mV of the schematic at tt and 27 C (2.5755 V
-  against 2.5735 V). The extracted range stays 97 mV inside the limits.
+  against 2.5735 V, one ngspice run of the signoff deck outside CI). The extracted range stays 97 mV inside the limits.
 * trip_sigma fell by 14 %. The two netlists list their devices in a
   different order, so the same seeds draw different samples, and a sigma
   from 40 samples carries about 11 % of statistical spread. The layout was

@@ -159,7 +159,7 @@ Transients start from rest (``uic``), since every source is at 0 V at
 t = 0: an operating point there can overflow the power in the kit's xhigh_po
 body expression on its first Newton steps, which ngspice reports as an error
 although it recovers, and which voided two of the 120 mismatch runs on the
-extracted block. They use ``.option vntol=1e-4 reltol=1e-4 method=gear``. Below about
+extracted block in ``signoff run signoff/por.toml`` at commit fd3edf0. They use ``.option vntol=1e-4 reltol=1e-4 method=gear``. Below about
 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
 tolerance took ngspice minutes. Looser steps let the latch fall back after it
 had set in some runs, and one mismatch sample stopped on a too small time
