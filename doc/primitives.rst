@@ -300,7 +300,7 @@ Built cell
      - Units
      - Area (um2)
      - Wiring (fF)
-   * - ``resistor_array_w1p41_l10_r8_r19``
+   * - ``resistor_array_w1p41_l10_r10_r24``
      - 8 + 19 of l 10 um, with 2 dummies
      - 1585
      - 59.0
@@ -319,10 +319,10 @@ Ratio bench
 
 The bench ``benches/res_ratio.sp`` drives 1 uA into r1a and into r2a of the
 extracted cell, with r1b and r2b on ground, and prints r1 and r2 in ohms. It
-prints ``ratio``, which is R2 over R1 divided by the unit count ratio 19/8, so
+prints ``ratio``, which is R2 over R1 divided by the unit count ratio 24/10, so
 a correct cell gives 1. The row ``res_ratio`` bounds that figure to 0.99 to
-1.01. One unit lost or added moves it to 18/19 or 20/19 in R2, and to 8/7 or
-8/9 in R1. The deck holds the counts as a constant, and a unit test requires
+1.01. One unit lost or added moves it to 23/24 or 25/24 in R2, and to 10/9 or
+10/11 in R1. The deck holds the counts as a constant, and a unit test requires
 it to equal ``r2_units`` over ``r1_units`` in ``aberset/por/sizes.toml``, so
 you must change the two together.
 

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from aberset.por import ngspice, trip
+from aberset import ngspice
+from aberset.kit import Kit, corners
+from aberset.por import trip
 from aberset.por.detector import Detector, cells, misses, release_rule
-from aberset.por.kit import Kit, corners
 from aberset.por.sizes import load
 
 SIX = [("tt", 0), ("tt", 85), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]

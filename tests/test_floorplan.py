@@ -230,9 +230,9 @@ def test_built_instances_match_the_layout():
         whole = [round(value, 3) + 0.0 for value in sides(instance.dbbox(), outline)]
         drawn = sides(drawn_box(layout, instance.cell, instance.cplx_trans), outline)
         print(f"{item.name:<14}{item.cell.name:<34} past the outline (left, bottom, right, top): {whole}")
-        # wells and implants may stick out, never inward, by at most the p rows' nwell
-        assert all(-0.01 <= value <= 0.33 + 0.01 for value in whole)
-        assert all(abs(value) <= 0.01 for value in drawn)
+        # the outline holds the wells and implants, which reach at most the p rows' nwell past the rest
+        assert all(abs(value) <= 0.01 for value in whole)
+        assert all(-0.33 - 0.01 <= value <= 0.01 for value in drawn)
 
 
 def test_built_block_outline():
@@ -246,8 +246,6 @@ def test_built_block_outline():
     assert all(abs(value) <= 0.01 for value in sides(drawn_box(layout, top), outline))
 
 
-@pytest.mark.xfail(strict=True, reason="nwell, hvi and the implants stick out of the rows, pairs, mirror, resistor "
-                                       "and PNP arrays by 0.125 um to 0.33 um; only the capacitors match")
 def test_built_boxes_equal_the_outlines():
     from aberset.por.layout import PorLayout
 

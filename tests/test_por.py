@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from aberset.por import ngspice, trip
+from aberset import ngspice
+from aberset.kit import Kit, corners
+from aberset.por import trip
 from aberset.por.block import Por, cells
-from aberset.por.kit import Kit, corners
 from aberset.por.sizes import load
 
 ROOT = Path(__file__).resolve().parents[1]

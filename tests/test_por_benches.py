@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aberset.por import ngspice
+from aberset import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -151,12 +151,26 @@ def test_ramp_takes_the_last_release(tmp_path, vdd):
     assert figures["i_peak"] == pytest.approx(DETECT, rel=1e-3)
 
 
-@pytest.mark.parametrize("target, within", [(2.295, False), (2.305, True), (2.795, True), (2.805, False)])
-def test_ramp_trip_just_past_the_limits(tmp_path, target, within):
+def judged_by(row, value):
+    """Whether one named row on ramp.trip_rise holds the value."""
+    limits = [(low, high) for name, low, high in ROWS["ramp.trip_rise"] if name == row]
+    assert len(limits) == 1, row
+    low, high = limits[0]
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+# The specification's row spans 2.3 V to 2.8 V; the project's trip_centred 2.40 V to 2.70 V
+@pytest.mark.parametrize("row, target, within", [
+    ("trip_rise", 2.295, False), ("trip_rise", 2.305, True), ("trip_rise", 2.795, True), ("trip_rise", 2.805, False),
+    ("trip_centred", 2.395, False), ("trip_centred", 2.405, True), ("trip_centred", 2.695, True),
+    ("trip_centred", 2.705, False)])
+def test_ramp_trip_just_past_the_limits(tmp_path, row, target, within):
     release = target - (trip(3.3) - RELEASE)
     figures = simulate(tmp_path, "ramp", clean(standin_release=release), label=f"release at {release:.4f} V")
     assert figures["trip_rise"] == pytest.approx(target, abs=1e-3)
-    assert passes("ramp", "trip_rise", figures["trip_rise"]) == within
+    assert judged_by(row, figures["trip_rise"]) == within
+    if row == "trip_centred":
+        assert judged_by("trip_rise", figures["trip_rise"])
 
 
 @pytest.mark.parametrize("steady, row, within", [(149e-9, "i_steady_typ", True), (151e-9, "i_steady_typ", False),

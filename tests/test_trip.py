@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import os
 import shutil
@@ -9,9 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from aberset.por import kit as kitmod
+from aberset import kit as kitmod
+from aberset.kit import Kit, KitError, Scope, corners, evaluate, thermal_voltage
 from aberset.por import sizing, trip
-from aberset.por.kit import Kit, KitError, Scope, corners, evaluate, thermal_voltage
 from aberset.por.sizes import load
 
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kitmod.KIT
@@ -120,13 +121,25 @@ def test_summary_refuses_nothing():
 
 
 def test_misses_just_past_each_aim():
-    clean = dict(least=2.46, greatest=2.64, sigma=0.029, detection=4.4e-6, faulted=2.29)
+    # the model's span meets 2.40 V to 2.70 V once the extraction's 38 mV and 45 mV are added
+    clean = dict(least=2.362, greatest=2.655, sigma=0.029, detection=4.4e-6, faulted=2.29, margins=(0.05, 0.05))
     assert sizing.misses(**clean) == []
-    cases = [("least", 2.449), ("greatest", 2.651), ("sigma", 0.0301), ("detection", 4.51e-6), ("faulted", 2.3)]
+    cases = [("least", 2.3619), ("greatest", 2.6551), ("sigma", 0.0301), ("detection", 4.51e-6), ("faulted", 2.3),
+             ("margins", (0.0499, 0.08)), ("margins", (0.08, 0.0499))]
     for key, value in cases:
         found = sizing.misses(**dict(clean, **{key: value}))
         print(key, value, found)
         assert len(found) == 1
+
+
+def test_margins_by_hand():
+    # 2.40 V + 38 mV - 3 x 25 mV - 2.3 V and 2.8 V - 2.62 V - 45 mV - 3 x 20 mV
+    low, high = sizing.margins(2.40, 2.62, 0.025, 0.020)
+    assert low == pytest.approx(0.063, abs=1e-9)
+    assert high == pytest.approx(0.075, abs=1e-9)
+    swapped = sizing.margins(2.40, 2.62, 0.020, 0.025)
+    assert swapped[0] == pytest.approx(0.078, abs=1e-9)
+    assert swapped[1] == pytest.approx(0.060, abs=1e-9)
 
 
 def test_brownout_bounds_just_past_each_limit():
@@ -218,3 +231,23 @@ def test_stacked_fingers_keep_their_own_inner_nodes():
     print(rows)
     inner = [row[1] for row in rows if row[1] != "d"]
     assert len(rows) == 4 and len(set(inner)) == 2
+
+
+def test_choose_least_detection_among_kept_margins():
+    def option(r1_units, low, high, detection):
+        return (sizing.with_resistors(load(), r1_units, 2 * r1_units), (low, high), detection)
+
+    edge = sizing.MARGIN + sizing.HEADROOM
+    kept = [option(6, 0.061, 0.075, 3.4e-6), option(10, 0.059, edge, 2.1e-6), option(7, 0.057, 0.074, 2.9e-6)]
+    assert sizing.choose(kept)[0].resistors.r1_units == 10
+    assert sizing.choose(list(reversed(kept)))[0].resistors.r1_units == 10
+
+    # one side just under the edge drops the option
+    short = [option(6, 0.061, 0.075, 3.4e-6), option(10, 0.059, edge - 1e-4, 2.1e-6), option(7, 0.057, 0.074, 2.9e-6)]
+    assert sizing.choose(short)[0].resistors.r1_units == 7
+
+    # none keeps the margins: the largest smaller margin, in both orders
+    none = [option(6, 0.030, 0.090, 3.4e-6), option(8, 0.045, 0.047, 2.6e-6)]
+    assert sizing.choose(none)[0].resistors.r1_units == 8
+    assert sizing.choose(list(reversed(none)))[0].resistors.r1_units == 8
+

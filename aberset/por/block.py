@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from aberset.por.detector import Detector, Stack, cells as detector_cells
-from aberset.por.kit import NFET, PFET
+from aberset.kit import NFET, PFET
 from aberset.por.sizes import Sizes, Transistor, load
 from aberset.primitives import CapacitorArray
 from aberset.templates import render

@@ -8,8 +8,8 @@ import tempfile
 from itertools import product
 from pathlib import Path
 
-from aberset.por import ngspice
-from aberset.por.kit import ROOT, Corner, Kit
+from aberset import ngspice
+from aberset.kit import ROOT, Corner, Kit
 
 EXTRACTED = ROOT / "build" / "extracted" / "por.spice"
 BENCHES = ROOT / "benches"

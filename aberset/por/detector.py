@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from aberset.por.kit import NFET, PFET
+from aberset.kit import NFET, PFET
 from aberset.por.sizes import Sizes, Transistor, load
 from aberset.primitives import CapacitorArray, MatchedPair, Mirror, PnpArray, ResistorArray
 from aberset.templates import render

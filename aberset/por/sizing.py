@@ -9,17 +9,32 @@ import tempfile
 import time
 from pathlib import Path
 
-from aberset.por import kit as kitmod
-from aberset.por import ngspice, trip
+from aberset import kit as kitmod
+from aberset import ngspice
+from aberset.por import trip
 from aberset.por.sizes import SIZES, Resistors, Sizes, Transistor, to_toml
 
-# aims, from the specification's 2.3 V to 2.8 V window and the i_peak row
+# Aims on the extracted block, from the specification's 2.3 V to 2.8 V window and the i_peak row. SPAN is
+# the project row trip_centred, and MARGIN what the study asks of the mean and 3 sigma at each end.
+# The wiring on the comparator node lifts the extracted trip over the model's. With R1 at 8 and R2 at
+# 17 units the model gave 2.383 V (fs, 85 C) to 2.606 V (sf, 0 C) and the extracted block 2.422 V to
+# 2.651 V, so the model's least and greatest trip meet the aims after adding EXTRACTION_LOW and
+# EXTRACTION_HIGH. The lift grows as the current falls: at the chosen R1 of 10 and R2 of 24 units it
+# was 47 mV and 52 mV (2.445 V to 2.670 V extracted against 2.398 V to 2.618 V in the model).
 CENTRE = 2.55
-SPAN = (2.45, 2.65)
+SPAN = (2.40, 2.70)
+WINDOW = (2.3, 2.8)
+MARGIN = 0.05
+EXTRACTION_LOW = 0.038
+EXTRACTION_HIGH = 0.045
+# The detection current sets the stretch row i_peak, so the resistors with the least of it are taken among
+# those whose both tails keep MARGIN, with HEADROOM for the model's error in the sigma
+HEADROOM = 0.005
 SIGMA = 30e-3
 # the model's sigma came within a few percent of a 40-sample run, so the choice keeps 15 % in hand
 SIGMA_MARGIN = 0.85
-R1_UNITS = (6, 7, 8)
+R1_UNITS = range(6, 11)
+R2_UNITS = range(4, 40)
 DETECTION = 4.5e-6
 FAULT_BELOW = 2.3
 BROWNOUT_LEAST = 1.2
@@ -36,12 +51,18 @@ MIRRORS = [Transistor(2.0, 20.0, 2), Transistor(2.0, 20.0, 2, 2), Transistor(2.0
 M10 = [Transistor(0.42, 20.0, 1, 4), Transistor(0.42, 20.0, 1, 2), Transistor(0.42, 20.0), Transistor(0.42, 10.0)]
 
 
-def misses(least: float, greatest: float, sigma: float, detection: float, faulted: float) -> list[str]:
-    """Aims of the sizing that a design misses."""
+def misses(least: float, greatest: float, sigma: float, detection: float, faulted: float,
+           margins: tuple[float, float]) -> list[str]:
+    """Aims of the sizing that a design misses. least and greatest are the model's trip, which meet SPAN
+    after the extraction's lift is added, and margins are the tails' distances from the window."""
     found = []
-    if least < SPAN[0] or greatest > SPAN[1]:
-        found.append(f"span {least:.3f} V to {greatest:.3f} V exceeds {SPAN[0]} V to {SPAN[1]} V, because the "
-                     f"PMOS threshold corners alone move VSG by about +-80 mV")
+    if least + EXTRACTION_LOW < SPAN[0] or greatest + EXTRACTION_HIGH > SPAN[1]:
+        found.append(f"span {least:.3f} V to {greatest:.3f} V, {least + EXTRACTION_LOW:.3f} V to "
+                     f"{greatest + EXTRACTION_HIGH:.3f} V with the extraction's lift, exceeds "
+                     f"{SPAN[0]} V to {SPAN[1]} V, because the PMOS threshold corners alone move VSG by about +-80 mV")
+    if min(margins) < MARGIN:
+        found.append(f"3 sigma margins {margins[0] * 1e3:.0f} mV and {margins[1] * 1e3:.0f} mV, under "
+                     f"{MARGIN * 1e3:.0f} mV")
     if sigma > SIGMA:
         found.append(f"sigma {sigma * 1e3:.1f} mV over {SIGMA * 1e3:.0f} mV")
     if detection > DETECTION:
@@ -56,21 +77,56 @@ def brownout_fits(least_cold: float, ripple: float) -> bool:
     return least_cold >= BROWNOUT_LEAST and ripple <= RIPPLE_TROUGH - RIPPLE_MARGIN
 
 
-def with_r2(sizes: Sizes, units: int) -> Sizes:
-    return dataclasses.replace(sizes, resistors=dataclasses.replace(sizes.resistors, r2_units=units))
+def with_resistors(sizes: Sizes, r1_units: int, r2_units: int) -> Sizes:
+    resistors = dataclasses.replace(sizes.resistors, r1_units=r1_units, r2_units=r2_units)
+    return dataclasses.replace(sizes, resistors=resistors)
 
 
 def centred(model: trip.Model, points) -> tuple[Sizes, float, float]:
-    """R2's unit count that puts the middle of the trip's span nearest the aim."""
+    """R2's unit count that puts the middle of the trip's span, with the extraction's lift, nearest the aim."""
+    lift = (EXTRACTION_LOW + EXTRACTION_HIGH) / 2
     best = None
-    for units in range(4, 40):
-        model.sizes = with_r2(model.sizes, units)
+    for units in R2_UNITS:
+        model.sizes = with_resistors(model.sizes, model.sizes.resistors.r1_units, units)
         values = [model.trip(name, temp).trip for name, temp in points]
         middle = (min(values) + max(values)) / 2
-        if best is None or abs(middle - CENTRE) < abs(best[1] - CENTRE):
+        if best is None or abs(middle + lift - CENTRE) < abs(best[1] + lift - CENTRE):
             best = (model.sizes, middle, max(values) - min(values))
     model.sizes = best[0]
     return best
+
+
+def margins(least: float, greatest: float, sigma_least: float, sigma_greatest: float) -> tuple[float, float]:
+    """Distance of the extracted trip's mean less 3 sigma from 2.3 V, and of its mean plus 3 sigma from 2.8 V."""
+    low = least + EXTRACTION_LOW - 3 * sigma_least - WINDOW[0]
+    high = WINDOW[1] - greatest - EXTRACTION_HIGH - 3 * sigma_greatest
+    return low, high
+
+
+def choose(options: list[tuple[Sizes, tuple[float, float], float]]) -> tuple[Sizes, tuple[float, float], float]:
+    """Least detection current among the options whose tail margins both keep MARGIN and HEADROOM, the fewer
+    units on a tie; the largest smaller margin when none does."""
+    keeping = [option for option in options if min(option[1]) >= MARGIN + HEADROOM]
+    if keeping:
+        return min(keeping, key=lambda option: (option[2], option[0].resistors.r1_units + option[0].resistors.r2_units))
+    return max(options, key=lambda option: min(option[1]))
+
+
+def balanced(model: trip.Model, points) -> tuple[Sizes, tuple[float, float], float]:
+    """R1 and R2 unit counts from the trip's tails and the detection current."""
+    options = []
+    for r1_units in R1_UNITS:
+        for r2_units in R2_UNITS:
+            model.sizes = with_resistors(model.sizes, r1_units, r2_units)
+            trips = {point: model.trip(*point) for point in points}
+            low_point = min(trips, key=lambda point: trips[point].trip)
+            high_point = max(trips, key=lambda point: trips[point].trip)
+            pair = margins(trips[low_point].trip, trips[high_point].trip, model.spread(*low_point).total,
+                           model.spread(*high_point).total)
+            options.append((model.sizes, pair, max(value.detection for value in trips.values())))
+    chosen = choose(options)
+    model.sizes = chosen[0]
+    return chosen
 
 
 def explore(work: Path, progress) -> list[tuple[Sizes, float, float]]:
@@ -112,15 +168,12 @@ def main(argv: list[str] | None = None) -> int:
             chosen, sigma, area = min(rows, key=lambda row: row[1])
             say(f"no size meets {SIGMA * 1e3:.0f} mV; the least sigma is {sigma * 1e3:.1f} mV")
 
-        say("centring the span over every corner at 0, 27 and 85 C")
+        say("balancing the 3 sigma tails over every corner at 0, 27 and 85 C")
         points = [(name, temp) for name in corners for temp in trip.TEMPERATURES]
         model = trip.characterise(chosen, work / "chosen", points=set(points))
-        options = []
-        for units in R1_UNITS:
-            model.sizes = dataclasses.replace(chosen, resistors=dataclasses.replace(chosen.resistors, r1_units=units))
-            options.append(centred(model, points))
-            say(f"R1 {units} units, R2 {options[-1][0].resistors.r2_units} units: middle {options[-1][1]:.3f} V")
-        chosen, middle, span = min(options, key=lambda option: abs(option[1] - CENTRE))
+        chosen, tails, _ = balanced(model, points)
+        say(f"R1 {chosen.resistors.r1_units} units, R2 {chosen.resistors.r2_units} units: 3 sigma margins "
+            f"{tails[0] * 1e3:.0f} mV and {tails[1] * 1e3:.0f} mV after extraction")
         model.sizes = chosen
         values = {point: model.trip(*point) for point in points}
         least = min(value.trip for value in values.values())
@@ -128,7 +181,7 @@ def main(argv: list[str] | None = None) -> int:
         faulted = min(model.trip(name, temp, ratio=4).trip for name, temp in points)
         detection = max(value.detection for value in values.values())
         sigma = max(model.spread(name, corners[name].temp).total for name in ("tt", "ss", "ff"))
-        say(f"R2 {chosen.resistors.r2_units} units: trip {least:.3f} V to {greatest:.3f} V, middle {middle:.3f} V")
+        say(f"model trip {least:.3f} V to {greatest:.3f} V")
 
         say("sizing M10 for the brown-out level")
         m10_note = ""
@@ -148,8 +201,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
 
-    missed = misses(least, greatest, sigma, detection, faulted)
-    note = (f"trip {least:.3f} V to {greatest:.3f} V, 1:4 least {faulted:.3f} V, sigma {sigma * 1e3:.1f} mV, "
+    missed = misses(least, greatest, sigma, detection, faulted, tails)
+    note = (f"model trip {least:.3f} V to {greatest:.3f} V, margins {tails[0] * 1e3:.0f} and {tails[1] * 1e3:.0f} mV, 1:4 least {faulted:.3f} V, sigma {sigma * 1e3:.1f} mV, "
             f"detection {detection * 1e6:.2f} uA at most")
     args.out.write_text(to_toml(chosen, note))
     say(f"wrote {args.out} in {time.monotonic() - started:.0f} s")

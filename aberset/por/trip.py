@@ -10,10 +10,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from aberset.por import kit as kitmod
-from aberset.por import ngspice
+from aberset import kit as kitmod
+from aberset import ngspice
+from aberset.kit import NFET, PFET, PNP, XHIGH, Corner, Kit, KitError, thermal_voltage
 from aberset.por.detector import Stack
-from aberset.por.kit import NFET, PFET, PNP, XHIGH, Corner, Kit, KitError, thermal_voltage
 from aberset.por.sizes import Sizes, load
 
 # source of the diodes in the characterisation runs, near VSG + VEB at the trip

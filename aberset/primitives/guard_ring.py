@@ -28,6 +28,10 @@ NWELL_ENCLOSURE = 0.18
 # n-well enclosure of a thick-oxide n-tap (difftap.19)
 THICK_NWELL_ENCLOSURE = 0.33
 
+# Magic's GDS output grows a p-tap by its implant, and a thick-oxide one by its hvi, past the drawn tap
+IMPLANT_OVERHANG = 0.125
+THICK_OVERHANG = 0.185
+
 
 def frame(inner: Rect, outer: Rect) -> list[Rect]:
     """Bottom, top, left and right sides of the band between two rectangles."""
@@ -57,6 +61,17 @@ class GuardRing:
     @property
     def outer(self) -> Rect:
         return self.inner.grown(self.width)
+
+    @property
+    def overhang(self) -> float:
+        """How far the wells and implants of the written GDS reach past the tap."""
+        if self.kind == "n":
+            return THICK_NWELL_ENCLOSURE if self.thick_oxide else NWELL_ENCLOSURE
+        return THICK_OVERHANG if self.thick_oxide else IMPLANT_OVERHANG
+
+    @property
+    def extent(self) -> Rect:
+        return self.outer.grown(self.overhang)
 
     def sides(self) -> list[Rect]:
         return frame(self.inner, self.outer)

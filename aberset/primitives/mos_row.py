@@ -262,10 +262,11 @@ class Row:
 
     @property
     def outline(self) -> Rect:
-        outer = self.guard_ring.outer
+        ring = self.guard_ring
+        extent = ring.extent
         # short tracks stay inside the ring, so only full tracks have stubs past it
-        left = outer.x0 if self.short_tracks else outer.x0 - STUB
-        return Rect(left, outer.y0, outer.x1, outer.y1)
+        left = extent.x0 if self.short_tracks else min(extent.x0, ring.outer.x0 - STUB)
+        return Rect(left, extent.y0, extent.x1, extent.y1)
 
     def active_span(self) -> tuple[float, float]:
         active = [index for index, device in enumerate(self.devices) if not device.dummy]

@@ -100,8 +100,9 @@ class PnpArray:
 
     @property
     def outline(self) -> Rect:
-        outer = self.guard_ring.outer
-        return Rect(outer.x0, outer.y0 - STUB, outer.x1, outer.y1 + STUB)
+        ring = self.guard_ring
+        outer, extent = ring.outer, ring.extent
+        return Rect(extent.x0, min(extent.y0, outer.y0 - STUB), extent.x1, max(extent.y1, outer.y1 + STUB))
 
     @property
     def e0_lane(self) -> Rect:

@@ -155,8 +155,11 @@ class ResistorArray:
 
     @property
     def outline(self) -> Rect:
-        outer = self.guard_ring.outer
-        return Rect(outer.x0, outer.y0 - STUB, outer.x1, outer.y1 + STUB)
+        extent = self.guard_ring.extent
+        # stubs leave the ring only on the ends that carry a port
+        stubs = [stub for _, _, _, stub, _ in self.terminals()]
+        return Rect(extent.x0, min([extent.y0] + [stub.y0 for stub in stubs]),
+                    extent.x1, max([extent.y1] + [stub.y1 for stub in stubs]))
 
     def spice(self) -> str:
         return render("resistor_array.spice.j2", array=self, device=self.device, length=f"{self.length:g}")

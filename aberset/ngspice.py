@@ -75,8 +75,9 @@ def table(path: Path, columns: int) -> list[list[float]]:
     return rows
 
 
-def run_all(decks: dict[str, str], root: Path | None = None, progress=None) -> dict[str, tuple[Path, str]]:
-    """Run named decks in parallel, one thread each, each in its own folder."""
+def run_all(decks: dict[str, str], root: Path | None = None, progress=None,
+            jobs: int | None = None) -> dict[str, tuple[Path, str]]:
+    """Run named decks in parallel, one thread each, each in its own folder, at most jobs at a time."""
     base = Path(root) if root else Path(tempfile.mkdtemp(prefix="aberset-"))
 
     def one(name: str) -> tuple[str, tuple[Path, str]]:
@@ -86,5 +87,5 @@ def run_all(decks: dict[str, str], root: Path | None = None, progress=None) -> d
             progress(name)
         return name, (folder, output)
 
-    with ThreadPoolExecutor(max_workers=workers(len(decks))) as pool:
+    with ThreadPoolExecutor(max_workers=workers(jobs or len(decks))) as pool:
         return dict(pool.map(one, list(decks)))

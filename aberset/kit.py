@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT = "sky130A"
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "por.limits.toml"
 
 BOLTZMANN = 1.380649e-23
