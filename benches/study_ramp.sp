@@ -21,10 +21,10 @@ cpor por 0 1p
 .control
 set num_threads=1
 
-* Limit the step to 1/20000 of the ramp, and to 50 ns at the shorter ramps. At 1/2000 the
-* 10 ms ramp at tt and 27 C released 600 mV early on the schematic: the latch can rest half set
-* while det_out rises slowly, and coarse steps knock it over. refine divides the limit, to check
-* that a figure has converged
+* Limit the step to 1/20000 of the ramp, and to 50 ns at the shorter ramps. With M13's gate on
+* n2 the latch rested half set while det_out rose slowly, and at 1/2000 the 10 ms ramp at tt and
+* 27 C released 600 mV early on the schematic, as coarse steps knocked it over. refine divides
+* the limit, to check that a figure has converged
 let stop = rise_time + 1m
 let largest = rise_time / 20000
 if largest lt 50n

@@ -38,9 +38,11 @@ switch M0 connects to vdd while the latch is in reset. An NMOS clamps ve to
 vss once M0 is off. det_out rises above the trip, once the detector's
 start-up timer has run.
 
-M13, a PMOS with its gate on n2, passes det_out to the set node gset, which
-drives Mset. The latch is two NOR gates: n1 = NOR(n2, gset) and
-n2 = NOR(n1, bor). A rising gset pulls n1 low and cuts n1's pull-up at the
+M13, a PMOS with its gate on nd, the buffered copy of n2, passes det_out to
+the set node gset, which drives Mset. With its gate on n2 itself, M13 began
+to close as soon as the latch moved, and on a 10 ms ramp the latch rested
+half set (Design review, finding U2). The latch is two NOR gates:
+n1 = NOR(n2, gset) and n2 = NOR(n1, bor). A rising gset pulls n1 low and cuts n1's pull-up at the
 same time, so the set needs no ratio against the latch. MIM capacitors of
 0.43 pF from n1 to vdd and from n2 to vss, a strong pull-down and a weak
 pull-up on n2 make the latch power up in reset. latch_out is n2.
@@ -48,8 +50,8 @@ pull-up on n2 make the latch power up in reset. latch_out is n2.
 n2 drives a buffer whose first inverter switches late (nq) and two small
 inverters that sharpen it (nd, ns). ns drives the gate of M0 through one
 more inverter (g0), the output stages and the weak pull-down that holds gset
-low in reset. M0 therefore turns off only after n2 is well up and M13 is
-off.
+low in reset. M0 therefore turns off only after n2 is well up, and M13 turns
+off with it.
 
 The brown-out detector follows Part C of Fig. 2 of the paper. A PMOS diode
 with its well on n4 charges C2 (0.87 pF) from vdd. M9, with its source and

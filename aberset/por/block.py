@@ -45,7 +45,7 @@ class Por:
                 Stack("xclamp", "ve", "g0", "vss", "vss", NFET, size(1, 0.5)),
             ]),
             ("pass gate from det_out to Mset, with the set node's pull-downs in reset and in brown-out", [
-                Stack("xm13", "gset", "n2", "det_out", "vdd", PFET, size(1, 0.5)),
+                Stack("xm13", "gset", "nd", "det_out", "vdd", PFET, size(1, 0.5)),
                 Stack("xmpd", "gset", "ns", "vss", "vss", NFET, size(0.42, 10)),
                 Stack("xmpb", "gset", "bo", "vss", "vss", NFET, size(1, 0.5)),
             ]),
