@@ -99,12 +99,12 @@ placed on a via2 landing, which would leave less than 0.24 um2 of metal3.
 Area
 ----
 
-The block measures 318.4 um x 107.2 um, 34120 um2, against the
+The block measures 339.2 um x 110.4 um, 37434 um2, against the
 specification's 40000 um2 and the plan's estimate of about 20000 um2. The
-parts take 56 % of it. The L = 20 um gates set the width: the mirror is
+parts take 52 % of it. The L = 20 um gates set the width: the mirror is
 298 um long, the pairs 214 um and the timer row 189 um, so the short rows and
 the capacitors share the middle slot and still leave space there. The table
-is from ``python -m aberset.por.floorplan`` on the build of commit f1a1293,
+is from ``python -m aberset.por.floorplan`` on the build of commit 6c48f4d,
 and takes each part's bounding box in the GDS, wells and implants included.
 
 .. list-table:: Area by part
@@ -117,28 +117,28 @@ and takes each part's bounding box in the GDS, wells and implants included.
    * - matched pairs and mirror
      - xdiodes, xcopies, xmirror
      - 7559.9
-     - 22.2 %
+     - 20.2 %
    * - resistor array and PNP array
      - xres, xpnp
-     - 2911.2
-     - 8.5 %
+     - 3204.6
+     - 8.6 %
    * - MIM capacitors
      - xct, xc1, xc2, xchold
      - 2503.8
-     - 7.3 %
+     - 6.7 %
    * - rows of single transistors
      - xtimer, xsense_low, xsense_high, xbrownout_n, xlogic_n, xlogic_p,
        xdetector_n, xbrownout_p
      - 6137.0
-     - 18.0 %
+     - 16.4 %
    * - all parts
      -
-     - 19112.0
-     - 56.0 %
+     - 19405.3
+     - 51.8 %
    * - routing, spacing, ring and rail
      -
-     - 15007.7
-     - 44.0 %
+     - 18028.9
+     - 48.2 %
 
 You rebuild the picture and the table after ``make build`` with ``python -m
 aberset.por.floorplan``, which needs matplotlib (installed with the test
@@ -148,7 +148,10 @@ Extracted figures
 -----------------
 
 Every binding row is met on the extracted block at every corner and
-temperature that it names. The extracted figures are from ``signoff run
+temperature that it names. This section compares the schematic with the
+extraction on the design of commit f1a1293, before the trip was centred and
+before M13's gate moved to nd. The figures of the present design are in the
+POR datasheet. The extracted figures below are from ``signoff run
 signoff/por.toml`` at commit f1a1293 (SIGNOFF PASS, with lock, rebuilt, drc,
 lvs, pex, spec and faults passing). The schematic figures are from
 ``signoff sim signoff/por.toml BENCH --schematic`` for each of the four

@@ -184,7 +184,12 @@ the detector's sizes, the full ``signoff run signoff/por.toml`` of 2026-12-24
 that first built the detector's cells at those sizes. The figures of the
 capacitor cells and of their four rows come from the full ``signoff run
 signoff/por.toml`` of 2026-12-24 that first built them. The verdict of both
-runs was SIGNOFF OPEN, with every failing row on signoff/pending.
+runs was SIGNOFF OPEN, with every failing row on signoff/pending. Since
+then the resistor array holds 10 and 24 units, and every outline holds the
+wells' overhang, so the areas and wiring capacitances of the resistor array,
+the matched pair and the mirror, and the ``res_ratio`` table, are those of
+``signoff run signoff/por.toml`` at commit 6c48f4d, which ended in SIGNOFF
+PASS.
 
 ``make signoff`` runs DRC, LVS and extraction of every cell in ``signoff``,
 and plants two faults, each in a copy of the project. In ``no_guard_ring``
@@ -301,9 +306,9 @@ Built cell
      - Area (um2)
      - Wiring (fF)
    * - ``resistor_array_w1p41_l10_r10_r24``
-     - 8 + 19 of l 10 um, with 2 dummies
-     - 1585
-     - 59.0
+     - 10 + 24 of l 10 um, with 2 dummies
+     - 1878.5
+     - 74.2
 
 The cell is built at the sizes that ``aberset/por/sizes.toml`` gives R1 and
 R2, which ``python -m aberset.por.sizing`` wrote. The area and the wiring
@@ -326,7 +331,7 @@ a correct cell gives 1. The row ``res_ratio`` bounds that figure to 0.99 to
 it to equal ``r2_units`` over ``r1_units`` in ``aberset/por/sizes.toml``, so
 you must change the two together.
 
-.. list-table:: ``res_ratio`` in the sign-off run at the detector's sizes
+.. list-table:: ``res_ratio`` in ``signoff run`` at commit 6c48f4d, at the detector's sizes
    :header-rows: 1
 
    * - Where
@@ -334,22 +339,22 @@ you must change the two together.
      - r2 (kOhm)
      - Ratio
    * - tt, 27 C
-     - 118.55
-     - 281.55
-     - 0.99996
-   * - ss, 0 C (farthest from 1)
-     - 136.31
-     - 323.73
+     - 148.19
+     - 355.64
      - 0.99995
+   * - ss, 0 C (farthest from 1)
+     - 170.39
+     - 408.91
+     - 0.99994
    * - ff, 85 C
-     - 100.73
-     - 239.22
-     - 0.99996
+     - 125.91
+     - 302.17
+     - 0.99995
 
 All five process corners at 0, 27 and 85 C were run, and the ratio stayed
-within 5e-5 of 1 at every one of them. At tt and 27 C the kit's model gives
+within 7e-5 of 1 at every one of them. At tt and 27 C the kit's model gives
 one 10 um unit 14 684 ohm of body and 136 ohm in its two heads, 14 820 ohm in
-all, and r1 reads eight of them within 0.01 %. The unit tests compare the two
+all, and r1 reads ten of them within 0.01 %. The unit tests compare the two
 within 1 %.
 
 Note that r1 moves by less than 0.1 % from 0 to 85 C in these runs, although
@@ -363,7 +368,7 @@ resistance of the joins. In one run outside the project on the former 3 + 8
 cell of 20 um units, at tt and 27 C with wire resistance extracted as well
 (``parasitics = "rc"``), R2's li1 joins added about 0.65 kOhm and R1's metal1
 joins about 0.07 kOhm, and the ratio read 1.0019. That run was not repeated
-on the 8 + 19 cell, where each unit is half as long, so that each join is a
+on the 10 + 24 cell, where each unit is half as long, so that each join is a
 larger share of a unit. Mismatch was not simulated.
 
 You can run the bench at one corner while you work::
@@ -501,9 +506,9 @@ Built cell
      - Wiring (fF)
    * - ``matched_pair_p_w4_l20_f2_s2``
      - 2 + 2, each two gates of w 4 um and l 20 um in series, with 2 dummies
-     - 213.6 x 11.2
-     - 2392
-     - 464.9
+     - 213.6 x 11.9
+     - 2534
+     - 481.0
 
 The detector uses this cell for both the diodes and the copies, at the sizes
 of ``aberset/por/sizes.toml``. Each device has 320 um2 of gate. Of the wiring
@@ -661,9 +666,9 @@ Built cell
    * - ``mirror_n_w2_l20_i2_o2_2_s2``
      - 2 in, 2 out0, 2 out1, each two gates of w 2 um and l 20 um in series,
        with 2 dummies
-     - 297.8 x 8.1
-     - 2400
-     - 179.3
+     - 297.8 x 8.4
+     - 2493
+     - 179.2
 
 The detector uses this cell at the sizes of ``aberset/por/sizes.toml``. The
 area and the wiring capacitance are the figures of the sign-off run at the

@@ -75,8 +75,8 @@ An offset :math:`\delta` in the loop moves the branch current by
    G_{eff}\,\delta = \frac{(2 + 2k) I R_2 + dV_{SG}/d\ln I + dV_{EB}/d\ln I}{I R_1}\,\delta
 
 The loop gain :math:`G = (V_{trip} - V_{SG} - V_{EB}) / (V_T \ln 8)` of the
-plan leaves out the two slopes, which add about 40 % at these sizes (9.6
-against 13.6 at tt and 27 C). A one-off run outside CI, on an earlier sizing
+plan leaves out the two slopes, which add about 37 % at these sizes (9.71
+against 13.26 at tt and 27 C). A one-off run outside CI, on an earlier sizing
 (diodes 2 x 4/20, NMOS mirror 2 x 2/20, R1 3 and R2 8 units of 20 um), put
 2 mV offsets in single gates of the schematic. It moved the crossover by
 12.4 to 15.2 V/V, where the model gave 14.0, so the model uses
@@ -118,11 +118,21 @@ a 2.55 V trip, so the sizing goes only part of the way there. The kit's models s
 are two gates in series. The mirror's fingers are 2 um wide, so that its VGS
 sits near the comparator node's decision level of about 1.1 V and Mn1 and Mn2
 see one drain voltage. With 1 um fingers the decision moved up to 0.75 % off
-the crossover at fs and 85 C. Then R1 (6, 7 or 8 units) and R2 are set so that
-the middle of the trip's span over every corner at 0, 27 and 85 C is nearest
-2.55 V, and M10 is taken as the longest of 0.42/20, 0.42/10 and 0.42/5 that
-keeps the brown-out level at least 1.2 V at 0 C and at most 2.5 V at ff and
-85 C. The last run took 102 s.
+the crossover at fs and 85 C.
+
+R1 and R2 are then chosen for the extracted block. The wiring on the
+comparator node lifts the extracted trip over the model's, by 38 mV at the
+low end and 45 mV at the high end of the span in the extraction of R1 = 8
+and R2 = 17 units. For every R1 of 6 to 10 units and R2 of 4 to 39 units,
+the sizing adds that lift to the model's least and greatest trip over every
+corner at 0, 27 and 85 C, and takes the mean less 3 sigma at the low end and
+the mean plus 3 sigma at the high end. Of the pairs that keep both tails at
+least 55 mV inside 2.3 V and 2.8 V, it keeps the one with the least
+detection current, because that current sets the stretch row i_peak. M10 is
+taken as the weakest of four 0.42/20 gates in series, two, one and one
+0.42/10 that keeps the brown-out level at least 1.2 V at 0 C and 0.4 V under
+the ripple's 2.9 V trough at ff and 85 C. The run of commit 6c48f4d took
+102 s and wrote the sizes that were committed.
 
 .. list-table:: Sizes from ``python -m aberset.por.sizing``
    :header-rows: 1
@@ -130,18 +140,21 @@ keeps the brown-out level at least 1.2 V at 0 C and at most 2.5 V at ff and
    * - Part
      - Size
    * - R1, R2
-     - 8 and 19 units of xhigh_po, 1.41 x 10 um each
+     - 10 and 24 units of xhigh_po, 1.41 x 10 um each
    * - Ma, Mb and Mc, Md (k = 1)
      - 2 fingers each of 4/20 twice in series, 320 um2 of gate
    * - Mn1, Mn2, Mn3
      - 2 fingers each of 2/20 twice in series, 160 um2 of gate
    * - M9, M10
-     - 2/0.5 and 0.42/20
+     - 2/0.5, and four 0.42/20 gates in series
 
-The span aim of 2.45 V to 2.65 V is missed by a few millivolts at both ends
-(2.448 V at fs and 85 C, 2.656 V at sf and 0 C). The PMOS threshold corners
-alone move VSG by about +-80 mV (1.303 V at fs against 1.469 V at sf, 27 C),
-and VSG enters the trip one to one, so no choice of R1 and R2 narrows it.
+The model's trip spans 2.398 V (fs, 85 C) to 2.618 V (sf, 0 C), and its 3
+sigma tails keep 61 mV and 59 mV after the lift is added. The extracted
+block gave 2.445 V to 2.670 V in ``signoff run`` at commit 6c48f4d, a lift of
+47 mV and 52 mV, because the lift grows as the current falls. The PMOS
+threshold corners alone move VSG by about +-80 mV (1.262 V at fs against
+1.427 V at sf, 27 C), and VSG enters the trip one to one, so no choice of R1
+and R2 narrows the span.
 
 Results
 -------
@@ -157,48 +170,49 @@ Results
      - 1:4, least
    * - tt
      - typical
-     - 2.576
-     - 2.562
-     - 2.531
-     - 2.226
+     - 2.538
+     - 2.520
+     - 2.481
+     - 2.184
    * - ss
      - high
-     - 2.596
-     - 2.580
-     - 2.544
-     - 2.245
+     - 2.560
+     - 2.541
+     - 2.497
+     - 2.204
    * - ff
      - low
-     - 2.561
-     - 2.550
-     - 2.525
-     - 2.214
+     - 2.521
+     - 2.505
+     - 2.471
+     - 2.168
    * - sf
      - typical
-     - 2.656
-     - 2.642
-     - 2.613
-     - 2.307
+     - 2.618
+     - 2.600
+     - 2.562
+     - 2.264
    * - fs
      - typical
-     - 2.494
-     - 2.480
-     - 2.448
-     - 2.144
+     - 2.457
+     - 2.439
+     - 2.398
+     - 2.102
 
-The trip lies between 2.448 V and 2.656 V, inside the specification's 2.3 V
-to 2.8 V. With four of the eight Q1 units removed, the trip falls below 2.3 V
-at 7 of the 15 points (tt, ss and ff at 85 C, ff at 27 C, and fs at every
-temperature, least 2.144 V at fs and 85 C) and never at sf, so trip_rise can
-catch the PNP ratio fault with no change to the design.
+The figures are from ``python -m aberset.por.trip`` at commit 6c48f4d. The
+trip lies between 2.398 V and 2.618 V, inside the specification's 2.3 V to
+2.8 V. With four of the eight Q1 units removed, the trip falls below 2.3 V
+at 11 of the 15 points (every point but ss at 0 C, sf at 0 C and 27 C, and
+tt at 0 C, least 2.102 V at fs and 85 C), so trip_rise can catch the PNP
+ratio fault with no change to the design.
 
 .. figure:: figures/trip_temperature.png
 
    Trip against temperature at tt, from 0 C to 85 C in 5 C steps. The slope
-   is -0.53 mV/K, 2.576 V at 0 C to 2.531 V at 85 C.
+   is -0.67 mV/K, 2.538 V at 0 C to 2.481 V at 85 C.
 
-The detection current at the crossover is (2 + 2k) I, from 1.46 uA (ss, 0 C)
-to 2.58 uA (ff, 85 C, resistors low).
+The detection current at the crossover is (2 + 2k) I, from 1.17 uA (ss, 0 C)
+to 2.06 uA (ff, 85 C, resistors low).
 
 .. list-table:: Loop gain and trip sigma by part, at each corner's own temperature (mV)
    :header-rows: 1
@@ -213,32 +227,32 @@ to 2.58 uA (ff, 85 C, resistors low).
      - PNP
      - Total
    * - tt, 27 C
-     - 9.61
-     - 13.56
-     - 4.0
-     - 16.9
-     - 18.8
-     - 3.5
+     - 9.71
+     - 13.26
+     - 4.4
+     - 17.0
+     - 18.6
+     - 3.1
      - 1.0
      - 25.8
    * - ss, 0 C
-     - 9.62
-     - 13.32
-     - 4.2
-     - 16.9
-     - 19.0
-     - 3.2
-     - 0.9
-     - 25.9
-   * - ff, 85 C
-     - 9.61
-     - 13.91
-     - 3.8
+     - 9.72
+     - 13.06
+     - 4.6
      - 17.0
-     - 18.3
-     - 4.3
-     - 1.2
-     - 25.7
+     - 18.9
+     - 2.8
+     - 0.8
+     - 26.0
+   * - ff, 85 C
+     - 9.71
+     - 13.55
+     - 4.2
+     - 17.0
+     - 18.0
+     - 3.8
+     - 1.1
+     - 25.4
 
 .. list-table:: Brown-out level, where M9 on the held n4 overcomes M10 (output at 0.8 V)
    :header-rows: 1
@@ -249,27 +263,29 @@ to 2.58 uA (ff, 85 C, resistors low).
      - Level
    * - ss, 0 C
      - 3.0 V
-     - 2.719 V
-     - 1.708 V
+     - 2.723 V
+     - 1.783 V
    * - sf, 0 C
      - 3.0 V
-     - 2.719 V
-     - 1.649 V
+     - 2.723 V
+     - 1.727 V
    * - fs, 0 C
      - 3.0 V
-     - 2.719 V
-     - 1.858 V
+     - 2.724 V
+     - 1.936 V
    * - ff, 85 C
      - 3.1 V
-     - 2.839 V
-     - 2.059 V
+     - 2.845 V
+     - 2.159 V
 
-n4 reaches the same 2.719 V at the three cold corners because the diode's
-source junction into its own well charges it, not its channel. The level is at
-least 1.2 V at 0 C and at ff and 85 C it stays 0.84 V below the ripple's
-2.9 V trough. The 0.8 V output level is where the NMOS that resets the latch
-starts to conduct. The slow falling ramp on the POR schematic that checks these
-levels is not built yet.
+n4 reaches about 2.72 V at the three cold corners because the diode's source
+junction into its own well charges it, not its channel. The level is at least
+1.2 V at 0 C and at ff and 85 C it stays 0.74 V below the ripple's 2.9 V
+trough. The 0.8 V output level is where the NMOS that resets the latch starts
+to conduct. These levels hold for a fast drop, while n4 stays up. On a slow
+fall n4 follows vdd down, and the study's slow falls on the extracted POR
+(POR datasheet, Slow falls and sags) give the level at which reset is then
+asserted.
 
 Model and schematic
 -------------------
