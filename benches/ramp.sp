@@ -14,8 +14,7 @@ cpor por 0 1p
 
 .control
 set num_threads=1
-* The 50 ns print step is the grid that linearize uses below, so the last 1 us window before the
-* cut-off ends within 50 ns of it; 0.5 us stays the largest step
+* The 50 ns print step is the grid that linearize uses below; 0.5 us stays the largest step
 * The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
 * can overflow the power in the kit's xhigh_po body expression on its first Newton steps,
 * which ngspice reports as an error although it recovers
@@ -37,6 +36,14 @@ meas tran t_tenth when tenth=0 rise=last to=1m
 * put on an even grid; linearize opens a plot of its own, so the cut-off travels in a variable
 let charge = integ(supply)
 set cutoff = $&t_tenth
+
+* Measure the window that ends at the cut-off itself on the simulator's points. The grid's last
+* window can end up to 50 ns early, and the latch's set edge falls in those 50 ns
+let opens = t_tenth - 1e-6
+meas tran charge_opens find charge at=$&opens
+meas tran charge_ends find charge at=$&t_tenth
+let closing = (charge_ends - charge_opens) / 1e-6
+set at_cutoff = $&closing
 linearize charge
 let step = time[1] - time[0]
 let window = floor(1e-6 / step + 0.5)
@@ -45,6 +52,9 @@ let average = (charge[window,last] - charge[0,last - window]) / (window * step)
 let ends = time[window,last]
 let before = ends le $cutoff
 let i_peak = vecmax(average * before)
+if $at_cutoff > i_peak
+  let i_peak = $at_cutoff
+end
 print i_peak
 .endc
 .end

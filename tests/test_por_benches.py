@@ -191,10 +191,11 @@ def test_ramp_detection_current_just_past_the_limit(tmp_path, detect, within):
 
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_ramp_leaves_the_output_edge_out(tmp_path, vdd):
-    # 50 uA for 4 us from where por_n passes 0.1 vdd; counted, it would read 52 uA
+    # 50 uA for 4 us from where por_n passes 0.1 vdd; counted, it would read 52 uA. The pulse's soft
+    # start puts about 0.09 pC before the cut-off, which the window that ends there counts
     cells = clean(standin_pulse=50e-6, standin_pulse_start=0.0, standin_pulse_end=4e-6)
     figures = simulate(tmp_path, "ramp", cells, vdd, "a pulse at the output edge")
-    assert figures["i_peak"] == pytest.approx(DETECT, abs=0.05e-6)
+    assert figures["i_peak"] == pytest.approx(DETECT + 0.09e-6, abs=0.05e-6)
     assert passes("ramp", "i_peak", figures["i_peak"])
 
 
@@ -208,6 +209,16 @@ def test_ramp_pulse_just_past_the_cutoff(tmp_path, vdd, start, counted):
     expected = DETECT + 6e-6 if counted else DETECT
     assert figures["i_peak"] == pytest.approx(expected, abs=0.1e-6)
     assert passes("ramp", "i_peak", figures["i_peak"]) != counted
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_ramp_counts_a_short_pulse_at_the_cutoff(tmp_path, vdd):
+    # 20 uA from 150 ns to 20 ns before por_n passes 0.1 vdd, through the stand-in's 20 ns RC. By hand
+    # the charge before the cut-off is 20 uA x (130 - 20 (1 - e^-6.5) + 20 (1 - e^-6.5)(1 - e^-1)) ns
+    # = 2.45 pC, and a window that ends 50 ns early loses up to 1.2 pC of it
+    cells = clean(standin_pulse=20e-6, standin_pulse_start=-150e-9, standin_pulse_end=-20e-9)
+    figures = simulate(tmp_path, "ramp", cells, vdd, "a 130 ns pulse just before the cutoff")
+    assert figures["i_peak"] == pytest.approx(DETECT + 2.45e-6, abs=0.15e-6)
 
 
 @pytest.mark.parametrize("first, second", [(10e-6, 5e-6), (5e-6, 10e-6)])
