@@ -124,6 +124,24 @@ def test_dip_that_never_releases(tmp_path):
     assert figures["asserted"] == 1 and figures["released"] == 0
 
 
+@pytest.mark.parametrize("level, release, held", [(2.25, 2.26, True), (2.25, 2.24, False), (2.0, 2.01, True),
+                                                  (2.0, 1.99, False)])
+def test_rising_dip_just_past_the_release_level(tmp_path, level, release, held):
+    # The stand-in never releases below its release level, so only a level above it releases
+    figures = simulate(tmp_path, "rising_dip", standin(CLEAN, standin_release=release), level=str(level),
+                       label=f"release at {release} V")
+    assert figures["held"] == int(held)
+    assert bool(study.rising_dip_misses(level, figures)) != held
+
+
+def test_rising_dip_fast_set_is_a_miss(tmp_path):
+    # The stand-in whose release timer starts on a fast rise sets on the recovery from the dip
+    figures = simulate(tmp_path, "rising_dip", (CASES / "por_fast_set.spice").read_text(), level="2.25",
+                       label="fast set")
+    assert figures["held"] == 0
+    assert study.rising_dip_misses(2.25, figures) == ["reset released at 2.25 V after a dip to 1.0 V during power-up"]
+
+
 @pytest.mark.parametrize("rate", [1000, 100])
 def test_fall_asserts_at_the_release_level(tmp_path, rate):
     figures = simulate(tmp_path, "study_fall", standin(CLEAN), rate=str(rate))
@@ -269,3 +287,4 @@ def test_calls_cover_the_plan():
                and call.sweeps.get("rise") == ("10u",)) == 15
     assert sum(call.runs for call in calls if call.bench in ("study_fall", "study_sag")) == 60
     assert sum(call.samples for call in calls if call.bench == "ramp") == 80
+    assert sum(call.runs for call in calls if call.bench == "rising_dip") == 10

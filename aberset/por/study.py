@@ -38,6 +38,7 @@ DEPTHS = ("0", "0.5", "0.8", "1.0", "1.2", "1.4", "1.6", "1.8", "2.0", "2.2")
 DURATIONS = ("1u", "5u", "20u", "100u", "1m")
 FALL_RATES = ("1000", "100")
 SAG_BOTTOMS = ("2.0", "1.5")
+LEVELS = ("2.0", "2.25")
 SAMPLES = 40
 SEED = 7
 
@@ -55,10 +56,11 @@ FIGURES = {
     "study_dip": ("asserted", "released", "reset_width"),
     "study_fall": ("released_before", "asserted", "assert_vdd"),
     "study_sag": ("released_before", "asserted", "assert_vdd", "released_after"),
+    "rising_dip": ("held",),
     "ramp": ("trip_rise",),
 }
 
-PARAMETERS = ("rise", "depth", "duration", "rate", "bottom")
+PARAMETERS = ("rise", "depth", "duration", "rate", "bottom", "level")
 COLUMNS = ("part", "bench", "corner", "temp", *PARAMETERS, "sample",
            "held", "released", "trip_rise", "release_delay", "asserted", "reset_width",
            "released_before", "assert_vdd", "released_after",
@@ -271,6 +273,12 @@ def dip_misses(depth: float, duration: float, figures: dict[str, float]) -> list
     return []
 
 
+def rising_dip_misses(level: float, figures: dict[str, float]) -> list[str]:
+    if figures["held"] < 1:
+        return [f"reset released at {level:g} V after a dip to 1.0 V during power-up"]
+    return []
+
+
 def settled_misses(figures: dict[str, float]) -> list[str]:
     if figures["released_before"] < 1:
         return ["reset was not released before the supply fell"]
@@ -475,12 +483,18 @@ def fall_calls() -> list[Call]:
     return calls
 
 
+def rising_dip_calls() -> list[Call]:
+    return [Call("rising_dip", "rising_dip", corner, (temp,), {"level": LEVELS}, name=f"rising_dip_{corner}_{temp}")
+            for corner, temp in DIP_POINTS]
+
+
 def mismatch_calls() -> list[Call]:
     return [Call("mismatch", "ramp", corner, (temp,), samples=SAMPLES, name=f"mismatch_{corner}_{temp}")
             for corner, temp in MISMATCH_POINTS]
 
 
-PARTS = {"ramp": ramp_calls, "dip": dip_calls, "fall": fall_calls, "mismatch": mismatch_calls}
+PARTS = {"ramp": ramp_calls, "dip": dip_calls, "fall": fall_calls, "rising_dip": rising_dip_calls,
+         "mismatch": mismatch_calls}
 
 
 # Rows
@@ -506,6 +520,8 @@ def rows_of(points: list[Point], out: Path) -> list[dict]:
         elif point.bench == "study_dip" and "trace" not in point.parameters:
             rows.append(row("dip", point, out, dip_misses(point.parameters["depth"], point.parameters["duration"],
                                                           point.figures)))
+        elif point.bench == "rising_dip":
+            rows.append(row("rising_dip", point, out, rising_dip_misses(point.parameters["level"], point.figures)))
         elif point.bench in ("study_fall", "study_sag"):
             rows.append(row(point.bench.removeprefix("study_"), point, out, settled_misses(point.figures)))
         elif point.bench == "ramp":
@@ -613,6 +629,13 @@ def summary(rows: list[dict]) -> list[str]:
                 text += (f"; elsewhere por_n fell through vdd/2 at {crossings[0]['assert_vdd']:.3f} V to "
                          f"{crossings[1]['assert_vdd']:.3f} V")
             lines.append(text)
+
+    # Dips during power-up
+    group = [entry for entry in rows if entry["part"] == "rising_dip"]
+    if group:
+        released = [where(entry) for entry in group if entry["held"] != 1]
+        lines.append(f"rising dip: held at {len(group) - len(released)} of {len(group)} points"
+                     + (f", released at {', '.join(released)}" if released else ""))
 
     # Mismatch
     for entry in rows:
