@@ -46,7 +46,9 @@ class Por:
             ]),
             ("pass gate from det_out to Mset, with the set node's pull-downs in reset and in brown-out", [
                 Stack("xm13", "gset", "nd", "det_out", "vdd", PFET, size(1, 0.5)),
-                Stack("xmpd", "gset", "ns", "vss", "vss", NFET, size(0.42, 10)),
+                # Four 0.42/10 gates in series keep the reset pull-down weak. A single gate fought det_out
+                # through M13 while det_out rose, and drew up to 4 uA from the NOR's pull-up before the set.
+                Stack("xmpd", "gset", "ns", "vss", "vss", NFET, size(0.42, 10, 4)),
                 Stack("xmpb", "gset", "bo", "vss", "vss", NFET, size(1, 0.5)),
             ]),
             ("latch of two NOR gates, n1 = NOR(n2, gset) and n2 = NOR(n1, bor), skewed to reset", [
