@@ -53,7 +53,7 @@ class Sizes:
     reset: Transistor = Transistor(2.0, 0.5)
     # comparator node inverter, NOR and timer inverter
     inverter: Transistor = Transistor(0.42, 8.0)
-    gate: Transistor = Transistor(0.42, 1.0)
+    gate: Transistor = Transistor(0.42, 4.0)
     timer_inverter: Transistor = Transistor(0.42, 4.0)
     # n4 charge diode, M9 and M10
     charge: Transistor = Transistor(1.0, 1.0, 1)
