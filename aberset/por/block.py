@@ -10,7 +10,7 @@ from aberset.por.sizes import Sizes, Transistor, load
 from aberset.primitives import CapacitorArray
 from aberset.templates import render
 
-# the latch's skew capacitors and C2, in 10 x 10 um MIM units
+# the latch's skew capacitor and C2, in 10 x 10 um MIM units
 LATCH_CAP = CapacitorArray(w=10, l=10, columns=2, rows=1)
 HOLD_CAP = CapacitorArray(w=10, l=10, columns=2, rows=2)
 

@@ -155,7 +155,6 @@ class PorLayout:
              Placed("xlogic_p", rows["logic_p"], {}),
              Placed("xbrownout_p", rows["brownout_p"], {}),
              Placed("xc1", block.LATCH_CAP, {"top": "n1", "bottom": "vdd"}),
-             Placed("xc2", block.LATCH_CAP, {"top": "n2", "bottom": "vss"}),
              Placed("xchold", block.HOLD_CAP, {"top": "n4", "bottom": "vss"})],
             [Placed("xdiodes", detector.diode_pair(sizes), pair_nets),
              Placed("xsense_high", rows["sense_high"], {})],
@@ -185,14 +184,8 @@ class PorLayout:
         return found
 
     def stacked(self, slot: list[Placed]) -> list[list[Placed]]:
-        """Columns of the slot: the two latch capacitors stand one above the other."""
-        columns = []
-        for item in slot:
-            if item.name == "xc2":
-                columns[-1].append(item)
-            else:
-                columns.append([item])
-        return columns
+        """Columns of the slot, one cell each."""
+        return [[item] for item in slot]
 
     def put(self, item: Placed, x: float, y: float) -> None:
         """Place item with its outline's lower left at or just above (x, y), on the lattice where it lands."""
