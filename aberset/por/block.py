@@ -46,8 +46,8 @@ class Por:
             ]),
             ("pass gate from det_out to Mset, with the set node's pull-downs in reset and in brown-out", [
                 Stack("xm13", "gset", "nd", "det_out", "vdd", PFET, size(1, 0.5)),
-                # Four 0.42/10 gates in series keep the reset pull-down weak. A single gate fought det_out
-                # through M13 while det_out rose, and drew up to 4 uA from the NOR's pull-up before the set.
+                # Four 0.42/10 gates in series keep the reset pull-down weak, because det_out's slow rise
+                # through M13 drains into it before the set; one gate gave 0.3 to 0.6 uA more i_peak
                 Stack("xmpd", "gset", "ns", "vss", "vss", NFET, size(0.42, 10, 4)),
                 Stack("xmpb", "gset", "bo", "vss", "vss", NFET, size(1, 0.5)),
             ]),

@@ -111,17 +111,18 @@ class PorLayout:
     @cached_property
     def rows(self) -> dict[str, DeviceRow]:
         sense = self.split("xpu", 2)
+        pulldown = self.split("xmpd", 2)
         return {
             "sense_low": self.row("sense_low", "p", "ve", [sense[1]]),
             "sense_high": self.row("sense_high", "p", "ve", [sense[0]]),
             "timer": self.row("timer", "p", "ve", ["xmt", "xtp", "xip", "xnp2", "xnp1"]),
             "detector_n": self.row("detector_n", "n", "vss", ["xmr", "xtn", "xin", "xnn1", "xnn2"]),
-            "brownout_n": self.row("brownout_n", "n", "vss", ["xm10"]),
+            "brownout_n": self.row("brownout_n", "n", "vss", ["xm10", pulldown[1]]),
             "logic_p": self.row("logic_p", "p", "vdd", [
                 "xm0", "xm13", "xl1pb", "xl1pa", "xl2pb", "xl2pa", "xb1p", "xb3p", "xb4p", "xb2p",
                 "xbo1p", "xbo2p", "xo1p", "xo2p", "xo3p"]),
             "logic_n": self.row("logic_n", "n", "vss", [
-                "xclamp", "xmpd", "xmpb", "xl1n", "xmset", "xl2n", "xb1n", "xb3n", "xb4n", "xb2n",
+                "xclamp", pulldown[0], "xmpb", "xl1n", "xmset", "xl2n", "xb1n", "xb3n", "xb4n", "xb2n",
                 "xmbo", "xmbn", "xmbp", "xbo1n", "xbo2n", "xo1n", "xo2n", "xo3n"]),
             "brownout_p": self.row("brownout_p", "p", "n4", ["xch", "xm9"]),
         }
