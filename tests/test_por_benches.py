@@ -356,6 +356,48 @@ def test_partial_recovery_level_just_past_0v3(tmp_path, low, held):
     assert figures["held"] == int(held)
 
 
+# Dip below the trip during power-up
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_rising_dip_clean(tmp_path, vdd):
+    figures = simulate(tmp_path, "rising_dip", clean(), vdd)
+    assert figures["held"] == 1
+
+
+@pytest.mark.parametrize("release, held", [(2.24, False), (2.26, True)])
+def test_rising_dip_release_just_past_2v25(tmp_path, release, held):
+    # A stand-in that releases at 2.24 V lets por_n follow the supply at 2.25 V; one at 2.26 V never releases
+    figures = simulate(tmp_path, "rising_dip", clean(standin_release=release), label=f"release at {release} V")
+    assert figures["held"] == int(held)
+
+
+def test_rising_dip_fast_set(tmp_path):
+    # The stand-in whose release timer starts on a fast rise to 2.2 V sets on the recovery
+    figures = simulate(tmp_path, "rising_dip", (CASES / "por_fast_set.spice").read_text(), label="fast set")
+    assert figures["held"] == 0
+
+
+# Second power-up
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_repower_clean(tmp_path, vdd):
+    figures = simulate(tmp_path, "repower", clean(), vdd)
+    assert figures["held"] == 1 and figures["released"] == 1
+    assert figures["release_vdd"] == pytest.approx(vdd, abs=1e-3)
+
+
+@pytest.mark.parametrize("delay, held", [(1e-6, False), (30e-6, True)])
+def test_repower_early_release(tmp_path, delay, held):
+    # A stand-in that releases 1 us after 1.4 V lets por_n rise at about 1.5 V on the 30 us recovery from
+    # 0.8 V; with 30 us of delay it rises only after the recovery
+    figures = simulate(tmp_path, "repower", clean(standin_release=1.4, standin_delay=delay),
+                       label=f"release 1.4 V after {delay * 1e6:g} us")
+    assert figures["held"] == int(held)
+    assert figures["released"] == 1
+    if not held:
+        assert figures["release_vdd"] == pytest.approx(0.8 + 2.5 * 7.6e-6 / 30e-6, abs=0.05)
+
+
 # Ripple
 
 def test_ripple_clean(tmp_path):
@@ -382,6 +424,8 @@ FIGURES = {
     "ramp": ["trip_rise", "i_steady", "i_peak"],
     "dip": ["reasserted", "released", "reset_width"],
     "partial_recovery": ["held"],
+    "rising_dip": ["held"],
+    "repower": ["held", "released", "release_vdd"],
     "ripple": ["false_resets"],
 }
 
