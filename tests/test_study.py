@@ -244,6 +244,34 @@ def test_check_fails_on_a_missing_point_or_figure():
         study.check(call, points, [])
 
 
+def test_reuse_takes_a_finished_call(tmp_path, monkeypatch):
+    # With signoff off PATH, only the saved output can give the points
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    call = Call("ramp", "study_ramp", "tt", (0, 27), {"rise": ("1m",)}, name="ramp_1m_tt")
+    folder = tmp_path / call.name
+    folder.mkdir()
+    (folder / "signoff.out").write_text(
+        "study_ramp tt rise=1m temp=0: held=1, released=1, trip_rise=2.59, release_delay=-0.0002\n"
+        "study_ramp tt rise=1m temp=27: held=1, released=1, trip_rise=2.57, release_delay=-0.0002\n")
+    points = study.run_call(call, tmp_path, 1, reuse=True)
+    assert [point.figures["trip_rise"] for point in points] == [2.59, 2.57]
+    with pytest.raises(StudyError, match="not on PATH"):
+        study.run_call(call, tmp_path, 1, reuse=False)
+
+
+@pytest.mark.parametrize("text", ["", "study_ramp tt rise=1m temp=0: held=1, released=1, trip_rise=2.59\n",
+                                  "study_ramp tt rise=1m temp=0: held=1, released=1, trip_rise=2.59, "
+                                  "release_delay=-0.0002\n"])
+def test_reuse_runs_a_call_whose_output_is_short(tmp_path, monkeypatch, text):
+    # An empty file, a missing figure or a missing point means the call was cut off, so it runs again
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    call = Call("ramp", "study_ramp", "tt", (0, 27), {"rise": ("1m",)}, name="ramp_1m_tt")
+    (tmp_path / call.name).mkdir()
+    (tmp_path / call.name / "signoff.out").write_text(text)
+    with pytest.raises(StudyError, match="not on PATH"):
+        study.run_call(call, tmp_path, 1, reuse=True)
+
+
 def test_sample_trips_need_every_log(tmp_path):
     for sample in range(3):
         folder = tmp_path / f"sf_temp_0.0_sample_{sample}"

@@ -22,7 +22,7 @@ from aberset.kit import ROOT
 CONFIG = "signoff/por.toml"
 OUT = ROOT / "build" / "study"
 DOC = ROOT / "doc" / "study"
-JOBS = 4
+JOBS = 8
 GENERATOR = "python -m aberset.por.study"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -338,9 +338,28 @@ def finished_runs(folder: Path) -> int:
     return sum(FINISHED in log.read_text(errors="replace") for log in folder.glob("spec/*/*/run.log"))
 
 
-def run_call(call: Call, out: Path, jobs: int, schematic: bool = False, running: dict | None = None) -> list[Point]:
+def reused(call: Call, folder: Path) -> tuple[list[Point], list[Spread]] | None:
+    """The points of a call that an earlier study finished in this folder, or None."""
+    saved = folder / "signoff.out"
+    if not saved.is_file():
+        return None
+    try:
+        points, spreads = parse(saved.read_text(errors="replace"), {call.bench})
+        ordered = check(call, points, spreads)
+    except StudyError as error:
+        print(f"study: {call.name}: not reused, {error}", flush=True)
+        return None
+    print(f"study: {call.name}: reused from {saved}", flush=True)
+    return ordered, spreads
+
+
+def run_call(call: Call, out: Path, jobs: int, schematic: bool = False, running: dict | None = None,
+             reuse: bool = False) -> list[Point]:
     """Run one call of signoff sim in its own folder, and return its points."""
     folder = out / call.name
+    found = reused(call, folder) if reuse else None
+    if found is not None:
+        return locate(call, folder, *found)
     command = call.command(folder, jobs, schematic)
     print(f"study: {call.name}: {call.runs} runs on {jobs} cores: {' '.join(command)}", flush=True)
     started = time.monotonic()
@@ -373,6 +392,13 @@ def run_call(call: Call, out: Path, jobs: int, schematic: bool = False, running:
             raise StudyError(f"signoff sim exited {process.returncode} on {call.name}: {last}")
         print(f"study: {call.name}: signoff sim exited {process.returncode} for its rows: {'; '.join(rows)}",
               flush=True)
+    located = locate(call, folder, ordered, spreads)
+    print(f"study: {call.name}: done in {time.monotonic() - started:.0f} s", flush=True)
+    return located
+
+
+def locate(call: Call, folder: Path, ordered: list[Point], spreads: list[Spread]) -> list[Point]:
+    """Attach each point's run folder, and the sample trips of a mismatch call."""
     for point in ordered:
         matches = sorted((folder / "spec" / call.bench).glob(f"{point.corner}_*"))
         point.folder = next((run for run in matches if "sample" not in run.name
@@ -385,7 +411,6 @@ def run_call(call: Call, out: Path, jobs: int, schematic: bool = False, running:
                 raise StudyError(f"{spec} holds {len(trips)} samples at {point.corner}, not {call.samples}")
             agree(list(trips.values()), spread)
             point.figures["samples"] = trips
-    print(f"study: {call.name}: done in {time.monotonic() - started:.0f} s", flush=True)
     return ordered
 
 
@@ -403,7 +428,8 @@ def folder_parameters(name: str, corner: str) -> dict[str, float]:
     return parameters
 
 
-def run_part(part: str, calls: list[Call], out: Path, jobs: int, schematic: bool) -> tuple[list[Point], float]:
+def run_part(part: str, calls: list[Call], out: Path, jobs: int, schematic: bool,
+             reuse: bool = False) -> tuple[list[Point], float]:
     """Run a part's calls side by side on at most jobs cores, the first calls first."""
     print(f"study: {part}: {len(calls)} calls, {sum(call.runs for call in calls)} runs", flush=True)
     started = time.monotonic()
@@ -415,7 +441,7 @@ def run_part(part: str, calls: list[Call], out: Path, jobs: int, schematic: bool
 
     def work(call: Call, count: int) -> None:
         try:
-            results[call.name] = run_call(call, out, count, schematic, running)
+            results[call.name] = run_call(call, out, count, schematic, running, reuse)
         except StudyError as error:
             errors.append(error)
             stop.set()
@@ -783,8 +809,10 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Characterisation study of the extracted POR through signoff sim")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the run folders (default build/study)")
     parser.add_argument("--doc", type=Path, default=DOC, help="folder of the CSV and plots (default doc/study)")
-    parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="cores to use, at most 4")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help=f"cores to use, at most {JOBS}")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematic instead of the layout")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take a call's figures from the signoff.out that an earlier study left in its folder")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= JOBS:
         print(f"study: -j must be 1 to {JOBS}")
@@ -798,7 +826,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"study: on the {run}", flush=True)
         points, times = [], {}
         for part, calls in PARTS.items():
-            found, times[part] = run_part(part, calls(), args.out.resolve(), args.jobs, args.schematic)
+            found, times[part] = run_part(part, calls(), args.out.resolve(), args.jobs, args.schematic, args.reuse)
             points += found
 
         # Judge and write
