@@ -59,8 +59,10 @@ def test_rows_sit_on_the_lattice(layout):
 def test_every_net_is_routed(layout):
     routed = set(layout.router.routes)
     # ve, vdd and vss carry the detector's nets in the flat layout under their own names
-    wanted = {net for net in schematic_nets(layout) if not re.fullmatch(r"(pu|mt|m10)_\d+", net)}
+    wanted = {net for net in schematic_nets(layout) if not re.fullmatch(r"(pu|mt|m10|mpd)_\d+", net)}
     wanted |= {"a", "b", "q1", "s", "det", "y", "nb", "t", "hold", "cinv"}
+    # the reset pull-down's chain is split between two rows, which this node joins
+    wanted |= {"mpd_2"}
     # series joins inside a row, with no track
     wanted -= {"n1a", "n2a", "nor"}
     missing = wanted - routed
