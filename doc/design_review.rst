@@ -180,3 +180,281 @@ T4, the brown-out level
      - high, so M0 is off and the clamp holds ve at vss
 
 The POR schematic follows this table.
+
+Findings on the built POR
+-------------------------
+
+These findings come from the extracted block, from the characterisation
+study and from two reviews of the changes below, each by a reviewer with
+no part in the change, who tried to break it in simulation.
+
+U1, the high-side margin at sf and 0 C
+   After extraction the trip spanned 2.489 V (fs, 85 C) to 2.703 V (sf,
+   0 C) at commit ec5fb5a, about 30 mV above the schematic because of the
+   wiring on the comparator node. 40 mismatch samples at sf and 0 C gave
+   2.643 V to 2.750 V with a sigma of 25.4 mV, so the mean plus 3 sigma lay
+   about 20 mV below 2.8 V, while at fs and 85 C the mean minus 3 sigma lay
+   about 115 mV above 2.3 V. The sizing now aims at the extracted figures,
+   with R1 of 10 and R2 of 24 units, and ``signoff run`` at commit 6c48f4d
+   gave 2.445 V (fs, 85 C) to 2.670 V (sf, 0 C). The project row
+   trip_centred holds the trip between 2.40 V and 2.70 V at every corner and
+   at 0, 27 and 85 C, and the study reads the margins at sf and 0 C and at
+   fs and 85 C from 40 samples each. On the design of commit d9b9d2b they
+   are 45 mV to 2.8 V at sf and 0 C and 69 mV to 2.3 V at fs and 85 C
+   (POR datasheet, Mismatch), so the high side is still 5 mV short of the
+   50 mV aim and stands on ``signoff/pending``.
+
+U2, the latch rested half set on a 10 ms ramp
+   The study at commit c66bdc7 found that on a 10 ms ramp the extracted
+   block never released at tt and 0 C, sf and 0 C and ss and 55 C, and
+   released late elsewhere (3.184 V at ff and 0 C, 3.127 V at tt and 27 C,
+   3.097 V at sf and 27 C, 2.811 V at ss and 85 C). A 100 ms ramp at tt and
+   27 C released at 3.127 V. In the stuck runs gset sat near 0.9 V, n1 near
+   1.1 V and n2 between 0.74 V and 1.37 V. M13 had its gate on n2 itself, so
+   it began to close as soon as n2 moved, and on a slow ramp the set drive
+   fell away before the latch had regenerated. M13's gate is now on nd, the
+   buffered copy of n2, which switches only once n2 is well up. The rows
+   slow_ramp_trip and slow_ramp_released hold the 10 ms ramp at every corner
+   and at 0, 27 and 85 C, and the fault latch_rests_half_set, which puts the
+   gate back on n2, fails the row slow_ramp_tt, the trip at tt and 0 C. On
+   the design of commit d9b9d2b the fault no longer leaves the latch resting,
+   because the reset pull-down is weaker since attempt 1 below, but it sets
+   late, at 2.854 V against 2.550 V (``signoff run`` of the fault in a copy).
+   The row judged whether por_n was released and so missed that, and it now
+   judges the trip, between 2.3 V and 2.8 V.
+
+U3, i_peak saw the set edge only by chance
+   The ramp bench averaged the supply current over 1 us windows on a 50 ns
+   grid, and took the last window that ended before por_n passed 0.1 vdd.
+   The latch's set edge, which carries about 3 pC, falls in the last 50 ns
+   before that point, so whether it was counted depended on where the grid
+   fell. A probe of attempt 2 below, extracted, at ff and 85 C
+   found 31 uA on average in the last 0.1 us before the cut-off, while the
+   bench read 3.4 uA for the same run. The bench now also measures the window that
+   ends at the cut-off itself, on the simulator's own points, and
+   ``tests/test_por_benches.py`` feeds it a stand-in with a 130 ns pulse
+   that ends 20 ns before the cut-off (2.45 pC by hand, read as 2.41 pC; the
+   old bench read 1.9 pC to 2.1 pC). On the design of commit 6c48f4d the
+   corrected bench gives 5.44 uA to 6.38 uA, over 5 uA at every point, where
+   the old one gave 2.80 uA to 5.62 uA.
+
+U4, a dip during power-up releases reset below the trip
+   The review of M13's gate (V5 below) found that a dip to 1.0 V for 20 us,
+   while a 10 ms ramp rests below the trip, releases reset about 1 us after
+   the supply comes back. On the schematic of commit 6c48f4d it released at
+   2.258 V when the dip started at 2.25 V, at tt and fs, 0 C and 85 C,
+   below the specification's 2.3 V. ``benches/rising_dip.sp`` rests the
+   supply at 2.25 V, dips it and brings it back to 2.25 V. Traces of an
+   extracted run at tt and 0 C, on a trial design with the NMOS described
+   below, show the cause. During the dip the NMOS mirror's gate y falls only
+   from 1.03 V to 0.78 V, so Mn3 keeps nb low and the bias sense never sees the
+   dip, and the timer node t falls only to 1.55 V through the timer's PMOS
+   chain, which leaves hold low. After the recovery the copy of I1 lifts the
+   comparator node within 1 us, while the copy of I2 needs about 6 us to
+   bring y back. In a run with Mset's gate tied low, det_out was high from
+   about 1.5 us to 7.3 us after the recovery, and in the block that pulse
+   sets the latch. The
+   brown-out output hardly moves from a 2.25 V rest (n4 at 1.79 V, bo at
+   most 0.2 V). An NMOS that empties t from bo held the case at tt and
+   85 C and at fs and 0 C and 85 C, but not at tt and 0 C, so it was not
+   kept. A fix needs a hold that answers the dip itself, or a filter on the
+   comparator longer than its 6 us excursion, which adds about 20 mV to the
+   1 ms ramp's trip. The study runs the case at its dip points
+   (POR datasheet, Dips during power-up), and the finding stands on
+   ``signoff/pending`` as ``aberset:study:rising_dip``.
+
+Attempts at a quieter set edge
+------------------------------
+
+The stretch row i_peak asks for at most 5 uA, averaged over 1 us, before
+por_n passes 0.1 vdd on the 1 ms ramp. Near the trip at 85 C the detector
+draws 2.1 uA to 2.6 uA, the comparator's transition adds 0.3 pC to 0.5 pC,
+and the
+latch's set edge about 3.1 pC in its last 0.1 us: 2.15 pC of it charges the
+two skew capacitors of 0.43 pF each from vdd, and the rest charges the
+buffer, M0's gate and por_n up to 0.1 vdd. Each attempt below was measured
+on the extracted block with ``signoff sim signoff/por.toml ramp --samples 0
+--at temp=0,27,85`` and the corrected bench.
+
+.. list-table:: i_peak after extraction, 5 corners at 0, 27 and 85 C
+   :header-rows: 1
+
+   * - Design
+     - Least
+     - Greatest
+     - Points over 5 uA
+   * - Commit 6c48f4d
+     - 5.44 uA
+     - 6.38 uA (sf, 85 C)
+     - 15
+   * - 1: reset pull-down on gset of four 0.42/10 gates in series
+     - 4.82 uA
+     - 6.06 uA (ff, 85 C)
+     - 12
+   * - 2: as 1, with det_out's NOR gates at 0.42/4
+     - 4.66 uA
+     - 5.63 uA (ff, 85 C)
+     - 11
+   * - 3: as 2, without the skew capacitor on n2
+     - 3.66 uA
+     - 4.74 uA (ff, 85 C)
+     - 0
+
+A weaker pull-down on gset takes less of det_out's slow rise through M13
+before the set, and longer NOR gates draw less crossover current while the
+comparator node moves. Neither touches the set edge's charge, which only the
+third attempt halves. n1's capacitor to vdd keeps n1 at vdd while the supply
+rises, so n2's pull-up stays off and n2's pull-down holds it low, and the
+10 us ramp held reset at every corner and at 0, 27 and 85 C without the
+second capacitor (``signoff sim`` of study_ramp at rise=10u). Attempt 3 met
+every other row but the area: the pull-down's four gates lengthened the
+logic row, and the block grew to 41054 um2 against 40000 um2. With the
+pull-down split between the logic row and the brown-out row, the block is
+kept at 38670 um2 and attempt 3 is the design from commit d9b9d2b on. On
+that design ``signoff run`` met every row, with i_peak at 3.56 uA to 4.69 uA
+(ff, 85 C).
+
+Review of M13's gate on nd
+--------------------------
+
+A reviewer with no part in the change tried to break M13's gate on nd by
+simulation, on the schematic of commit 6c48f4d and on its extracted block at
+tt and sf, 0 C. Every ramp released once, and the latch switched exactly
+once.
+
+.. list-table:: Cases of the review
+   :header-rows: 1
+
+   * - Case
+     - Points
+     - Figure
+   * - 10 ms ramp, schematic
+     - every corner at 0 C and 85 C
+     - released at 2.410 V (fs, 85 C) to 2.633 V (sf, 0 C)
+   * - 100 ms ramp, schematic
+     - every corner at 0 C
+     - released at 2.468 V (fs) to 2.633 V (sf)
+   * - 1 V/s creep from 2.45 V to 2.75 V
+     - tt and sf, 0 C
+     - released at 2.552 V and 2.633 V, det_out above vdd/2 for 4.9 ms and
+       5.1 ms before the release
+   * - ramp that stops at 2.7 V and holds 5 ms
+     - sf, 0 C
+     - released at 2.633 V on the way up, stayed released
+   * - 10 ms ramp, extracted
+     - tt and sf, 0 C
+     - released at 2.551 V and 2.632 V
+   * - 20 us dip to 1.0 V from 2.508 V during the 10 ms ramp
+     - tt, 0 C
+     - released at 2.515 V, 0.5 us after the recovery (V5)
+
+V1, documents
+   The plan and this record did not yet carry the change. It is entered
+   here as finding U2. The plan's paragraph on the latch still puts M13's
+   gate on n2 and the skew capacitors on both nodes, and this project
+   departs from it in both.
+
+V2, the latch is half way when M13 closes
+   When nd crosses vdd/2, n1 is at 0.68 V to 0.93 V and n2 at 1.51 V to
+   1.67 V, and the latch finishes the set on its own. It did at every point
+   tried. A faster nd or a slower latch would move this point towards the
+   latch's threshold, and the fault latch_rests_half_set, which restores only
+   the old gate, would not catch that. No row holds this margin.
+
+V3, gset below ground after the release
+   ns's fall couples gset down to -0.5 V to -0.6 V on the schematic (-0.13 V
+   and -0.27 V extracted), and gset then floats, since M13, the reset
+   pull-down and the brown-out pull-down are all off, and creeps up on
+   leakage (0.92 V 1.1 ms after the release at ff and 0 C). The latch is set
+   by then and n1 is low, so Mset draws no current. It is not a second set.
+
+V4, the set drive
+   gset reaches only 0.81 V (sf, 0 C) to 1.08 V (fs, 0 C) before M13
+   closes, because the reset pull-down fights M13 while det_out rests near
+   1.5 V, so the set takes about 15 us on a 10 ms ramp. The trip did not
+   move with the ramp rate (within 1 mV from 10 ms to 1 V/s). The pull-down
+   is four gates in series since attempt 1 above, which weakens that fight.
+
+V5, a dip during the ramp
+   This is finding U4. The reviewer read gset and det_out as staying low,
+   but the trace of its own run shows det_out rising to 1.9 V and gset to
+   1.85 V 0.23 us after the supply was back, just before n1 fell. The
+   mismatch samples at 10 ms, the dip, partial_recovery and ripple benches
+   after the change and the power cycle were not run by this review.
+
+Review of the quieter set edge
+------------------------------
+
+A second reviewer with no part in attempts 1 to 3 tried to break them on
+the extracted block of attempt 3, and ran the same decks on commit e538fc2,
+the design before the attempts. Its cases are below. It did not break the
+attempts on the cases it was asked to try, and found a second power-up that
+fails both designs (W2).
+
+.. list-table:: Cases of the review, extracted
+   :header-rows: 1
+
+   * - Case
+     - Points
+     - Figure
+   * - 1 us and 10 us ramps
+     - every corner at 0 C and 85 C
+     - held until 2.3 V and released; n2 peaks at 0.370 V on the 1 us
+       ramp (fs, 0 C), against 23 mV to 31 mV on commit e538fc2
+   * - 10 mismatch samples (seed 11) on the 1 us ramp
+     - ss, 0 C
+     - held, n2 0.332 V to 0.353 V
+   * - plateau at 0.6 V, 0.8 V and 1.0 V for 100 us during the ramp
+     - every corner at 0 C and 85 C
+     - held, n2 at most 0.285 V
+   * - fall to 0.3 V, 0.5 V or 0.8 V for 0.2 ms, recovery in 10 us
+     - every corner at 0 C and 85 C
+     - held, gset at most 0.62 V
+   * - fall to 0.8 V for 0.2 ms, recovery in 30 us or 100 us
+     - tt, 0 C
+     - released at 1.54 V and 1.38 V (W2); commit e538fc2 released at
+       1.70 V, 1.52 V and 1.35 V with recoveries of 10 us, 30 us and 100 us
+   * - rest at 2.2 V for 100 ms
+     - tt, ff, sf and fs at 85 C
+     - held, gset at most 0.113 V, trip afterwards 2.42 V to 2.58 V
+   * - partial_recovery
+     - every corner at 0 C and 85 C
+     - held
+   * - dip
+     - ss and sf, 0 C
+     - asserted and released, reset 28.5 us and 19.1 us
+   * - i_peak on a 0.5 ms and a 2 ms ramp
+     - ff and sf, 85 C
+     - 4.76 uA and 4.38 uA at ff, 4.63 uA and 4.15 uA at sf
+
+W1, the latch powers up nearer its edge
+   Without the capacitor on n2, n2 rises to 0.37 V on a 1 us ramp, where it
+   stayed near 30 mV with it. Every ramp and plateau held, but the margin to
+   n2's threshold is smaller. No row holds it, and the study's 10 us ramps
+   read only whether reset was held.
+
+W2, a second power-up from 0.8 V releases reset near 1.5 V
+   After the release, the supply falls to 0.8 V in 1 us, rests there for
+   0.2 ms and comes back over 30 us or 100 us. At tt and 0 C por_n rises at
+   1.54 V and 1.38 V, with det_out at 1.34 V and gset at 1.06 V, far below
+   the trip. Commit e538fc2 fails the same case at recoveries of 10 us, 30 us
+   and 100 us, so the attempts narrow the failure but do not cause it. On commit
+   2775ce5, which has the design of d9b9d2b, the extracted block releases at
+   1.36 V to 1.55 V at tt, ss and ff, 0 C, with recoveries of 30 us and
+   100 us, and holds at sf and fs and at 85 C. Its schematic holds the case
+   at tt and ss, 0 C, so the failure comes with the extracted wiring. The
+   cause was not traced. Like U4, it is a state of the detector's hold that
+   the specification's benches do not reach. ``benches/repower.sp`` holds the case, and it stands on
+   ``signoff/pending`` as ``aberset:review:repower`` with the figures of the
+   final design.
+
+W3 to W6
+   The weaker pull-down held gset at most 0.113 V over 100 ms at 2.2 V and
+   85 C, and the slower NOR gates kept partial_recovery and the dip. The
+   documents that still named the capacitor on n2 are corrected. The i_peak
+   margin is about 5 % at ff and 85 C, and it shrinks on a faster ramp
+   (4.76 uA on a 0.5 ms ramp).
+
+The reviewer did not run mismatch at fs and 0 C, ramps of 100 ns or 300 ns,
+the second power-up at other corners or from other levels, or i_peak at
+every corner on the other ramps.

@@ -4,7 +4,7 @@ POR layout
 The ``por`` cell is laid out whole by ``PorLayout`` in
 ``aberset/por/layout.py``. It places the detector's primitives (the PNP
 array, the resistor array, the diode pair, the copy pair and the NMOS
-mirror), four MIM capacitor cells and eight rows of single kit transistors,
+mirror), three MIM capacitor cells and eight rows of single kit transistors,
 draws a thick-oxide p-tap ring around them and a vdd rail along the top, and
 routes every net on a lattice of metal3 and metal4 over the cells. ``make
 build`` draws the subcells and the block in one Magic session and writes
@@ -37,7 +37,7 @@ That spacing keeps two thick-oxide n-wells on different nets 2.0 um apart
      - xcopies (Mc, Md), xsense_low
    * - 3
      - xres (R1, R2), xpnp (Q0 and the eight Q1 units), xct (timer
-       capacitor, two units), xlogic_n, xlogic_p, xbrownout_p, xc1 under xc2, xchold (C2)
+       capacitor, two units), xlogic_n, xlogic_p, xbrownout_p, xc1, xchold (C2)
    * - 4
      - xdiodes (Ma, Mb), xsense_high
    * - 5
@@ -99,13 +99,16 @@ placed on a via2 landing, which would leave less than 0.24 um2 of metal3.
 Area
 ----
 
-The block measures 339.2 um x 110.4 um, 37434 um2, against the
+The block measures 350.4 um x 110.4 um, 38670 um2, against the
 specification's 40000 um2 and the plan's estimate of about 20000 um2. The
-parts take 52 % of it. The L = 20 um gates set the width: the mirror is
-298 um long, the pairs 214 um and the timer row 189 um, so the short rows and
-the capacitors share the middle slot and still leave space there. The table
-is from ``python -m aberset.por.floorplan`` on the build of commit 6c48f4d,
-and takes each part's bounding box in the GDS, wells and implants included.
+parts take 51 % of it. The L = 20 um gates set the width: the mirror is
+298 um long, the pairs 214 um and the timer row 195 um. The short rows and
+the capacitors share the middle slot, and the reset pull-down on gset, four
+0.42/10 gates in series, is split between the logic row there and the
+brown-out row in the top slot, so that neither slot sets a wider block. The
+table is from ``python -m aberset.por.floorplan`` on the build of commit
+d9b9d2b, and takes each part's bounding box in the GDS, wells and implants
+included.
 
 .. list-table:: Area by part
    :header-rows: 1
@@ -117,28 +120,28 @@ and takes each part's bounding box in the GDS, wells and implants included.
    * - matched pairs and mirror
      - xdiodes, xcopies, xmirror
      - 7559.9
-     - 20.2 %
+     - 19.5 %
    * - resistor array and PNP array
      - xres, xpnp
      - 3204.6
-     - 8.6 %
+     - 8.3 %
    * - MIM capacitors
-     - xct, xc1, xc2, xchold
-     - 2503.8
-     - 6.7 %
+     - xct, xc1, xchold
+     - 2209.9
+     - 5.7 %
    * - rows of single transistors
      - xtimer, xsense_low, xsense_high, xbrownout_n, xlogic_n, xlogic_p,
        xdetector_n, xbrownout_p
-     - 6137.0
-     - 16.4 %
+     - 6916.4
+     - 17.9 %
    * - all parts
      -
-     - 19405.3
-     - 51.8 %
+     - 19890.8
+     - 51.4 %
    * - routing, spacing, ring and rail
      -
-     - 18028.9
-     - 48.2 %
+     - 18779.5
+     - 48.6 %
 
 You rebuild the picture and the table after ``make build`` with ``python -m
 aberset.por.floorplan``, which needs matplotlib (installed with the test
@@ -269,7 +272,10 @@ most 4.6 nA (sf, 85 C, 3.6 V), every dip asserted and released reset, and the
 reset lasted at least 12.6 us (ff, 0 C, low, 3.6 V). The peak current
 reached 6.8 uA (sf, 85 C, low, 3.0 V), over its stretch row as at the
 specification's corners. These runs use the project's own ngspice set-up,
-which gives the same nominal figures as signoff's.
+which gives the same nominal figures as signoff's. They were not repeated
+on the design of commit d9b9d2b: one attempt, on a machine loaded with the
+study and CI, stopped when a dip run at ss, 0 C with the passives high passed
+the script's 300 s limit. The repeat stands on ``signoff/pending``.
 
 Run time
 --------

@@ -43,14 +43,18 @@ the set node gset, which drives Mset. With its gate on n2 itself, M13 began
 to close as soon as the latch moved, and on a 10 ms ramp the latch rested
 half set (Design review, finding U2). The latch is two NOR gates:
 n1 = NOR(n2, gset) and n2 = NOR(n1, bor). A rising gset pulls n1 low and cuts n1's pull-up at the
-same time, so the set needs no ratio against the latch. MIM capacitors of
-0.43 pF from n1 to vdd and from n2 to vss, a strong pull-down and a weak
-pull-up on n2 make the latch power up in reset. latch_out is n2.
+same time, so the set needs no ratio against the latch. A MIM capacitor of
+0.43 pF from n1 to vdd keeps n1 at vdd while the supply rises, so n2's
+pull-up stays off and its strong pull-down holds n2 low, and the latch
+powers up in reset. latch_out is n2. A second capacitor from n2 to vss
+was taken out to halve the charge of the set edge, which the stretch row
+i_peak counts (Design review, Attempts at a quieter set edge).
 
 n2 drives a buffer whose first inverter switches late (nq) and two small
 inverters that sharpen it (nd, ns). ns drives the gate of M0 through one
 more inverter (g0), the output stages and the weak pull-down that holds gset
-low in reset. M0 therefore turns off only after n2 is well up, and M13 turns
+low in reset. That pull-down is four 0.42/10 gates in series, so that it
+takes little of det_out's slow rise through M13 before the set. M0 therefore turns off only after n2 is well up, and M13 turns
 off with it.
 
 The brown-out detector follows Part C of Fig. 2 of the paper. A PMOS diode
@@ -152,10 +156,11 @@ crossover.
 The two stretch rows are missed. The reset width is the start-up timer's
 delay after the recovery, and the timer's charging PMOS carries more current
 at the higher supply of ff. The peak current counts the charge of the latch's
-skew capacitors, which flows in the last 0.5 us before por_n passes 0.1 vdd.
+skew capacitors, which flows just before por_n passes 0.1 vdd.
 Since that run the timer's capacitor has two 24 um units instead of one, and
 the reset width is met on the schematic and after extraction (POR layout).
-The peak current stays on ``signoff/pending``.
+The peak current is met after extraction since the capacitor on n2 was
+taken out (Design review, Attempts at a quieter set edge).
 
 Transients start from rest (``uic``), since every source is at 0 V at
 t = 0: an operating point there can overflow the power in the kit's xhigh_po
@@ -183,10 +188,14 @@ Faults
      - trip_rise, at 2.150 V (fs, 85 C) and below 2.3 V at 7 of 15 points in
        ``.ci/run``; at 27 C the faulted schematic trips at 2.234 V (fs) to
        2.397 V (sf), within 10 mV of the model's 1:4 trip (``tests/test_por.py``)
-   * - latch_feedback_typ, latch_feedback_max
+      * - latch_feedback_typ, latch_feedback_max
      - M0's gate tied to vss and the clamp off
      - i_steady_typ (4.0 uA at tt, 27 C) and i_steady_max (2.5 uA to 6.6 uA)
        in ``.ci/run``
+   * - latch_rests_half_set
+     - M13's gate back on n2
+     - slow_ramp_tt, with a trip of 2.854 V on the 10 ms ramp at tt and 0 C
+       (the fault's run in ``signoff run`` on the design of commit d9b9d2b)
 
 Hand checks
 -----------

@@ -714,8 +714,7 @@ simulated, so neither row shows the spread of a real pair or mirror.
 MIM capacitor array
 ===================
 
-The capacitor array holds the POR's MIM capacitors: the two latch
-capacitors, one from n1 to vdd and one from n2 to vss, and C2 on the
+The capacitor array holds the POR's MIM capacitors: the latch capacitor from n1 to vdd and C2 on the
 brown-out node n4. Each is a grid of equal sky130_fd_pr__cap_mim_m3_1 units
 in parallel. Every unit is its own instance of the kit's device, placed with
 the kit's Magic device generator. The bottom plates (metal3) of all units lie
@@ -835,11 +834,10 @@ Built cells
      - 551
      - 58.5
 
-The POR uses ``capacitor_array_w10_l10_c2_r1`` for each latch capacitor and
+The POR uses ``capacitor_array_w10_l10_c2_r1`` for the latch capacitor and
 ``capacitor_array_w10_l10_c2_r2`` for C2. Both cells have no dummy ring. A
 dummy ring evens out the surroundings of the units, which matters where units
-must match each other, as in a ratio. The latch capacitors and C2 are matched
-to nothing, and their value moves by -13 % to +14 % over the kit's cap
+must match each other, as in a ratio. The latch capacitor and C2 are matched to nothing, and their value moves by -13 % to +14 % over the kit's cap
 corners. A ring around C2 would take 12 more units, and the cell would grow
 from 551 to 2129 um2.
 

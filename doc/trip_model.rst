@@ -294,8 +294,8 @@ Model and schematic
 ve slowly on the detector's schematic netlist (``netlist/detector.spice``
 with its cells) and reads the supply at which the branch currents cross and
 the supply at which det_out rises, and ``benches/detector_step.sp`` for the
-start-up. The
-figures below are from ``make test`` on 2026-12-24.
+start-up. The figures below are from that test on commit 4dc0fb8, whose
+detector netlist is the one of commit d9b9d2b.
 
 .. list-table:: Trip (V) from the model and from the schematic
    :header-rows: 1
@@ -306,59 +306,60 @@ figures below are from ``make test`` on 2026-12-24.
      - det_out rises
      - I1/I2 at the decision
    * - tt, 0 C
-     - 2.5758
-     - 2.5748
-     - 2.5745
-     - 0.99990
+     - 2.5382
+     - 2.5372
+     - 2.5375
+     - 1.00011
    * - tt, 85 C
-     - 2.5311
-     - 2.5297
-     - 2.5275
-     - 0.99947
+     - 2.4809
+     - 2.4794
+     - 2.4785
+     - 0.99975
    * - ss, 0 C
-     - 2.5959
-     - 2.5948
-     - 2.5955
-     - 1.00023
+     - 2.5605
+     - 2.5594
+     - 2.5605
+     - 1.00044
    * - ss, 85 C
-     - 2.5443
-     - 2.5428
-     - 2.5415
-     - 0.99967
+     - 2.4971
+     - 2.4956
+     - 2.4955
+     - 0.99997
    * - ff, 0 C
-     - 2.5611
-     - 2.5602
-     - 2.5595
-     - 0.99978
+     - 2.5207
+     - 2.5198
+     - 2.5195
+     - 0.99989
    * - ff, 85 C
-     - 2.5253
-     - 2.5240
-     - 2.5205
-     - 0.99922
+     - 2.4712
+     - 2.4698
+     - 2.4684
+     - 0.99966
 
-The model and the schematic agree within 5 mV, against the test's 20 mV, and
-the comparator decides within 0.08 % of the crossover, against 0.4 %. On 40
+The model and the schematic agree within 3 mV, against the test's 20 mV, and
+the comparator decides within 0.05 % of the crossover, against 0.4 %. On 40
 mismatch samples at tt and 27 C (seeds 1 to 40), the supply at which det_out
-rises has a sigma of 27.1 mV, where the model gives 25.8 mV; the test allows
+rises has a sigma of 24.7 mV, where the model gives 25.8 mV; the test allows
 25 %.
 
 The same test steps ve from 1.0 V to 2.2 V in 1 us at every corner and at 0,
-27 and 85 C. The comparator node stays high for at most 7.06 us after the
-step starts (ss, 0 C), while det_out is held low for at least 17.59 us (ff,
-0 C), so the hold lasts more than twice the start-up. det_out stays below
-1 mV at tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C. These figures are
-from the timer capacitor of one 24 um unit; it has two units since, which
-lengthens the hold and leaves the start-up as it was.
+27 and 85 C. The comparator node stays high for at most 7.91 us after the
+step starts (ss, 0 C), while det_out is held low for at least 31.91 us (ff,
+0 C), so the hold lasts about four times the start-up. det_out stays below
+7.1 mV at tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C (7.01 mV at
+fs and 85 C). The step starts the detector from rest, so the timer is empty.
+A dip that leaves the detector biased does not empty it (Design review,
+finding U4).
 
 Corner crossings
 ----------------
 
-A one-off script outside the repository ran the same sweep on the schematic,
-and the model, at the crossings that the specification's corners leave out:
-ss, ff, sf and fs at 0 C and 85 C, each with the resistors high and low. The
-trip lay between 2.413 V (fs, 85 C, resistors high) and 2.686 V (sf, 0 C,
-resistors low), the model within 2 mV of the crossover at all 16 points, the
-decision within 0.09 % of the crossover, and the detection current at most
-2.58 uA. Nothing failed there, so no row was added. The study of the whole
-POR at its crossings stays on ``signoff/pending`` as
-``aberset:study:corner_crossings``.
+On an earlier sizing (R1 of 8 units), a one-off script outside the repository
+ran the same sweep on the schematic, and the model, at the crossings that the
+specification's corners leave out: ss, ff, sf and fs at 0 C and 85 C, each
+with the resistors high and low. The trip lay between 2.413 V (fs, 85 C,
+resistors high) and 2.686 V (sf, 0 C, resistors low), the model within 2 mV
+of the crossover at all 16 points, and the decision within 0.09 % of the
+crossover. That sweep was not repeated at the present sizes. The whole POR
+is run at these crossings by ``python -m aberset.por.crossings`` (POR
+layout, Corner crossings).
