@@ -272,6 +272,22 @@ def test_reuse_runs_a_call_whose_output_is_short(tmp_path, monkeypatch, text):
         study.run_call(call, tmp_path, 1, reuse=True)
 
 
+def test_finished_only_leaves_out_and_names_an_unfinished_call(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    monkeypatch.setattr(study, "UNFINISHED", [])
+    call = Call("ramp", "study_ramp", "tt", (0,), {"rise": ("1m",)}, name="ramp_1m_tt")
+    assert study.run_call(call, tmp_path, 1, finished_only=True) == []
+    assert study.UNFINISHED == ["ramp_1m_tt"]
+    (tmp_path / call.name).mkdir()
+    (tmp_path / call.name / "signoff.out").write_text(
+        "study_ramp tt rise=1m temp=0: held=1, released=1, trip_rise=2.59, release_delay=-0.0002\n")
+    assert len(study.run_call(call, tmp_path, 1, finished_only=True)) == 1
+    assert study.UNFINISHED == ["ramp_1m_tt"]
+    rows = [{"part": "ramp", "corner": "tt", "temp": 0.0, "rise": 1e-3, "held": 1, "released": 1}]
+    study.write_csv(rows, tmp_path / "study.csv", "commit 0000000")
+    assert "# Left out, not finished: ramp_1m_tt" in (tmp_path / "study.csv").read_text()
+
+
 def test_sample_trips_need_every_log(tmp_path):
     for sample in range(3):
         folder = tmp_path / f"sf_temp_0.0_sample_{sample}"
