@@ -283,8 +283,12 @@ Run time
 A ramp run on the extracted netlist of commit f1a1293 took 5.7 s (ss, 85 C)
 to 8.5 s (tt, 27 C) on one thread, against the budget of 20 s, timed one
 after another on this 8-core machine. ``.ci/run`` on a clean clone of commit
-cc20181 took 652 s on eight cores (signoff run 446 s), using 54 CPU-minutes.
-The same run on a clean clone of commit 01aa5f6, pinned to two cores with
-``taskset -c 0,1``, took 1808 s (signoff run 1460 s, unit tests 310 s),
-inside the 60 minutes that CI may take. The timer's second capacitor unit
-and the project row reset_width_held add no run.
+cc20181 took 652 s on eight cores (signoff run 446 s), and on a clean clone
+of commit 01aa5f6, pinned to two cores with ``taskset -c 0,1``, 1808 s
+(signoff run 1460 s, unit tests 310 s). Since then the 10 ms ramp rows
+slow_ramp_trip, slow_ramp_released and slow_ramp_tt add 16 extracted runs of
+10 ms and the fault latch_rests_half_set one more. The runs of this session
+shared the machine with the characterisation study, so their times are no
+measure of CI: ``signoff run`` took 2781 s at commit 017bfc9 on four cores
+shared with the study, and 4069 s at commit 5254b25 under a load of about
+27. The two-core time was not measured again.
