@@ -291,4 +291,5 @@ slow_ramp_trip, slow_ramp_released and slow_ramp_tt add 16 extracted runs of
 shared the machine with the characterisation study, so their times are no
 measure of CI: ``signoff run`` took 2781 s at commit 017bfc9 on four cores
 shared with the study, and 4069 s at commit 5254b25 under a load of about
-27. The two-core time was not measured again.
+27. On a clean clone of commit 7378fed with the whole machine, ``.ci/run``
+took 1778 s (signoff run 1358 s). The two-core time was not measured again.
