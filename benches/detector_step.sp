@@ -1,7 +1,7 @@
 Detector start-up after a step of ve from 1.0 V to 2.2 V in 1 us
 
 vve ve 0 pwl(0 1.0 20u 1.0 21u 2.2 200u 2.2)
-xdut ve det_out 0 detector
+xdut ve det_out 0 0 detector
 
 .control
 set num_threads=1

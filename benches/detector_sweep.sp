@@ -3,7 +3,7 @@ Detector crossover and decision, slow sweep of ve
 * The detector's netlist carries ammeters vi1 and vi2 in series with Q0 and Q1; tests/test_detector.py
 * adds them, the models and the cells before it runs this deck
 vve ve 0 2.5
-xdut ve det_out 0 detector
+xdut ve det_out 0 0 detector
 
 .control
 set num_threads=1

@@ -86,7 +86,7 @@ def test_detector_cells_are_built():
     built = [cell.name for cell in CELLS]
     print(built)
     # the capacitors follow, as test_capacitor_array checks
-    assert built[:4] == ["pnp_array_r8_dummy", "resistor_array_w1p41_l10_r10_r24", "matched_pair_p_w4_l20_f2_s2",
+    assert built[:4] == ["pnp_array_r8_dummy", "resistor_array_w1p41_l10_r10_r20", "matched_pair_p_w4_l20_f2_s2",
                          "mirror_n_w2_l20_i2_o2_2_s2"]
     assert STACKED_PAIR.name in built and STACKED_MIRROR.name in built
 

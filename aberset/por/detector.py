@@ -109,7 +109,7 @@ class Detector:
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("ve", "det_out", "vss")
+        return ("ve", "det_out", "vss", "clear")
 
     def devices(self) -> list[Stack]:
         sizes = self.sizes
@@ -119,12 +119,14 @@ class Detector:
             Stack("xmt", "t", "vss", "ve", "ve", PFET, sizes.timer),
             Stack("xtp", "hold", "t", "ve", "ve", PFET, sizes.timer_inverter),
             Stack("xtn", "hold", "t", "vss", "vss", NFET, sizes.timer_inverter),
-            Stack("xip", "cinv", "det", "ve", "ve", PFET, sizes.inverter),
+            Stack("xip", "cinv", "det", "ve", "ve", PFET, sizes.inverter_p),
             Stack("xin", "cinv", "det", "vss", "vss", NFET, sizes.inverter),
             Stack("xnp1", "nor", "cinv", "ve", "ve", PFET, sizes.gate),
             Stack("xnp2", "det_out", "hold", "nor", "ve", PFET, sizes.gate),
             Stack("xnn1", "det_out", "cinv", "vss", "vss", NFET, sizes.gate),
             Stack("xnn2", "det_out", "hold", "vss", "vss", NFET, sizes.gate),
+            Stack("xmc", "t", "cinv", "vss", "vss", NFET, sizes.clear),
+            Stack("xmb", "t", "clear", "vss", "vss", NFET, sizes.clear),
         ]
 
     def spice(self) -> str:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from functools import cached_property
@@ -13,6 +14,9 @@ from aberset.primitives import CapacitorArray, Device, DeviceRow, GuardRing, Pnp
 from aberset.primitives.mos_row import RowCell
 from aberset.primitives.capacitor_array import STRAP_WIDTH
 from aberset.route import HALF, PITCH, Grid, Pin, Router
+
+# nets of the detector's ports inside the block, where they are named otherwise
+DETECTOR_NETS = {"clear": "bo"}
 
 # space between cells and between a cell and the block's ring
 GAP = 2.8
@@ -86,7 +90,12 @@ class PorLayout:
 
     @cached_property
     def stacks(self) -> dict:
-        found = {stack.name: stack for stack in detector.Detector(self.sizes).devices()}
+        # the detector's own port nets take the names that the block gives them
+        found = {}
+        for stack in detector.Detector(self.sizes).devices():
+            nets = {name: DETECTOR_NETS.get(getattr(stack, name), getattr(stack, name))
+                    for name in ("drain", "gate", "source", "bulk")}
+            found[stack.name] = dataclasses.replace(stack, **nets)
         for _, stacks in block.Por(self.sizes).groups():
             found.update({stack.name: stack for stack in stacks})
         return found
@@ -116,7 +125,7 @@ class PorLayout:
             "sense_low": self.row("sense_low", "p", "ve", [sense[1]]),
             "sense_high": self.row("sense_high", "p", "ve", [sense[0]]),
             "timer": self.row("timer", "p", "ve", ["xmt", "xtp", "xip", "xnp2", "xnp1"]),
-            "detector_n": self.row("detector_n", "n", "vss", ["xmr", "xtn", "xin", "xnn1", "xnn2"]),
+            "detector_n": self.row("detector_n", "n", "vss", ["xmr", "xmc", "xmb", "xtn", "xin", "xnn1", "xnn2"]),
             "brownout_n": self.row("brownout_n", "n", "vss", ["xm10", pulldown[1]]),
             "logic_p": self.row("logic_p", "p", "vdd", [
                 "xm0", "xm13", "xl1pb", "xl1pa", "xl2pb", "xl2pa", "xb1p", "xb3p", "xb4p", "xb2p",

@@ -47,14 +47,17 @@ class Sizes:
     mirror_outputs: tuple = (2, 2)
     # bias sense pull-up, timer charge, timer capacitor (MIM side in um, and units side by side), timer reset
     sense: Transistor = Transistor(0.42, 20.0, 1, 8)
-    timer: Transistor = Transistor(0.42, 20.0, 1, 8)
+    timer: Transistor = Transistor(0.42, 20.0, 1, 6)
     timer_cap: float = 24.0
     timer_units: int = 2
     reset: Transistor = Transistor(2.0, 0.5)
-    # comparator node inverter, NOR and timer inverter
+    # timer held empty below the trip and emptied by a brown-out
+    clear: Transistor = Transistor(1.0, 0.5)
+    # comparator node inverter (NMOS, and a longer PMOS), NOR and timer inverter
     inverter: Transistor = Transistor(0.42, 8.0)
+    inverter_p: Transistor = Transistor(0.42, 20.0)
     gate: Transistor = Transistor(0.42, 4.0)
-    timer_inverter: Transistor = Transistor(0.42, 4.0)
+    timer_inverter: Transistor = Transistor(0.42, 16.0)
     # n4 charge diode, M9 and M10
     charge: Transistor = Transistor(1.0, 1.0, 1)
     m9: Transistor = Transistor(2.0, 0.5, 1)

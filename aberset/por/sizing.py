@@ -16,17 +16,22 @@ from aberset.por.sizes import SIZES, Resistors, Sizes, Transistor, to_toml
 
 # Aims on the extracted block, from the specification's 2.3 V to 2.8 V window and the i_peak row. SPAN is
 # the project row trip_centred, and MARGIN what the study asks of the mean and 3 sigma at each end.
-# The wiring on the comparator node lifts the extracted trip over the model's. With R1 at 8 and R2 at
-# 17 units the model gave 2.383 V (fs, 85 C) to 2.606 V (sf, 0 C) and the extracted block 2.422 V to
-# 2.651 V, so the model's least and greatest trip meet the aims after adding EXTRACTION_LOW and
-# EXTRACTION_HIGH. The lift grows as the current falls: at the chosen R1 of 10 and R2 of 24 units it
-# was 47 mV and 52 mV (2.445 V to 2.670 V extracted against 2.398 V to 2.618 V in the model).
+# The wiring on the comparator node lifts the extracted trip over the model's, and the lift grows as the
+# current falls. With R1 at 10 and R2 at 24 units the model gave 2.398 V (fs, 85 C) to 2.618 V (sf, 0 C)
+# and the extracted block 2.445 V to 2.670 V, so the model's least and greatest trip meet the aims after
+# adding EXTRACTION_LOW and EXTRACTION_HIGH.
 CENTRE = 2.55
 SPAN = (2.40, 2.70)
 WINDOW = (2.3, 2.8)
 MARGIN = 0.05
-EXTRACTION_LOW = 0.038
-EXTRACTION_HIGH = 0.045
+EXTRACTION_LOW = 0.047
+EXTRACTION_HIGH = 0.052
+# The timer counts its delay only once the comparator reads above the trip, so the release on the 1 ms
+# ramp comes 13 us to 26 us after the decision. At R1 of 10 and R2 of 24 units the extracted block with
+# the held timer released at 2.530 V (fs, 85 C) and 2.735 V (sf, 0 C), 85 mV and 65 mV above the
+# decision. The delay moves the release and not the decision, so the sizes are ranked without it.
+HOLD_LOW = 0.085
+HOLD_HIGH = 0.065
 # The detection current sets the stretch row i_peak, so the resistors with the least of it are taken among
 # those whose both tails keep MARGIN, with HEADROOM for the model's error in the sigma
 HEADROOM = 0.005
@@ -56,9 +61,9 @@ def misses(least: float, greatest: float, sigma: float, detection: float, faulte
     """Aims of the sizing that a design misses. least and greatest are the model's trip, which meet SPAN
     after the extraction's lift is added, and margins are the tails' distances from the window."""
     found = []
-    if least + EXTRACTION_LOW < SPAN[0] or greatest + EXTRACTION_HIGH > SPAN[1]:
-        found.append(f"span {least:.3f} V to {greatest:.3f} V, {least + EXTRACTION_LOW:.3f} V to "
-                     f"{greatest + EXTRACTION_HIGH:.3f} V with the extraction's lift, exceeds "
+    if least + EXTRACTION_LOW + HOLD_LOW < SPAN[0] or greatest + EXTRACTION_HIGH + HOLD_HIGH > SPAN[1]:
+        found.append(f"span {least:.3f} V to {greatest:.3f} V, {least + EXTRACTION_LOW + HOLD_LOW:.3f} V to "
+                     f"{greatest + EXTRACTION_HIGH + HOLD_HIGH:.3f} V with the extraction's lift and the hold, exceeds "
                      f"{SPAN[0]} V to {SPAN[1]} V, because the PMOS threshold corners alone move VSG by about +-80 mV")
     if min(margins) < MARGIN:
         found.append(f"3 sigma margins {margins[0] * 1e3:.0f} mV and {margins[1] * 1e3:.0f} mV, under "
@@ -98,8 +103,8 @@ def centred(model: trip.Model, points) -> tuple[Sizes, float, float]:
 
 def margins(least: float, greatest: float, sigma_least: float, sigma_greatest: float) -> tuple[float, float]:
     """Distance of the extracted trip's mean less 3 sigma from 2.3 V, and of its mean plus 3 sigma from 2.8 V."""
-    low = least + EXTRACTION_LOW - 3 * sigma_least - WINDOW[0]
-    high = WINDOW[1] - greatest - EXTRACTION_HIGH - 3 * sigma_greatest
+    low = least + EXTRACTION_LOW + HOLD_LOW - 3 * sigma_least - WINDOW[0]
+    high = WINDOW[1] - greatest - EXTRACTION_HIGH - HOLD_HIGH - 3 * sigma_greatest
     return low, high
 
 
