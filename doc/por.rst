@@ -188,7 +188,7 @@ Faults
      - trip_rise, at 2.150 V (fs, 85 C) and below 2.3 V at 7 of 15 points in
        ``.ci/run``; at 27 C the faulted schematic trips at 2.234 V (fs) to
        2.397 V (sf), within 10 mV of the model's 1:4 trip (``tests/test_por.py``)
-      * - latch_feedback_typ, latch_feedback_max
+   * - latch_feedback_typ, latch_feedback_max
      - M0's gate tied to vss and the clamp off
      - i_steady_typ (4.0 uA at tt, 27 C) and i_steady_max (2.5 uA to 6.6 uA)
        in ``.ci/run``
