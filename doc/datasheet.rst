@@ -170,7 +170,7 @@ start-up timer has run.
      - 1.6 V
      - 1.8 V to 2.2 V
      - 19.0 us to 19.3 us
-      * - fs, 85 C
+   * - fs, 85 C
      - not finished in the study's run
      - not finished
      - not finished
@@ -198,7 +198,7 @@ finding U4).
 
 .. figure:: study/dip_map.png
 
-      The dip map at the four points that finished. A green square is a dip
+   The dip map at the four points that finished. A green square is a dip
    that asserted reset.
 
 Dips during power-up
