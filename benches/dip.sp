@@ -12,6 +12,10 @@ cpor por 0 1p
 * one mismatch sample stopped on a too small time step under trapezoidal integration
 .option vntol=1e-4 reltol=1e-4 method=gear
 
+* Keep only the vectors that the measures read. A save command in the control section made
+* ngspice crash on a netlist that failed to parse, where .save lets it report the error
+.save v(vdd) v(por_n) i(vvdd) v(xdut.ve)
+
 .control
 set num_threads=1
 * The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
@@ -38,5 +42,16 @@ print released
 * Reset width: from the end of the recovery's rising edge to that crossing
 let reset_width = t_release - 1.522m
 print reset_width
+
+* Physical: from the last release to the end, ve at most 0.1 V above vdd and a mean supply
+* current of zero or more, as on the ramp. The span opens at t_release because ve drains through
+* M0 above vdd during the fall. A run that never releases fails t_release and is void, as there
+* is no span to judge
+let excess = v(xdut.ve) - v(vdd)
+let supply = -i(vvdd)
+meas tran ve_excess max excess from=t_release to=2.022m
+meas tran i_after avg supply from=t_release to=2.022m
+let physical = (ve_excess le 0.1) * (i_after ge 0)
+print physical
 .endc
 .end

@@ -12,6 +12,10 @@ cpor por 0 1p
 * one mismatch sample stopped on a too small time step under trapezoidal integration
 .option vntol=1e-4 reltol=1e-4 method=gear
 
+* Keep only the vectors that the measures read. A save command in the control section made
+* ngspice crash on a netlist that failed to parse, where .save lets it report the error
+.save v(vdd) v(por_n) i(vvdd) v(xdut.ve)
+
 .control
 set num_threads=1
 * The 50 ns print step is the grid that linearize uses below; 0.5 us stays the largest step
@@ -28,6 +32,18 @@ meas tran trip_rise find v(vdd) at=t_release
 * Steady current: mean supply current over the last 0.5 ms
 let supply = -i(vvdd)
 meas tran i_steady avg supply from=1.5m to=2m
+
+* Physical: from the last release to the end, ve at most 0.1 V above vdd and a mean supply
+* current of zero or more. One mismatch sample at sf and 0 C settled on a false solution of the
+* kit's xhigh_po model, with ve at 4.81 V and 3.94 mA flowing back into the supply. The span
+* opens at the release because ve drains through M0 above vdd during a fall. A run that never
+* releases fails t_settled and is void, as there is no span to judge
+meas tran t_settled when half=0 rise=last
+let excess = v(xdut.ve) - v(vdd)
+meas tran ve_excess max excess from=t_settled to=2m
+meas tran i_after avg supply from=t_settled to=2m
+let physical = (ve_excess le 0.1) * (i_after ge 0)
+print physical
 
 * Peak detection current: largest 1 us average before por_n passes 0.1 vdd, so the output edge is left out
 let tenth = v(por_n) - v(vdd)/10

@@ -1,5 +1,7 @@
 """POR benches on behavioural stand-ins"""
 
+import csv
+import math
 import re
 import shutil
 import tomllib
@@ -32,6 +34,18 @@ SUPPLIES = [3.3, 3.0]
 # The early release stand-in's RC, by which por_n lags the supply's crossing of its release level
 EDGE_LAG = 5e-9
 
+# Ends of the ramp and dip runs, and the largest time step of each
+ENDS = {"ramp": 2e-3, "dip": 2.022e-3}
+STEPS = {"ramp": 0.5e-6, "dip": 0.1e-6}
+
+# Sample 55 of the ramp at sf and 0 C at commit 24e985a, ve at 4.81 V and 3.94 mA back into a 3.3 V supply,
+# and the trip and steady current that its run printed
+SAMPLE_ABOVE = 4.81 - 3.3
+SAMPLE_CURRENT = -3.94e-3
+SAMPLE_TRIP = 2.658322
+SAMPLE_STEADY = -3.938406e-3
+PHYSICAL = ROOT / "tests" / "cases" / "physical"
+
 
 def rows():
     """Limits of every row that judges a POR bench's figure run by run, by figure."""
@@ -62,19 +76,22 @@ def standin(path, **values):
     return text
 
 
-def deck(bench, cells, vdd):
+def deck(bench, cells, vdd, probes=()):
     text = (BENCHES / f"{bench}.sp").read_text()
     if bench != "ripple":
         assert "{vdd}" in text, f"{bench}.sp takes no {{vdd}}"
     lines = text.replace("{vdd}", repr(vdd)).splitlines()
+    # Run the test's own probes after the bench's measures
+    control = lines.index(".endc")
+    lines = lines[:control] + list(probes) + lines[control:]
     end = lines.index(".end")
     return "\n".join(lines[:end] + [cells] + lines[end:]) + "\n"
 
 
-def simulate(tmp_path, bench, cells, vdd=3.3, label="clean"):
+def simulate(tmp_path, bench, cells, vdd=3.3, label="clean", probes=()):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    output = ngspice.run(deck(bench, cells, vdd), tmp_path, bench)
+    output = ngspice.run(deck(bench, cells, vdd, probes), tmp_path, bench)
     figures = ngspice.figures(output)
     supply = "" if bench == "ripple" else f" at {vdd} V"
     print(f"{bench}{supply} on {label}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()),
@@ -114,6 +131,49 @@ def reset_width(vdd, release=RELEASE, delay=DELAY):
     return crossing(vdd, release) + delay - RECOVERY_END
 
 
+def switched(text):
+    """A stand-in without ve, given one that follows por: vdd in reset, 0 V once released."""
+    assert not re.search(r"\bve\b", text)
+    return text.replace(".ends por", "bve ve vss v = v(por, vss)\n.ends por")
+
+
+def released_at(bench, vdd, release=RELEASE, delay=DELAY):
+    """Time of the last release, on the ramp or after the dip's recovery."""
+    if bench == "ramp":
+        return trip(vdd, release, delay) / vdd * 1e-3
+    return crossing(vdd, release) + delay
+
+
+def current_after(bench, vdd, detect=DETECT, steady=STEADY):
+    """Mean supply current from the last release to the end of the run. The stand-in draws its
+    detection current until its timer passes 0.6, tau ln(0.5 / 0.4) after the release at 0.5."""
+    span = ENDS[bench] - released_at(bench, vdd)
+    detecting = DELAY / math.log(2) * math.log(0.5 / 0.4)
+    return steady + (detect - steady) * detecting / span
+
+
+def current_tolerance(bench, vdd, detect=DETECT, steady=STEADY):
+    """meas avg starts on the first point after the release, so up to one step of detection current is lost."""
+    return abs(detect - steady) * STEPS[bench] / (ENDS[bench] - released_at(bench, vdd)) + 1e-3 * abs(steady)
+
+
+def settled_excess(bench, vdd):
+    """ve - vdd of the clean stand-in after its release: ve is at 0 V from 5 us before it, and the ramp's
+    supply still rises, so the largest comes at the release."""
+    return -trip(vdd) if bench == "ramp" else -vdd
+
+
+def fall_excess(vdd, drain):
+    """Largest ve - vdd in the dip's fall, ve following vdd through an RC of one drain time from 0 V.
+
+    The switch turns on one 10 ns lag after the supply passes 2.5 V, at v_on. From there ve - vdd grows
+    as b drain - (v_on + b drain) exp(-s / drain), b being the fall's slope, until the supply reaches 1.0 V."""
+    slope = (vdd - DIP_LEVEL) / (FALL_END - FALL_START)
+    level = RELEASE - slope * 10e-9
+    span = (level - DIP_LEVEL) / slope
+    return slope * drain - (level + slope * drain) * math.exp(-span / drain)
+
+
 def test_hand_values():
     # 2.5 V plus 3.3 V/ms for 20 us, and 20 us less the 0.348 us from 2.5 V to the end of the recovery
     print(trip(3.3), trip(3.0), reset_width(3.3), crossing(3.0, 2.3))
@@ -121,6 +181,15 @@ def test_hand_values():
     assert trip(3.0) == pytest.approx(2.56)
     assert reset_width(3.3) == pytest.approx(19.652e-6, abs=1e-9)
     assert crossing(3.0, 2.3) == pytest.approx(1.52165e-3)
+
+
+def test_physical_hand_values():
+    # 6.44 us of 1.9 uA adds 10.0 nA over the 1.222 ms after the ramp's release and 25.5 nA over the
+    # 0.48 ms after the dip's. Through a 0.2 us RC ve ends the dip's fall 0.342 V above vdd
+    print(current_after("ramp", 3.3), current_after("dip", 3.3), fall_excess(3.3, 0.2e-6))
+    assert current_after("ramp", 3.3) == pytest.approx(110.0e-9, abs=0.05e-9)
+    assert current_after("dip", 3.3) == pytest.approx(125.5e-9, abs=0.05e-9)
+    assert fall_excess(3.3, 0.2e-6) == pytest.approx(0.342, abs=1e-3)
 
 
 def test_rows_are_found():
@@ -252,7 +321,7 @@ def test_dip_reset_width_just_past_the_limit(tmp_path, target, within):
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_dip_reset_ending_inside_the_dip(tmp_path, vdd):
     # por_n is back at 1.0 V 5 us into the dip, then released as usual after the recovery
-    figures = simulate(tmp_path, "dip", (CASES / "por_short_dip.spice").read_text(), vdd, "short dip reset")
+    figures = simulate(tmp_path, "dip", switched((CASES / "por_short_dip.spice").read_text()), vdd, "short dip reset")
     assert figures["reasserted"] == 0
     assert figures["released"] == 1
     assert figures["reset_width"] == pytest.approx(reset_width(vdd), abs=20e-9)
@@ -262,7 +331,7 @@ def test_dip_reset_ending_inside_the_dip(tmp_path, vdd):
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_dip_release_before_the_recovery(tmp_path, vdd):
     # por_n follows the supply from 2.0 V up, 0.13 us before the recovery passes 2.3 V at 3.3 V
-    figures = simulate(tmp_path, "dip", (CASES / "por_early_release.spice").read_text(), vdd, "early release")
+    figures = simulate(tmp_path, "dip", switched((CASES / "por_early_release.spice").read_text()), vdd, "early release")
     assert figures["t_release"] == pytest.approx(crossing(vdd, 2.0) + EDGE_LAG, abs=2e-9)
     assert figures["reasserted"] == 0
     assert figures["released"] == 0
@@ -272,7 +341,7 @@ def test_dip_release_before_the_recovery(tmp_path, vdd):
 
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_dip_release_that_never_comes(tmp_path, vdd):
-    figures = simulate(tmp_path, "dip", (CASES / "por_no_release.spice").read_text(), vdd, "no release")
+    figures = simulate(tmp_path, "dip", switched((CASES / "por_no_release.spice").read_text()), vdd, "no release")
     assert figures["reasserted"] == 1
     assert figures["released"] == 0
     # the last release is the ramp's, 0.74 ms before the end of the recovery
@@ -286,7 +355,7 @@ def test_dip_release_that_never_comes(tmp_path, vdd):
 def test_dip_release_just_past_2v3(tmp_path, vdd, offset):
     # por_n passes vdd/2 10 ns before or after the recovery passes 2.3 V, some 23 mV of supply at 3.3 V
     release = 2.3 + (offset - EDGE_LAG) * (vdd - DIP_LEVEL) / (RECOVERY_END - RECOVERY_START)
-    cells = standin(CASES / "por_early_release.spice", standin_release=release)
+    cells = switched(standin(CASES / "por_early_release.spice", standin_release=release))
     figures = simulate(tmp_path, "dip", cells, vdd, f"release at {release:.4f} V")
     assert figures["t_recovered"] == pytest.approx(crossing(vdd, 2.3), abs=1e-9)
     assert figures["t_release"] == pytest.approx(figures["t_recovered"] + offset, abs=2e-9)
@@ -324,6 +393,164 @@ def test_dip_end_level_just_past_0p9_vdd(tmp_path, vdd, high, released):
     assert figures["reasserted"] == 1
 
 
+# Physical run
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_physical_clean(tmp_path, bench, vdd):
+    figures = simulate(tmp_path, bench, clean(), vdd)
+    release = figures["t_settled" if bench == "ramp" else "t_release"]
+    assert release == pytest.approx(released_at(bench, vdd), abs=0.3e-6)
+    assert figures["ve_excess"] == pytest.approx(settled_excess(bench, vdd), abs=2e-3)
+    assert figures["i_after"] == pytest.approx(current_after(bench, vdd), abs=current_tolerance(bench, vdd))
+    assert figures["physical"] == 1
+
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+def test_physical_like_sample_55(tmp_path, bench):
+    # ve settles 1.51 V above vdd after the release and 3.94 mA flows back into the supply
+    cells = clean(standin_tied=1, standin_above=SAMPLE_ABOVE, standin_steady=SAMPLE_CURRENT)
+    figures = simulate(tmp_path, bench, cells, label="ve above vdd and current back into the supply")
+    expected = current_after(bench, 3.3, steady=SAMPLE_CURRENT)
+    assert figures["ve_excess"] == pytest.approx(SAMPLE_ABOVE, abs=1e-3)
+    assert figures["i_after"] == pytest.approx(expected, abs=current_tolerance(bench, 3.3, steady=SAMPLE_CURRENT))
+    assert figures["physical"] == 0
+    if bench == "ramp":
+        assert figures["i_steady"] == pytest.approx(SAMPLE_CURRENT, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+@pytest.mark.parametrize("above, physical", [(0.09, 1), (0.11, 0)])
+def test_physical_ve_just_past_0v1(tmp_path, bench, above, physical):
+    figures = simulate(tmp_path, bench, clean(standin_tied=1, standin_above=above), label=f"ve {above} V above vdd")
+    assert figures["ve_excess"] == pytest.approx(above, abs=1e-3)
+    assert figures["i_after"] == pytest.approx(current_after(bench, 3.3), abs=current_tolerance(bench, 3.3))
+    assert figures["physical"] == physical
+
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+@pytest.mark.parametrize("steady, physical", [(0.1e-9, 1), (-0.1e-9, 0)])
+def test_physical_current_just_past_zero(tmp_path, bench, steady, physical):
+    # With no detection current the mean is the steady current over all but the 6.44 us after the release
+    figures = simulate(tmp_path, bench, clean(standin_detect=0, standin_steady=steady),
+                       label=f"{steady:.3g} A after the release")
+    assert figures["i_after"] == pytest.approx(current_after(bench, 3.3, detect=0, steady=steady), rel=1e-3)
+    assert figures["ve_excess"] == pytest.approx(settled_excess(bench, 3.3), abs=2e-3)
+    assert figures["physical"] == physical
+
+
+@pytest.mark.parametrize("early, late", [(0.2, 0.05), (0.05, 0.2)])
+def test_physical_takes_the_larger_lift(tmp_path, early, late):
+    # ve, tied to vdd after the release, rises above it for 10 us at 1.2 ms and again at 1.6 ms
+    cells = clean(standin_tied=1, standin_early=early, standin_late=late)
+    figures = simulate(tmp_path, "ramp", cells, label=f"ve lifted {early} V, then {late} V")
+    assert figures["ve_excess"] == pytest.approx(max(early, late), abs=1e-3)
+    assert figures["physical"] == 0
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_physical_takes_the_last_release(tmp_path, vdd):
+    # por_n also rises while the supply is between 1.5 V and 1.6 V, where ve still follows vdd
+    cells = clean(standin_blip_low=1.5, standin_blip_high=1.6)
+    figures = simulate(tmp_path, "ramp", cells, vdd, "an early blip")
+    assert figures["t_settled"] == pytest.approx(released_at("ramp", vdd), abs=0.3e-6)
+    assert figures["ve_excess"] == pytest.approx(settled_excess("ramp", vdd), abs=2e-3)
+    assert figures["physical"] == 1
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_physical_leaves_out_the_fall(tmp_path, vdd):
+    # Through a 0.2 us RC ve ends the fall about 0.34 V above vdd, and is back at 0 V by the release.
+    # ngspice takes steps of up to 0.34 us late in the fall, and its RC reads some 15 mV high there
+    probes = ["meas tran fall_excess max excess from=1.5m to=1.502m"]
+    figures = simulate(tmp_path, "dip", clean(standin_drain=0.2e-6), vdd, "ve lagging the fall", probes)
+    assert figures["fall_excess"] == pytest.approx(fall_excess(vdd, 0.2e-6), abs=0.02)
+    assert figures["ve_excess"] == pytest.approx(-vdd, abs=1e-3)
+    assert figures["physical"] == 1
+
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+def test_physical_without_a_release(tmp_path, bench):
+    # A release level of 4.0 V is never reached, so there is no span to judge and the run is void
+    ran, figures = attempt(tmp_path, bench, clean(standin_release=4.0))
+    assert not ran
+    assert figures.get("physical") != 1
+    assert not {"ve_excess", "i_after"} & set(figures)
+
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+def test_physical_without_ve(tmp_path, bench):
+    # The short dip stand-in has no node ve to probe
+    ran, figures = attempt(tmp_path, bench, (CASES / "por_short_dip.spice").read_text())
+    assert not ran
+    assert not {"ve_excess", "physical"} & set(figures)
+
+
+# Recorded sample
+
+def recorded():
+    """Rows of the recorded trace of sample 55: time, vdd, ve, supply current and por_n."""
+    with open(PHYSICAL / "sample_55.csv", newline="") as stream:
+        rows = [tuple(float(row[name]) for name in ("time", "vdd", "ve", "supply", "por_n"))
+                for row in csv.DictReader(stream)]
+    assert len(rows) > 10 and all(later[0] > earlier[0] for earlier, later in zip(rows, rows[1:]))
+    return rows
+
+
+def between(earlier, later, time):
+    """A row interpolated between two recorded rows, as the PWL sources play it."""
+    fraction = (time - earlier[0]) / (later[0] - earlier[0])
+    return tuple(low + fraction * (high - low) for low, high in zip(earlier, later))
+
+
+def recorded_release(rows):
+    """Time of the last rising crossing of por_n through vdd/2 in the record."""
+    found = None
+    for earlier, later in zip(rows, rows[1:]):
+        low, high = earlier[4] - earlier[1] / 2, later[4] - later[1] / 2
+        if low < 0 <= high:
+            found = earlier[0] + (later[0] - earlier[0]) * -low / (high - low)
+    assert found is not None
+    return found
+
+
+def recorded_after(rows, start):
+    """The record from start on, beginning with the row interpolated at start."""
+    index = next(number for number, row in enumerate(rows) if row[0] > start)
+    return [between(rows[index - 1], rows[index], start)] + rows[index:]
+
+
+def test_recorded_hand_values():
+    # The latch sets 17 ns before por_n passes vdd/2, and ve is 1.58 V above vdd by then
+    rows = recorded()
+    release = recorded_release(rows)
+    after = recorded_after(rows, release)
+    charge = sum((later[0] - earlier[0]) * (earlier[3] + later[3]) / 2 for earlier, later in zip(after, after[1:]))
+    print(release, after[0], charge / (after[-1][0] - release))
+    assert release == pytest.approx(805.552e-6, abs=1e-9)
+    assert after[0][1] == pytest.approx(SAMPLE_TRIP, abs=1e-5)
+    assert after[0][2] - after[0][1] == pytest.approx(1.58, abs=0.01)
+    assert rows[-1][0] == 2e-3
+    assert rows[-1][2] == pytest.approx(4.81, abs=0.01) and rows[-1][3] == pytest.approx(SAMPLE_CURRENT, abs=0.01e-3)
+
+
+def test_recorded_sample_55_is_not_physical(tmp_path):
+    rows = recorded()
+    release = recorded_release(rows)
+    after = recorded_after(rows, release)
+    excess = max(row[2] - row[1] for row in after)
+    # The PWL current is linear between the recorded points, so its mean is the trapezoid sum
+    charge = sum((later[0] - earlier[0]) * (earlier[3] + later[3]) / 2 for earlier, later in zip(after, after[1:]))
+    mean = charge / (ENDS["ramp"] - release)
+    figures = simulate(tmp_path, "ramp", (PHYSICAL / "por_sample_55.spice").read_text(), label="recorded sample 55")
+    assert figures["t_settled"] == pytest.approx(release, abs=1e-9)
+    assert figures["trip_rise"] == pytest.approx(SAMPLE_TRIP, abs=1e-5)
+    assert figures["i_steady"] == pytest.approx(SAMPLE_STEADY, rel=1e-4)
+    assert figures["ve_excess"] == pytest.approx(excess, abs=1e-3)
+    assert figures["i_after"] == pytest.approx(mean, rel=1e-3)
+    assert figures["physical"] == 0
+
+
 # Partial recovery
 
 @pytest.mark.parametrize("vdd", SUPPLIES)
@@ -344,7 +571,7 @@ def test_partial_recovery_that_releases(tmp_path, case):
 
 def test_fast_set_passes_the_dip(tmp_path):
     # The same stand-in releases after a full recovery, so only the partial recovery finds it
-    figures = simulate(tmp_path, "dip", (CASES / "por_fast_set.spice").read_text(), label="fast set")
+    figures = simulate(tmp_path, "dip", switched((CASES / "por_fast_set.spice").read_text()), label="fast set")
     assert figures["reasserted"] == 1
     assert figures["released"] == 1
 
@@ -458,3 +685,14 @@ def test_garbled_standin_gives_no_passing_figure(tmp_path, bench, garble):
     ran, figures = attempt(tmp_path, bench, garble())
     for name in FIGURES[bench]:
         assert not ran or name not in figures or not passes(bench, name, figures[name]), name
+
+
+def missing():
+    return "* no cell"
+
+
+@pytest.mark.parametrize("bench", ["ramp", "dip"])
+@pytest.mark.parametrize("garble", [missing, truncated, broken_expression], ids=["missing", "truncated", "broken_expression"])
+def test_garbled_standin_reads_no_physical_run(tmp_path, bench, garble):
+    ran, figures = attempt(tmp_path, bench, garble())
+    assert not ran or figures.get("physical") != 1

@@ -5,6 +5,7 @@
 .param standin_pulse = 0 standin_pulse_start = -1u standin_pulse_end = -0.4u
 .param standin_second = 0 standin_second_start = -3u standin_second_end = -2.4u
 .param standin_blip_low = -2 standin_blip_high = -1
+.param standin_tied = 0 standin_above = 0 standin_drain = 0 standin_early = 0 standin_late = 0
 .subckt por vdd vss por_n por
 
 * Detect the release supply
@@ -30,6 +31,18 @@ bblip blip vss v = 0.25 * (1 + tanh((v(vdd, vss) - {standin_blip_low}) / 1m)) * 
 bshown shown vss v = v(ready) + v(blip) * (1 - v(ready))
 bpor_n por_n vss v = {standin_high} * v(vdd, vss) * v(shown) + {standin_low} * (1 - v(shown))
 bpor por vss v = v(vdd, vss) * (1 - v(shown))
+
+* Switch the internal supply ve off at a timer level of 0.4, some 5 us before por_n rises, so that ve
+* is settled when the release is judged. It follows vdd in reset and settles at tied vdd plus above
+* once off, lifted by early and late for 10 us from 1.2 ms and 1.6 ms. It follows through an RC of
+* one drain time, which lets it lag vdd on a fast fall. The drain time is 0 by default, because
+* a capacitor there changes the simulator's steps and so the other figures in their last digits
+boff off vss v = v(alive) * 0.5 * (1 + tanh((v(timer) - 0.4) / 10m))
+.func window(start) {0.25 * (1 + tanh((time - start) / 0.3u)) * (1 + tanh((start + 10u - time) / 0.3u))}
+blift lift vss v = {standin_early} * window(1.2m) + {standin_late} * window(1.6m)
+bswitched switched vss v = v(vdd, vss) * (1 - v(off)) + ({standin_tied} * v(vdd, vss) + {standin_above} + v(lift)) * v(off)
+rdrain switched ve 1k
+cdrain ve vss {standin_drain / 1k}
 
 * Shape two pulses, timed from the timer level at which por_n passes 0.1 vdd. Each goes through a
 * 20 ns RC so that the simulator's step control sees its edges.
