@@ -458,3 +458,218 @@ W3 to W6
 The reviewer did not run mismatch at fs and 0 C, ramps of 100 ns or 300 ns,
 the second power-up at other corners or from other levels, or i_peak at
 every corner on the other ramps.
+
+The hold restarted on every assertion of reset
+----------------------------------------------
+
+Three cases released reset too early on the extracted block at commit
+24e985a: the second power-up (W2 above), the dip during power-up (U4 above)
+and the short resets after long shallow dips (U5). Each was traced on the
+extracted netlist of that design, and each has one cause. The start-up
+timer counts from the moment the bias sense sees the detector biased, and
+nothing empties it again once it has run out, while the detector stays
+biased or is switched off.
+
+W2, traced
+   After the first release, ve is clamped and the timer node t keeps 0.70 V
+   to 0.71 V, where its PMOS chain stops conducting, until the end of the run
+   (tt, 0 C, a fall to 0.8 V, a recovery over 100 us). During the rest ve
+   follows vdd down to 0.8 V, the timer inverter reads t as high, hold is low,
+   and det_out follows the floating comparator node up to 0.53 V to 0.66 V. bo
+   keeps the latch in reset until vdd is back near 1.5 V (bo 0.04 V at
+   1.55 V), and det_out then reaches gset through M13 and sets the latch.
+
+U4, traced
+   While the supply rests at 2.25 V the detector is biased and the timer has
+   run out. The dip to 1.0 V leaves the NMOS mirror biased (y falls only from
+   1.03 V to 0.78 V), so the bias sense does not see it, and t falls only to
+   1.55 V. After the recovery the copy of I1 lifts the comparator node within
+   1 us, while the copy of I2 needs about 6 us to bring y back, and det_out
+   pulses high from about 1.5 us to 7.3 us after the recovery. hold is low, so
+   the pulse sets the latch at the resting level.
+
+U5, traced
+   A dip to 2.2 V for 1 ms at ff and 85 C, extracted, design of 24e985a.
+   bo resets the latch and ve comes up to 2.2 V from its clamp, so the bias
+   sense empties t and the timer starts. The comparator reads below the trip
+   for the whole dip, and the timer runs out inside it (t at 0.73 V 29 us
+   into the dip and 2.07 V after 100 us, hold low from then on). When the
+   supply comes back to 3.6 V, the comparator node rises within 1 us and
+   det_out sets the latch, so reset lasts 28 ns after the supply is back.
+
+The mend empties t in two ways. An NMOS (xmc) with its gate on cinv holds t
+empty whenever the comparator reads below the trip, so the timer counts its
+delay only with vdd above the trip and the detector biased, and a pulse of
+the comparator shorter than the delay (the 6 us of U4) empties it again. An
+NMOS (xmb) with its gate on bo, through the detector's port clear, empties t
+on every brown-out, while ve is still too low for the comparator or the bias
+sense to decide. The level is therefore the comparator's own decision, and
+the release on the 1 ms ramp comes one timer delay after it. A separate
+level sense below the trip would avoid that delay, but it needs its own
+reference running from ve and lying above 2.26 V at ff and 85 C (the
+shallowest dip that asserts reset there) and below the trip at every corner,
+within the 1330 um2 that the area limit leaves.
+
+The delay costs trip and i_peak, and the timer is shortened and the trip
+lowered to pay for it. With the old timer (eight gates, 25 us to 37 us) the
+release rose by 75 mV to 125 mV, the trip reached 2.754 V at sf and 0 C and
+i_peak 5.47 uA at sf and 85 C. The comparator's node now rests at mid-rail
+for the whole delay, and its inverter and the timer inverter, which sees t
+ramp slowly, draw crossover current, so both are made long (the
+comparator inverter's PMOS 0.42/20, the timer inverter 0.42/16). The delay
+also sets the reset width after the dip to 1.0 V, which must stay at least
+10 us at ff and 0 C, where the timer is fastest, so it can't be shorter than
+about 10 us there. The sizing adds the delay's lift (85 mV at fs and 85 C,
+65 mV at sf and 0 C) to its aims and chooses R2 of 20 units.
+
+Each attempt was run on an extracted netlist of the design of 24e985a with
+the devices added by hand, and the kept design on its own layout, with the
+ramp and dip benches at every corner and at 0, 27 and 85 C.
+
+.. list-table:: Attempts at the hold, extracted
+   :header-rows: 1
+
+   * - Design
+     - Trip
+     - i_peak
+     - Reset after the 1.0 V dip
+     - Cases
+   * - 24e985a
+     - 2.446 V to 2.671 V
+     - 3.56 uA to 4.69 uA
+     - 15.6 us to 28.8 us
+     - repower fails at tt, ss and ff at 0 C and 27 C
+   * - 1: xmc only
+     - not run
+     - not run
+     - not run
+     - repower still releases at 1.54 V and 1.38 V (tt, 0 C)
+   * - 2: xmc and xmb, timer of eight gates
+     - 2.560 V to 2.754 V
+     - 4.36 uA to 5.47 uA, 5 points over 5 uA
+     - not run
+     - repower held at 29 of 30 points; one run at tt and 0 C fell
+       into the non-physical solution at the first release (ve 4.72 V)
+   * - 3: as 2, timer of four gates
+     - 2.504 V to 2.713 V
+     - 2.76 uA to 5.25 uA, 2 points over 5 uA
+     - 7.2 us to 18.0 us, under 10 us at ff
+     - rising_dip held at all 30 points
+   * - 4: as 2, timer of six gates, timer inverter 0.42/16, comparator
+       inverter's PMOS 0.42/20, R2 of 20 units (kept)
+     - 2.434 V (fs, 85 C) to 2.660 V (sf, 0 C)
+     - 3.92 uA to 4.96 uA (sf, 85 C)
+     - 10.4 us (ff, 0 C) to 26.6 us (ss, 85 C)
+     - repower, rising_dip, partial_recovery and the shallow dips held at
+       every point
+
+The kept design adds two NMOS of 1/0.5 and lengthens three gates, and the
+shorter timer chain and R2 make the block smaller, 37894 um2 against 38670
+um2. Its steady current is unchanged (0.10 nA to 4.24 nA). On its layout the
+second power-up released at 2.97 V to 3.16 V on a recovery of 100 us and
+after the supply had settled on a recovery of 30 us, every dip during power-up
+held (por_n at most 19 mV), and the shallow dips gave 11.4 us (2.2 V, ff,
+85 C) and 14.6 us (1.8 V, tt, 27 C) of reset. The two faults take the two
+NMOS out one at a time. Without xmb the second power-up at tt and 0 C
+releases at 1.362 V, and without xmc the rest at 2.25 V releases at the
+resting level at tt and 0 C (por_n 2.250 V). At tt and 27 C the brown-out's
+restart alone still holds the 2.25 V rest, so the row of that fault,
+rising_dip_tt, is taken at 0 C.
+
+Review of the hold
+------------------
+
+A reviewer with no part in the mend tried to break it on the extracted
+block of commit 1e8b5f2, with ``signoff sim`` and decks of its own that
+change the benches' stimulus. Every case of the table ran at tt and 27 C,
+ss and 0 C and ff and 85 C unless it names other points, and "since 2.3 V"
+counts the reset from the moment vdd is back above 2.3 V.
+
+.. list-table:: Cases of the review of the hold, extracted
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - Verdict
+   * - the ramp and dip benches, every corner at 0, 27 and 85 C
+     - reset after the 1.0 V dip 10.38 us (ff, 0 C) to 26.6 us
+     - held
+   * - a second dip while the timer counts (1.0 V for 1 us or 20 us,
+       2.0 V for 5 us or 20 us)
+     - released 11.4 us to 21.5 us since 2.3 V
+     - held
+   * - five dips to 1.0 V for 5 us at 2, 5 and 20 kHz
+     - each released 12.9 us to 23.1 us since 2.3 V
+     - held
+   * - falls to 0 V, 1.2 V and 1.5 V for 0.2 ms with a 30 us recovery, and
+       to 0.8 V with recoveries of 300 us and 1 ms
+     - released 15.2 us to 131 us since 2.3 V, at 2.44 V or above
+     - held, but ss and 0 C does not assert reset for a fall to 1.5 V, as
+       the dip map at af85f93 also shows
+   * - dips of 1 us and 5 us to 0 V and 1.0 V
+     - released 13.0 us to 23.0 us since 2.3 V
+     - held
+   * - dips to 1.4 V to 2.2 V for 20 us and 100 us (ff, 85 C), and to 1.6 V
+       and 1.8 V for 100 us and 1 ms (tt, 27 C)
+     - reset 11.43 us to 11.68 us and 14.59 us after the recovery
+     - held
+   * - dips during power-up from rests of 2.3 V and 2.4 V, every corner at
+       0 C and 85 C
+     - released at the rest at 6 points, as the same rest without a dip
+       does
+     - the rest lies above the comparator's own decision there; not a break
+   * - the supply drops in 1 us to 1.6 V, 2.0 V or 2.2 V 1 us to 4 us before
+       the release, on the 1 ms ramp and on the second power-up
+     - released at the dropped level (1.60 V at tt and 27 C, ss and 0 C and
+       fs and 85 C; 2.00 V and 2.20 V at every point tried)
+     - broken (H6)
+   * - the same drop 7 us before the release, or to 1.2 V
+     - released 12.2 us to 22.1 us since 2.3 V
+     - held
+
+H6, a drop in the last microseconds of the timer
+   Just before the release the timer node t is about 1.0 V. When ve falls
+   with vdd, the switching level of the timer inverter, which runs from ve,
+   falls below t and hold drops at once. The comparator answers a falling
+   supply only after a few microseconds, so cinv is still low and xmc can't
+   empty t, and a drop of less than about 1.3 V to 1.7 V does not fire bo.
+   det_out then sets the latch at the dropped supply, and M0 switches the
+   detector off. A drop that comes 7 us or more before the end of the timer,
+   or one deep enough to fire bo, is held. The block before the mend released
+   at the trip itself, and a drop just after that release is the same case
+   with the same outcome, because the capacitive brown-out detector sees only
+   drops deeper than its level. The mend moves this window from the
+   release to the last 2 us to 4 us of the timer and does not close it. A
+   timer whose switching level does not move with ve, for example with its
+   capacitor returned to ve rather than to vss, would close it. It stands on
+   ``signoff/pending`` as ``aberset:review:drop_before_release``.
+
+H7, the comparator's own decision at fs and 85 C
+   The release on the 1 ms ramp lies 65 mV to 85 mV above the comparator's
+   decision, so the sizing set the decision lower by the same amount (R2 of
+   20 units against 24). At fs and 85 C a supply that rests at 2.30 V is
+   released without any dip, and the 10 ms ramp releases at 2.311 V, 11 mV
+   inside the row slow_ramp_trip, where the design before the mend released
+   at 2.409 V. A slower ramp releases nearer the decision still. With the
+   mismatch's 3 sigma of about 80 mV, the 10 ms ramp at fs and 85 C would leave
+   2.3 V, and no choice of R2 keeps both the 1 ms ramp at sf and 0 C and the 10
+   ms ramp at fs and 85 C 3 sigma inside the window. The delay's own spread
+   is the cause: the timer counts 9 us at 3.6 V after a dip (ff, 0 C) and
+   about 27 us at 2.4 V on the ramp (fs, 85 C), because the current of its
+   PMOS chain falls with ve. A level sense below the trip, or a timer whose
+   delay does not depend on ve, would keep the decision where it was. It
+   stands on ``signoff/pending`` as ``aberset:review:slow_trip_fs_85``.
+
+The reviewer did not run the mismatch samples of repower and rising_dip
+(the study runs them), the 10 us and 10 ms ramps, the ripple at the trip
+level, or the sf corner in its own decks.
+
+The fault latch_rests_half_set, which puts M13's gate back on n2, plants
+nothing on the mended block. det_out now rises only when hold falls, after
+the comparator has settled, so the slow rise of det_out that left the latch
+half set on the 10 ms ramp (U2) no longer occurs. With the patch the 10 ms
+ramp released at 2.4766 V at tt and 0 C, as without it, and every point of
+the 10 ms and 1 ms ramps and the 100 ms ramp at tt and sf, 0 C matched the
+clean block within 0.1 mV (runs of the fault's extracted netlist from
+``signoff run`` of the first CI run of commit 1e8b5f2). The fault stays in the
+list, and its miss stands on ``signoff/pending``.
