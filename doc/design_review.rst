@@ -671,5 +671,5 @@ half set on the 10 ms ramp (U2) no longer occurs. With the patch the 10 ms
 ramp released at 2.4766 V at tt and 0 C, as without it, and every point of
 the 10 ms and 1 ms ramps and the 100 ms ramp at tt and sf, 0 C matched the
 clean block within 0.1 mV (runs of the fault's extracted netlist from
-``signoff run`` of the first CI run of commit 1e8b5f2). The fault stays in the
+``signoff run`` in the first CI run of commit 81cabd5). The fault stays in the
 list, and its miss stands on ``signoff/pending``.

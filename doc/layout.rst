@@ -16,7 +16,9 @@ build`` draws the subcells and the block in one Magic session and writes
    Floorplan of ``build/gds/por.gds``, drawn by ``python -m
    aberset.por.floorplan``: the bounding box of each instance, coloured by
    kind, with the block's metal3 and metal4 drawn faintly over them. The bar
-   along the top is the vdd rail.
+   along the top is the vdd rail. The picture was last committed with
+   commit 7bc45b3 and shows the block before commit 1e8b5f2, with the timer
+   chain of eight gates and R2 of 24 units. It has not been redrawn.
 
 Floorplan
 ---------
@@ -36,8 +38,9 @@ That spacing keeps two thick-oxide n-wells on different nets 2.0 um apart
    * - 2
      - xcopies (Mc, Md), xsense_low
    * - 3
-     - xres (R1, R2), xpnp (Q0 and the eight Q1 units), xct (timer
-       capacitor, two units), xlogic_n, xlogic_p, xbrownout_p, xc1, xchold (C2)
+     - xres (``resistor_array_w1p41_l10_r10_r20``, R1 of 10 and R2 of 20
+       units), xpnp (Q0 and the eight Q1 units), xct (timer capacitor, two
+       units), xlogic_n, xlogic_p, xbrownout_p, xc1, xchold (C2)
    * - 4
      - xdiodes (Ma, Mb), xsense_high
    * - 5
@@ -55,7 +58,54 @@ pairs.
 Single transistors are grouped into rows by kind and bulk net, because a row
 has one well or one tap ring. A source that is also the next device's drain
 is joined inside the row, so the NOR gates' inner nodes and the 0.42/20
-stacks need no route. A row's metal2 tracks reach only just past the
+stacks need no route. The long stacks of the bias sense pull-up (xpu) and of
+the reset pull-down on gset (xmpd) are split between two rows each.
+
+.. list-table:: Rows of single transistors, measured on the GDS of the design of commit 1e8b5f2
+   :header-rows: 1
+
+   * - Row
+     - Kind, bulk
+     - Devices
+     - W x H (um)
+   * - xsense_low, xsense_high
+     - PMOS, ve
+     - four of xpu's eight 0.42/20 gates each
+     - 86.5 x 6.3 each
+   * - xtimer
+     - PMOS, ve
+     - xmt (six 0.42/20 gates in series), xtp, xip, xnp2, xnp1
+     - 177.0 x 11.9
+   * - xdetector_n
+     - NMOS, vss
+     - xmr, xmc, xmb, xtn, xin, xnn1, xnn2
+     - 42.9 x 14.0
+   * - xbrownout_n
+     - NMOS, vss
+     - M10 (xm10) and two of xmpd's four gates
+     - 108.4 x 7.6
+   * - xlogic_p
+     - PMOS, vdd
+     - M0, M13, the latch's pull-ups, the buffer, the brown-out copy and the
+       outputs
+     - 28.9 x 28.7
+   * - xlogic_n
+     - NMOS, vss
+     - the clamp, two of xmpd's gates, xmpb, Mset, the latch's pull-downs,
+       the buffer, the brown-out reset and its buffer, and the outputs
+     - 55.9 x 26.0
+   * - xbrownout_p
+     - PMOS, n4
+     - the charge diode and M9
+     - 5.8 x 9.5
+
+Since commit 1e8b5f2 the timer row holds a chain of six gates instead of
+eight, the timer inverter's PMOS (xtp) of 0.42/16 and the comparator
+inverter's PMOS (xip) of 0.42/20. detector_n holds the timer inverter's NMOS
+(xtn) of 0.42/16 and the two NMOS that empty the timer (xmc and xmb). The
+detector's port clear is the block's net bo, so xmb is routed to bo.
+
+A row's metal2 tracks reach only just past the
 terminals of their own net. Tracks that ran the whole row first coupled the
 comparator node det to the comparator's output cinv by 16 fF, which slowed
 the decision by Miller feedback and moved the trip by 53 mV at tt and 27 C
@@ -99,16 +149,23 @@ placed on a via2 landing, which would leave less than 0.24 um2 of metal3.
 Area
 ----
 
-The block measures 350.4 um x 110.4 um, 38670 um2, against the
-specification's 40000 um2 and the plan's estimate of about 20000 um2. The
-parts take 51 % of it. The L = 20 um gates set the width: the mirror is
-298 um long, the pairs 214 um and the timer row 195 um. The short rows and
-the capacitors share the middle slot, and the reset pull-down on gset, four
-0.42/10 gates in series, is split between the logic row there and the
-brown-out row in the top slot, so that neither slot sets a wider block. The
-table is from ``python -m aberset.por.floorplan`` on the build of commit
-d9b9d2b, and takes each part's bounding box in the GDS, wells and implants
-included.
+The block's ring measures 342.0 um x 110.8 um, 37894 um2, at the sizes of
+commit 1e8b5f2. The wells and implants that reach past the ring make its
+bounding box 342.37 um x 111.17 um, 38061 um2. That is the area that signoff
+reports (por.area_um2, 38061 um2 in the first CI run of commit 81cabd5)
+against the specification's 40000 um2 and the plan's estimate of about
+20000 um2. On the build of commit d9b9d2b the bounding box was 38670 um2.
+The shorter timer chain and the resistor array of 10 and 20 units make the
+block smaller, although detector_n gained two devices. The parts take 52 %
+of it. The L = 20 um gates set the width: the mirror is 298 um long, the
+pairs 214 um, and the top slot, with the timer row of 177 um, detector_n and
+brownout_n, reaches 338 um. The short rows and the capacitors share the
+middle slot, and the reset pull-down on gset, four 0.42/10 gates in series,
+is split between the logic row there and the brown-out row in the top slot,
+so that neither slot sets a wider block. The table takes each part's
+bounding box in the GDS, wells and implants included. Its figures are from
+the area table of ``aberset.por.floorplan``, read on ``build/gds/por.gds`` of
+the design of commit 1e8b5f2 without redrawing the picture.
 
 .. list-table:: Area by part
    :header-rows: 1
@@ -120,28 +177,28 @@ included.
    * - matched pairs and mirror
      - xdiodes, xcopies, xmirror
      - 7559.9
-     - 19.5 %
+     - 19.9 %
    * - resistor array and PNP array
      - xres, xpnp
-     - 3204.6
-     - 8.3 %
+     - 2998.0
+     - 7.9 %
    * - MIM capacitors
      - xct, xc1, xchold
      - 2209.9
-     - 5.7 %
+     - 5.8 %
    * - rows of single transistors
      - xtimer, xsense_low, xsense_high, xbrownout_n, xlogic_n, xlogic_p,
        xdetector_n, xbrownout_p
-     - 6916.4
-     - 17.9 %
+     - 6935.1
+     - 18.2 %
    * - all parts
      -
-     - 19890.8
-     - 51.4 %
+     - 19702.9
+     - 51.8 %
    * - routing, spacing, ring and rail
      -
-     - 18779.5
-     - 48.6 %
+     - 18358.4
+     - 48.2 %
 
 You rebuild the picture and the table after ``make build`` with ``python -m
 aberset.por.floorplan``, which needs matplotlib (installed with the test
@@ -153,8 +210,8 @@ Extracted figures
 Every binding row is met on the extracted block at every corner and
 temperature that it names. This section compares the schematic with the
 extraction on the design of commit f1a1293, before the trip was centred and
-before M13's gate moved to nd. The figures of the present design are in the
-POR datasheet. The extracted figures below are from ``signoff run
+before M13's gate moved to nd. The figures of the present design are in POR
+block, Benches and figures, and in the POR datasheet. The extracted figures below are from ``signoff run
 signoff/por.toml`` at commit f1a1293 (SIGNOFF PASS, with lock, rebuilt, drc,
 lvs, pex, spec and faults passing). The schematic figures are from
 ``signoff sim signoff/por.toml BENCH --schematic`` for each of the four
@@ -232,7 +289,9 @@ reset after the dip lasted only 6.2 us on the schematic (``signoff sim``
 at commit 429d59e) and 7.0 us after extraction (``.ci/run`` at commit
 cc20181) at ff and 0 C, because the timer's PMOS charges faster at the
 higher supply. Once the stretch row was met, the project row
-reset_width_held was added so that it stays met.
+reset_width_held was added so that it stays met. Since commit 1e8b5f2 the
+timer's chain has six gates instead of eight, and the reset after the dip
+lasts 10.38 us at ff and 0 C (the first CI run of commit 81cabd5).
 
 Four rows moved by more than 20 mV or 10 %:
 
@@ -262,20 +321,44 @@ Four rows moved by more than 20 mV or 10 %:
 Corner crossings
 ----------------
 
-Before the corners were closed, ``python -m aberset.por.crossings`` ran the
-ramp and the dip once outside CI on the extracted netlist of commit f1a1293,
-at ss, ff, sf and fs, at 0 C and 85 C, with the resistors and capacitors both
-high and both low, at vdd = 3.0 V and 3.6 V (32 points, 64 runs). No binding
-figure was missed. The trip lay between 2.459 V (fs, 85 C, passives high,
-3.0 V) and 2.732 V (sf, 0 C, passives low, 3.6 V), the steady current was at
-most 4.6 nA (sf, 85 C, 3.6 V), every dip asserted and released reset, and the
-reset lasted at least 12.6 us (ff, 0 C, low, 3.6 V). The peak current
-reached 6.8 uA (sf, 85 C, low, 3.0 V), over its stretch row as at the
-specification's corners. These runs use the project's own ngspice set-up,
-which gives the same nominal figures as signoff's. They were not repeated
-on the design of commit d9b9d2b: one attempt, on a machine loaded with the
-study and CI, stopped when a dip run at ss, 0 C with the passives high passed
-the script's 300 s limit. The repeat stands on ``signoff/pending``.
+``python -m aberset.por.crossings`` runs the ramp and the dip once, outside
+CI, on the extracted netlist at the crossings that the specification's
+corners leave out: ss, ff, sf and fs, at 0 C and 85 C, with the resistors and
+capacitors both high and both low, at vdd = 3.0 V and 3.6 V (32 points, 64
+runs). The figures below are from its run on the extracted block of commit
+1e8b5f2. No binding figure was missed, and every dip asserted and released
+reset.
+
+.. list-table:: Corner crossings on the extracted block of commit 1e8b5f2
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - trip_rise
+     - 2.411 V (fs, 85 C, passives high, 3.0 V)
+     - 2.683 V (sf, 0 C, passives low, 3.6 V)
+   * - i_steady
+     - 0.087 nA (fs, 0 C, low, 3.0 V)
+     - 4.62 nA (sf, 85 C, high, 3.6 V)
+   * - reset_width
+     - 10.4 us (ff, 0 C, low, 3.6 V)
+     - 26.6 us (ss, 85 C, high, 3.0 V)
+   * - i_peak (stretch)
+     - 3.85 uA (fs, 0 C, high, 3.0 V)
+     - 5.16 uA (sf, 85 C, low, 3.6 V)
+   * - dip reasserted, released
+     - 1 at all 32 points
+     -
+
+The stretch figure i_peak passes its 5 uA at two points, both at sf and 85 C
+with the passives low: 5.04 uA at 3.0 V and 5.16 uA at 3.6 V. The
+specification's own corners stay under it (4.96 uA at sf and 85 C in the
+first CI run of commit 81cabd5), and the miss stands on ``signoff/pending``
+as ``aberset:crossings:i_peak``. These runs use the project's own ngspice
+set-up. The crossings that are also the specification's corners (ss with the
+passives high at 3.0 V, ff with the passives low at 3.6 V) match the CI run,
+with a trip at 0 C of 2.6187 V at ss and 2.5544 V at ff in both.
 
 Run time
 --------
@@ -293,3 +376,6 @@ measure of CI: ``signoff run`` took 2781 s at commit 017bfc9 on four cores
 shared with the study, and 4069 s at commit 5254b25 under a load of about
 27. On a clean clone of commit 7378fed with the whole machine, ``.ci/run``
 took 1778 s (signoff run 1358 s). The two-core time was not measured again.
+The rows added with commit 81cabd5 add 60 extracted runs of repower and
+rising_dip, two of the study's 1 ms dip and the two hold faults. The time of
+the first CI run of commit 81cabd5 is not given here.

@@ -185,11 +185,11 @@ that first built the detector's cells at those sizes. The figures of the
 capacitor cells and of their four rows come from the full ``signoff run
 signoff/por.toml`` of 2026-12-24 that first built them. The verdict of both
 runs was SIGNOFF OPEN, with every failing row on signoff/pending. Since
-then the resistor array holds 10 and 24 units, and every outline holds the
-wells' overhang, so the areas and wiring capacitances of the resistor array,
-the matched pair and the mirror, and the ``res_ratio`` table, are those of
-``signoff run signoff/por.toml`` at commit 6c48f4d, which ended in SIGNOFF
-PASS.
+then every outline holds the wells' overhang, so the areas and wiring
+capacitances of the matched pair and the mirror are those of ``signoff run
+signoff/por.toml`` at commit 6c48f4d, which ended in SIGNOFF PASS. Since
+commit 1e8b5f2 the resistor array holds 10 and 20 units. Its figures are
+given in Resistor array, Built cell, each with the run that it comes from.
 
 ``make signoff`` runs DRC, LVS and extraction of every cell in ``signoff``,
 and plants two faults, each in a copy of the project. In ``no_guard_ring``
@@ -305,15 +305,19 @@ Built cell
      - Units
      - Area (um2)
      - Wiring (fF)
-   * - ``resistor_array_w1p41_l10_r10_r24``
-     - 10 + 24 of l 10 um, with 2 dummies
-     - 1878.5
-     - 74.2
+   * - ``resistor_array_w1p41_l10_r10_r20``
+     - 10 + 20 of l 10 um, with 2 dummies
+     - 1672.0
+     - not read
 
 The cell is built at the sizes that ``aberset/por/sizes.toml`` gives R1 and
-R2, which ``python -m aberset.por.sizing`` wrote. The area and the wiring
-capacitance are the figures of the sign-off run at the detector's sizes, which
-passed DRC, LVS and extraction on the cell. Other widths and counts were built
+R2, which ``python -m aberset.por.sizing`` wrote. Its area is the bounding
+box of the instance xres in the GDS of the POR block of commit 1e8b5f2, read
+with the area table of ``aberset.por.floorplan``. Its wiring capacitance is
+not given here, because the figures of the first CI run of commit 81cabd5
+that were read for this guide hold the rows only. The former
+``resistor_array_w1p41_l10_r10_r24`` (10 + 24 units) had 1878.5 um2 and
+74.2 fF of wiring in ``signoff run`` at commit 6c48f4d. Other widths and counts were built
 once and passed DRC, LVS and extraction in ``signoff`` under a configuration
 outside the project (widths 0.35, 0.69, 2.85 and 5.73 um, the counts 1 + 1, 2
 + 2, 3 + 4, 4 + 8, 8 + 3 and 1 + 32, and a ring gap of 0.48 um). A gap of 0.45
@@ -324,40 +328,36 @@ Ratio bench
 
 The bench ``benches/res_ratio.sp`` drives 1 uA into r1a and into r2a of the
 extracted cell, with r1b and r2b on ground, and prints r1 and r2 in ohms. It
-prints ``ratio``, which is R2 over R1 divided by the unit count ratio 24/10, so
+prints ``ratio``, which is R2 over R1 divided by the unit count ratio 20/10, so
 a correct cell gives 1. The row ``res_ratio`` bounds that figure to 0.99 to
-1.01. One unit lost or added moves it to 23/24 or 25/24 in R2, and to 10/9 or
+1.01. One unit lost or added moves it to 19/20 or 21/20 in R2, and to 10/9 or
 10/11 in R1. The deck holds the counts as a constant, and a unit test requires
 it to equal ``r2_units`` over ``r1_units`` in ``aberset/por/sizes.toml``, so
 you must change the two together.
 
-.. list-table:: ``res_ratio`` in ``signoff run`` at commit 6c48f4d, at the detector's sizes
+.. list-table:: ``res_ratio`` of the 10 + 20 cell in the first CI run of commit 81cabd5
    :header-rows: 1
 
    * - Where
-     - r1 (kOhm)
-     - r2 (kOhm)
      - Ratio
-   * - tt, 27 C
-     - 148.19
-     - 355.64
-     - 0.99995
-   * - ss, 0 C (farthest from 1)
-     - 170.39
-     - 408.91
-     - 0.99994
-   * - ff, 85 C
-     - 125.91
-     - 302.17
-     - 0.99995
+   * - tt, sf and fs, 0 C to 85 C
+     - 0.999961
+   * - ss, 0 C to 85 C (farthest from 1)
+     - 0.999956
+   * - ff, 0 C to 85 C
+     - 0.999967
 
 All five process corners at 0, 27 and 85 C were run, and the ratio stayed
-within 7e-5 of 1 at every one of them. At tt and 27 C the kit's model gives
+within 5e-5 of 1 at every one of them. That run's r1 and r2 in ohms were not
+read for this guide. On the 10 + 24 cell in ``signoff run`` at commit
+6c48f4d, r1 read 148.19 kOhm at tt and 27 C, 170.39 kOhm at ss and 0 C and
+125.91 kOhm at ff and 85 C, and the ratio stayed within 7e-5 of 1. R1 has
+the same ten units in both cells. At tt and 27 C the kit's model gives
 one 10 um unit 14 684 ohm of body and 136 ohm in its two heads, 14 820 ohm in
-all, and r1 reads ten of them within 0.01 %. The unit tests compare the two
-within 1 %.
+all, and r1 read ten of them within 0.01 % at commit 6c48f4d. The unit tests
+compare the two within 1 %.
 
-Note that r1 moves by less than 0.1 % from 0 to 85 C in these runs, although
+Note that r1 moved by less than 0.1 % from 0 to 85 C in those runs, although
 the kit's model file names a body temperature coefficient near -2.5e-3 per K.
 The row bounds only the ratio, which does not depend on it, but a design that
 counts on R1's own value over temperature should not take these figures as
@@ -368,7 +368,7 @@ resistance of the joins. In one run outside the project on the former 3 + 8
 cell of 20 um units, at tt and 27 C with wire resistance extracted as well
 (``parasitics = "rc"``), R2's li1 joins added about 0.65 kOhm and R1's metal1
 joins about 0.07 kOhm, and the ratio read 1.0019. That run was not repeated
-on the 10 + 24 cell, where each unit is half as long, so that each join is a
+on the 10 + 24 or the 10 + 20 cell, where each unit is half as long, so that each join is a
 larger share of a unit. Mismatch was not simulated.
 
 You can run the bench at one corner while you work::

@@ -16,8 +16,10 @@ You run it with::
     python -m aberset.por.trip --plot doc/figures/trip_temperature.png
 
 in the environment that ``make test`` sets up. It takes about 10 s on 8 cores.
-Every figure on this page comes from that command on 2026-12-24 with the
-sizes in ``aberset/por/sizes.toml``, unless the text names another run.
+Unless the text names another run, every figure on this page comes from that
+command at commit 6c48f4d, with R1 of 10 and R2 of 24 units. The sizes of
+commit 1e8b5f2 have R2 of 20 units, and the model's tables were not rerun on
+them. Sizing gives the sizing's own figures for those sizes.
 
 Equations
 ---------
@@ -120,19 +122,36 @@ sits near the comparator node's decision level of about 1.1 V and Mn1 and Mn2
 see one drain voltage. With 1 um fingers the decision moved up to 0.75 % off
 the crossover at fs and 85 C.
 
-R1 and R2 are then chosen for the extracted block. The wiring on the
-comparator node lifts the extracted trip over the model's, by 38 mV at the
-low end and 45 mV at the high end of the span in the extraction of R1 = 8
-and R2 = 17 units. For every R1 of 6 to 10 units and R2 of 4 to 39 units,
-the sizing adds that lift to the model's least and greatest trip over every
-corner at 0, 27 and 85 C, and takes the mean less 3 sigma at the low end and
-the mean plus 3 sigma at the high end. Of the pairs that keep both tails at
-least 55 mV inside 2.3 V and 2.8 V, it keeps the one with the least
-detection current, because that current sets the stretch row i_peak. M10 is
+R1 and R2 are then chosen for the extracted block, where the release of
+reset on the 1 ms ramp lies above the model's trip for two reasons:
+
+* The wiring on the comparator node lifts the decision by 47 mV at the low
+  end and 52 mV at the high end of the span. At R1 of 10 and R2 of 24 units
+  the model gave 2.398 V to 2.618 V and the extracted block 2.445 V to
+  2.670 V (``signoff run`` at commit 6c48f4d). The lift grows as the current
+  falls.
+* The start-up timer counts its delay only once the comparator reads above
+  the trip (POR block, Start-up timer and hold), so the release comes one
+  timer delay after the decision. That adds 85 mV at fs and 85 C and 65 mV
+  at sf and 0 C. At R1 of 10 and R2 of 24 units the extracted block with the
+  held timer released at 2.530 V and 2.735 V (the runs of the mend, Design
+  review, The hold restarted on every assertion of reset).
+
+For every R1 of 6 to 10 units and R2 of 4 to 39 units, the sizing adds both
+lifts to the model's least and greatest trip over every corner at 0, 27 and
+85 C, 132 mV at the low end and 117 mV at the high end, and takes the mean
+less 3 sigma at the low end and the mean plus 3 sigma at the high end. Of
+the pairs that keep both tails at least 55 mV inside 2.3 V and 2.8 V, it
+keeps the one with the least detection current, because that current sets
+the stretch row i_peak. It reports as a missed aim a release that would
+leave the project row trip_centred (2.40 V to 2.70 V). The diode and mirror
+sizes are compared with the wiring's lift alone, because the delay moves the
+release and not the decision. M10 is
 taken as the weakest of four 0.42/20 gates in series, two, one and one
 0.42/10 that keeps the brown-out level at least 1.2 V at 0 C and 0.4 V under
-the ripple's 2.9 V trough at ff and 85 C. The run of commit 6c48f4d took
-102 s and wrote the sizes that were committed.
+the ripple's 2.9 V trough at ff and 85 C. The sizes of commit 1e8b5f2 were
+written by the sizing with these aims, and the time of that run is not given
+here. At commit 6c48f4d, with the wiring's lift alone, a run took 102 s.
 
 .. list-table:: Sizes from ``python -m aberset.por.sizing``
    :header-rows: 1
@@ -140,7 +159,7 @@ the ripple's 2.9 V trough at ff and 85 C. The run of commit 6c48f4d took
    * - Part
      - Size
    * - R1, R2
-     - 10 and 24 units of xhigh_po, 1.41 x 10 um each
+     - 10 and 20 units of xhigh_po, 1.41 x 10 um each
    * - Ma, Mb and Mc, Md (k = 1)
      - 2 fingers each of 4/20 twice in series, 320 um2 of gate
    * - Mn1, Mn2, Mn3
@@ -148,13 +167,18 @@ the ripple's 2.9 V trough at ff and 85 C. The run of commit 6c48f4d took
    * - M9, M10
      - 2/0.5, and four 0.42/20 gates in series
 
-The model's trip spans 2.398 V (fs, 85 C) to 2.618 V (sf, 0 C), and its 3
-sigma tails keep 61 mV and 59 mV after the lift is added. The extracted
-block gave 2.445 V to 2.670 V in ``signoff run`` at commit 6c48f4d, a lift of
-47 mV and 52 mV, because the lift grows as the current falls. The PMOS
-threshold corners alone move VSG by about +-80 mV (1.262 V at fs against
-1.427 V at sf, 27 C), and VSG enters the trip one to one, so no choice of R1
-and R2 narrows the span.
+At R2 of 20 units the model's trip spans 2.295 V to 2.539 V, 2.427 V to
+2.656 V with both lifts added, and its 3 sigma tails keep 60 mV and 75 mV.
+The sigma is 22.9 mV at most, the least 1:4 trip 2.033 V and the detection
+current 2.06 uA at most. These figures are the note that the sizing wrote at
+the head of ``aberset/por/sizes.toml`` for commit 1e8b5f2, which names no
+corners. The extracted block releases at 2.434 V (fs, 85 C) to 2.660 V
+(sf, 0 C) in the first CI run of commit 81cabd5. The comparator's decision
+lies lower than the release by the delay's lift, near 2.30 V at fs and
+85 C, so a slow ramp there releases close to 2.3 V (Design review, H7). The
+PMOS threshold corners alone move VSG by about +-80 mV (1.262 V at fs
+against 1.427 V at sf, 27 C), and VSG enters the trip one to one, so no
+choice of R1 and R2 narrows the span.
 
 Results
 -------
@@ -199,7 +223,8 @@ Results
      - 2.398
      - 2.102
 
-The figures are from ``python -m aberset.por.trip`` at commit 6c48f4d. The
+The figures are from ``python -m aberset.por.trip`` at commit 6c48f4d, with
+R2 of 24 units, and were not rerun at R2 of 20 units. The
 trip lies between 2.398 V and 2.618 V, inside the specification's 2.3 V to
 2.8 V. With four of the eight Q1 units removed, the trip falls below 2.3 V
 at 11 of the 15 points (every point but ss at 0 C, sf at 0 C and 27 C, and
@@ -208,11 +233,17 @@ ratio fault with no change to the design.
 
 .. figure:: figures/trip_temperature.png
 
-   Trip against temperature at tt, from 0 C to 85 C in 5 C steps. The slope
-   is -0.67 mV/K, 2.538 V at 0 C to 2.481 V at 85 C.
+   Trip against temperature at tt, from 0 C to 85 C in 5 C steps, with R2 of
+   24 units (commit 6c48f4d). The slope is -0.67 mV/K, 2.538 V at 0 C to
+   2.481 V at 85 C. The curve has not been redrawn at R2 of 20 units.
 
 The detection current at the crossover is (2 + 2k) I, from 1.17 uA (ss, 0 C)
-to 2.06 uA (ff, 85 C, resistors low).
+to 2.06 uA (ff, 85 C, resistors low). R1 alone sets I, so R2 does not enter
+it, and the sizing's note for R2 of 20 units gives the same 2.06 uA at most.
+
+The loop gain and the sigma by part below are from the same run at R2 of 24
+units. A smaller R2 lowers the loop gain, and at R2 of 20 units the sizing's
+note gives a sigma of 22.9 mV at most over tt, ss and ff.
 
 .. list-table:: Loop gain and trip sigma by part, at each corner's own temperature (mV)
    :header-rows: 1
@@ -295,7 +326,10 @@ ve slowly on the detector's schematic netlist (``netlist/detector.spice``
 with its cells) and reads the supply at which the branch currents cross and
 the supply at which det_out rises, and ``benches/detector_step.sp`` for the
 start-up. The figures below are from that test on commit 4dc0fb8, whose
-detector netlist is the one of commit d9b9d2b.
+detector netlist is the one of commit d9b9d2b, with R2 of 24 units and a
+timer of eight gates that nothing emptied below the trip. The test was not
+rerun on the detector of commit 1e8b5f2. Both benches tie the detector's
+port clear to ground.
 
 .. list-table:: Trip (V) from the model and from the schematic
    :header-rows: 1
@@ -348,8 +382,10 @@ step starts (ss, 0 C), while det_out is held low for at least 31.91 us (ff,
 0 C), so the hold lasts about four times the start-up. det_out stays below
 7.1 mV at tt and 27 C, sf and 0 C, ss and 0 C and fs and 85 C (7.01 mV at
 fs and 85 C). The step starts the detector from rest, so the timer is empty.
-A dip that leaves the detector biased does not empty it (Design review,
-finding U4).
+On that detector a dip that left the detector biased did not empty the
+timer (Design review, finding U4). Since commit 1e8b5f2 xmc empties it
+whenever the comparator reads below the trip, and xmb on every brown-out
+(POR block, Start-up timer and hold).
 
 Corner crossings
 ----------------

@@ -27,7 +27,7 @@ The detector's trip model and its sizing run in the same environment:
 The floorplan picture with its area table, and the ramp and dip of the extracted block at the corner crossings, run in the same environment after `make build` (and `signoff extract signoff/por.toml por` for the second):
 
     .venv/bin/python -m aberset.por.floorplan    # draws doc/figures/por_floorplan.png and prints the area by part
-        .venv/bin/python -m aberset.por.crossings    # 32 crossings of process, temperature, passives and supply
+    .venv/bin/python -m aberset.por.crossings    # 32 crossings of process, temperature, passives and supply
 
 The characterisation study runs the longer benches on the extracted block through `signoff sim` and writes doc/study/study.csv and its plots. `-j` sets the cores (at most 8), and `--reuse` takes each call that an earlier study finished from the signoff.out in its run folder, so a study that was cut off goes on where it stopped:
 
