@@ -6,6 +6,9 @@ xdut vdd vss por_n por por
 cpor_n por_n 0 1p
 cpor por 0 1p
 
+* Keep only the vector that the measure reads
+.save v(por_n)
+
 * Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
 * tolerance took ngspice minutes to cross it, so vntol is 100 uV. The tighter reltol and gear
 * keep the latch's set edge resolved: looser steps let the latch fall back in some runs, and
@@ -16,8 +19,10 @@ cpor por 0 1p
 set num_threads=1
 * The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
 * can overflow the power in the kit's xhigh_po body expression on its first Newton steps,
-* which ngspice reports as an error although it recovers
-tran 0.1u 1.722m 0 0.1u uic
+* which ngspice reports as an error although it recovers. The largest step is the ramp bench's
+* 0.5 us. ngspice holds it over the whole run, ramp included, and against a 0.1 us step it moved
+* held_max by 10 uV at most
+tran 0.1u 1.722m 0 0.5u uic
 
 * Held: por_n below 0.3 V from 2 us after the fall until the end
 meas tran held_max max v(por_n) from=1.502m to=1.722m

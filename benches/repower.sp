@@ -10,6 +10,9 @@ xdut vdd vss por_n por por
 cpor_n por_n 0 1p
 cpor por 0 1p
 
+* Keep only the vectors that the measures read
+.save v(vdd) v(por_n)
+
 .csparam stop={0.501e-3 + recovery}
 
 * Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
@@ -18,7 +21,9 @@ cpor por 0 1p
 
 .control
 set num_threads=1
-* The run starts from rest (uic), as every source is at 0 V at t = 0
+* The run starts from rest (uic), as every source is at 0 V at t = 0. Keep the largest step at
+* 0.2 us: held_max is read on the simulator's own points while por_n follows the supply, and a
+* 0.5 us step moved it by up to 30 mV
 tran 20n $&stop 0 0.2u uic
 
 * Find where vdd passes 2.3 V again after the fall

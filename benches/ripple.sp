@@ -10,6 +10,9 @@ xdut vdd vss por_n por por
 cpor_n por_n 0 1p
 cpor por 0 1p
 
+* Keep only the vectors that the measures read
+.save v(vdd) v(por_n)
+
 * Below about 0.5 V every node of the block sits on leakage, and at 85 C the default 1 uV
 * tolerance took ngspice minutes to cross it, so vntol is 100 uV. The tighter reltol and gear
 * keep the latch's set edge resolved: looser steps let the latch fall back in some runs, and
@@ -20,8 +23,10 @@ cpor por 0 1p
 set num_threads=1
 * The run starts from rest (uic), as every source is at 0 V at t = 0. An operating point there
 * can overflow the power in the kit's xhigh_po body expression on its first Newton steps,
-* which ngspice reports as an error although it recovers
-tran 0.1u 1.6m 0 0.1u uic
+* which ngspice reports as an error although it recovers. The largest step is the ramp bench's
+* 0.5 us, which ngspice holds over the whole run, ramp included. The ripple's own edges still set
+* the steps through it
+tran 0.1u 1.6m 0 0.5u uic
 
 * False resets: falling crossings of por_n through vdd/2 after 1.2 ms, counted on the simulator's own points
 let above = (v(por_n) - v(vdd)/2) gt 0

@@ -37,6 +37,13 @@ def bench(name: str, vdd: float) -> str:
     return ngspice.bench(BENCHES / f"{name}.sp", vdd)
 
 
+def slow_ramp(vdd: float) -> str:
+    """The study's ramp over 10 ms, on which the timer's delay after the decision adds only about 0.33 mV a us."""
+    text = bench("study_ramp", vdd)
+    assert ".param rise=1e-3 " in text, "study_ramp.sp no longer sets rise on its .param line"
+    return text.replace(".param rise=1e-3 ", ".param rise=10e-3 ")
+
+
 def deck(name: str, temp: float, body: str, ratio: int = 8) -> str:
     corner = corners()[name].at(temp)
     return f"* por at {corner.label}\n{Kit(corner).header()}\n{netlist(ratio)}\n{body}"
@@ -55,23 +62,26 @@ def model(tmp_path_factory):
     return trip.characterise(load(), tmp_path_factory.mktemp("model"), points=points)
 
 
+# The timer counts its delay only once the comparator reads above the trip, so the 1 ms ramp releases
+# 13 us to 27 us after the decision, 40 mV to 90 mV above it. The model gives the decision, so it is
+# compared with the 10 ms ramp, on which that delay is worth 4 mV to 9 mV
 def test_trip_against_model_at_tt_27(tmp_path, model):
-    found = run({"tt": deck("tt", 27, bench("ramp", 3.3))}, tmp_path)["tt"]
+    found = run({"tt": deck("tt", 27, slow_ramp(3.3))}, tmp_path)["tt"]
     assert "trip_rise" in found, "the ramp printed no trip_rise"
     expected = model.trip("tt", 27).trip
-    print(f"ramp trip {found['trip_rise']:.4f} V, model {expected:.4f} V")
-    # the ramp reads por_n, a little after the comparator, so it may only be later
+    print(f"10 ms ramp trip {found['trip_rise']:.4f} V, model {expected:.4f} V")
+    # the ramp reads por_n, after the comparator and the timer, so it may only be later
     assert -0.005 <= found["trip_rise"] - expected <= TRIP_AGREEMENT
 
 
 def test_faulted_trip_against_model(tmp_path, model):
     names = list(corners())
-    decks = {name: deck(name, 27, bench("ramp", corners()[name].vdd), ratio=4) for name in names}
+    decks = {name: deck(name, 27, slow_ramp(corners()[name].vdd), ratio=4) for name in names}
     found = run(decks, tmp_path)
     for name in names:
         assert "trip_rise" in found[name], f"the 1:4 ramp at {name} printed no trip_rise"
         expected = model.trip(name, 27, ratio=4).trip
-        print(f"{name} 27 C at 1:4: ramp {found[name]['trip_rise']:.4f} V, model {expected:.4f} V")
+        print(f"{name} 27 C at 1:4: 10 ms ramp {found[name]['trip_rise']:.4f} V, model {expected:.4f} V")
         assert abs(found[name]["trip_rise"] - expected) <= FAULTED_AGREEMENT
 
 

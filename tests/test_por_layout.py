@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from aberset.por.layout import GAP, PorLayout
+from aberset.por.layout import DETECTOR_NETS, GAP, PorLayout
 from aberset.route import PITCH
 
 AREA_LIMIT = 40000
@@ -26,7 +26,7 @@ def schematic_nets(layout) -> set[str]:
     for line in text.splitlines():
         if line.startswith("x") and not line.startswith("xdet "):
             fields = [field for field in line.split() if "=" not in field]
-            nets.update(fields[1:-1])
+            nets.update(DETECTOR_NETS.get(net, net) for net in fields[1:-1])
     return nets
 
 

@@ -264,16 +264,16 @@ def test_deck_divides_by_the_sized_counts():
 
 
 def test_hand_value(tmp_path):
-    # 30 k in R1 and 120 k in R2 is 4 to 1, which is 5/3 of the 24 to 10 of the units
+    # 30 k in R1 and 120 k in R2 is 4 to 1, which is twice the 20 to 10 of the units
     figures = run_standin(tmp_path, 30e3, 120e3)
     assert figures["r1"] == pytest.approx(30e3, rel=1e-6)
     assert figures["r2"] == pytest.approx(120e3, rel=1e-6)
-    assert figures["ratio"] == pytest.approx(5 / 3, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(2, rel=1e-6)
 
 
 def test_swapped_resistors(tmp_path):
     figures = run_standin(tmp_path, 120e3, 30e3)
-    assert figures["ratio"] == pytest.approx(5 / 48, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(1 / 8, rel=1e-6)
 
 
 @pytest.mark.parametrize("side, scale, inside", [
@@ -283,13 +283,13 @@ def test_swapped_resistors(tmp_path):
 def test_row_limits(tmp_path, side, scale, inside):
     row = ratio_row()
     target = row[side] * scale
-    figures = run_standin(tmp_path, 100e3, 240e3 * target)
+    figures = run_standin(tmp_path, 100e3, 200e3 * target)
     print(f"ratio {figures['ratio']:.6f} against {row['min']} to {row['max']}")
     assert figures["ratio"] == pytest.approx(target, rel=1e-6)
     assert (row["min"] <= figures["ratio"] <= row["max"]) == inside
 
 
-@pytest.mark.parametrize("r1_units, r2_units", [(9, 24), (11, 24), (10, 23), (10, 25)])
+@pytest.mark.parametrize("r1_units, r2_units", [(9, 20), (11, 20), (10, 19), (10, 21)])
 def test_unit_lost_or_added_leaves_the_row(tmp_path, r1_units, r2_units):
     row = ratio_row()
     figures = run_standin(tmp_path, 10e3 * r1_units, 10e3 * r2_units)

@@ -121,10 +121,11 @@ def test_summary_refuses_nothing():
 
 
 def test_misses_just_past_each_aim():
-    # the model's span meets 2.40 V to 2.70 V once the extraction's 38 mV and 45 mV are added
-    clean = dict(least=2.362, greatest=2.655, sigma=0.029, detection=4.4e-6, faulted=2.29, margins=(0.05, 0.05))
+    # the model's span meets 2.40 V to 2.70 V once the extraction's 47 mV and 52 mV and the hold's 85 mV
+    # and 65 mV are added
+    clean = dict(least=2.2681, greatest=2.5829, sigma=0.029, detection=4.4e-6, faulted=2.29, margins=(0.05, 0.05))
     assert sizing.misses(**clean) == []
-    cases = [("least", 2.3619), ("greatest", 2.6551), ("sigma", 0.0301), ("detection", 4.51e-6), ("faulted", 2.3),
+    cases = [("least", 2.2679), ("greatest", 2.5831), ("sigma", 0.0301), ("detection", 4.51e-6), ("faulted", 2.3),
              ("margins", (0.0499, 0.08)), ("margins", (0.08, 0.0499))]
     for key, value in cases:
         found = sizing.misses(**dict(clean, **{key: value}))
@@ -133,13 +134,13 @@ def test_misses_just_past_each_aim():
 
 
 def test_margins_by_hand():
-    # 2.40 V + 38 mV - 3 x 25 mV - 2.3 V and 2.8 V - 2.62 V - 45 mV - 3 x 20 mV
-    low, high = sizing.margins(2.40, 2.62, 0.025, 0.020)
-    assert low == pytest.approx(0.063, abs=1e-9)
-    assert high == pytest.approx(0.075, abs=1e-9)
-    swapped = sizing.margins(2.40, 2.62, 0.020, 0.025)
-    assert swapped[0] == pytest.approx(0.078, abs=1e-9)
-    assert swapped[1] == pytest.approx(0.060, abs=1e-9)
+    # 2.30 V + 47 mV + 85 mV - 3 x 25 mV - 2.3 V and 2.8 V - 2.55 V - 52 mV - 65 mV - 3 x 20 mV
+    low, high = sizing.margins(2.30, 2.55, 0.025, 0.020)
+    assert low == pytest.approx(0.057, abs=1e-9)
+    assert high == pytest.approx(0.073, abs=1e-9)
+    swapped = sizing.margins(2.30, 2.55, 0.020, 0.025)
+    assert swapped[0] == pytest.approx(0.072, abs=1e-9)
+    assert swapped[1] == pytest.approx(0.058, abs=1e-9)
 
 
 def test_brownout_bounds_just_past_each_limit():
