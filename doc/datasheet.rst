@@ -143,93 +143,190 @@ Dips
 A fast drop of the supply asserts reset through the brown-out detector,
 which compares the supply with the level that its capacitor C2 held before
 the drop. Whether a dip is seen therefore depends on how far it falls, not
-on how long it lasts: a dip of 1 us is seen as well as one of 1 ms. Once the
-supply is back above the trip, reset is released after the detector's
-start-up timer has run.
+on how long it lasts: a dip of 1 us is seen as well as one of 1 ms. The
+brown-out empties the detector's start-up timer, and the timer stays empty
+while the comparator reads below the trip. Reset is therefore released only
+after the timer's whole delay, counted from the moment the supply is back
+above the trip.
+
+The figures of this section, of Dips during power-up and of Mismatch come
+from ``python -m aberset.por.study --parts dip rising_dip hold_mismatch
+mismatch`` on commit 8a68e3e, whose block is that of 1e8b5f2. The run's
+``signoff/por.toml`` named the 20-unit resistor array
+(resistor_array_w1p41_l10_r10_r20) in its library, as commit 81cabd5 does,
+where 8a68e3e still names the 24-unit one. Its rows are in
+``study/dip-rising_dip-hold_mismatch-mismatch.csv``.
+
+Each point of the map was run from the corner's supply with 1 us edges, at
+the depths 0, 0.5, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0 and 2.2 V and the
+lengths 1, 5, 20 and 100 us and 1 ms. The reset width runs from the end of
+the recovery edge to the rise of por_n through vdd/2.
 
 .. list-table:: Dip map from the corner's supply, 1 us edges, extracted
+   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
+   mismatch``, commit 8a68e3e)
    :header-rows: 1
 
    * - Point
-     - Asserted for dips down to
+     - Asserted at every length for dips down to
      - Not asserted
      - Reset after a dip to 1.0 V or below
+     - Reset after the shallower asserted dips
    * - tt, 27 C
      - 1.8 V
      - 2.0 V and 2.2 V
-     - 20.2 us to 20.4 us
+     - 16.0 us to 16.2 us
+     - 14.4 us (1.8 V, 20 us) to 16.1 us
    * - ss, 0 C
      - 1.4 V
      - 1.6 V to 2.2 V
-     - 28.4 us to 28.8 us
+     - 22.6 us to 23.0 us
+     - 22.1 us (1.4 V, 1 ms) to 22.7 us
    * - ff, 85 C
      - 2.2 V
      - none
-     - 15.6 us to 16.1 us
+     - 12.3 us to 12.7 us
+     - 10.4 us (2.2 V, 5 us) to 12.5 us
    * - sf, 0 C
      - 1.6 V
      - 1.8 V to 2.2 V
-     - 19.0 us to 19.3 us
+     - 15.3 us to 15.5 us
+     - 14.7 us (1.6 V, 1 ms) to 15.3 us
    * - fs, 85 C
-     - not finished in the study's run
-     - not finished
-     - not finished
+     - not run
+     - not run
+     - not run
+     - not run
 
-Each point of the map was run at the depths 0, 0.5, 0.8, 1.0, 1.2, 1.4, 1.6,
-1.8, 2.0 and 2.2 V and the lengths 1, 5, 20 and 100 us and 1 ms, and every
-dip that asserted reset was released after the recovery. The point at fs and
-85 C and the study's dip trace at tt and 27 C did not finish in this
-session's run of the study, which names them in its CSV. They stand on
-``signoff/pending``. The dip row of the specification (dip_reassert,
-dip_release, reset_width) holds the dip to 1.0 V at fs and 85 C in
-``signoff run``. Every dip to 1.2 V or below was asserted at the four points that finished. A dip that is not asserted lies
-between the brown-out level and the trip, and that is the detector's nature:
-it answers a fast drop of more than 1.3 V to 1.7 V, depending on the
-corner, and a shallower dip leaves reset released.
+At the four points that ran, every dip to 1.2 V or below asserted reset at
+every length, every asserted dip was released after the recovery, and every
+reset lasted at least 10 us after the supply was back. The shortest reset,
+10.4 us, followed a dip to 2.2 V for 5 us at ff and 85 C. The reset after a
+dip varies by at most 2.3 us at each point, because the timer counts its
+whole delay after each one. A dip that is not asserted lies between the
+brown-out level and the trip, and that is the detector's nature: it answers
+a fast drop of about 1.3 V to 1.7 V from the corner's supply, depending on
+the corner, and a shallower dip leaves reset released.
 
-After some shallow dips that are asserted, reset lasts less than 10 us
-after the recovery, down to 28 ns: at ff and 85 C a dip to 2.2 V of 20 us
-or longer and a dip to 1.4 V to 2.0 V of 100 us or 1 ms, and at tt and 27 C
-a dip to 1.6 V or 1.8 V of 100 us or 1 ms. Such a dip leaves the detector biased, so its
-start-up timer is not emptied and only the latch is reset (Design review,
-finding U4).
+The point at fs and 85 C and the study's dip trace at tt and 27 C were not
+run, because the study was stopped after about 75 minutes, and the CSV
+names both as left out. The study at commit af85f93, before the mend, did
+not finish them either, so the map has no figures at fs and 85 C.
 
-
+The map does not cover a dip during the timer's count. The review of the
+hold found that a drop to 1.6 V to 2.2 V in 1 us, which does not fire the
+brown-out detector, within the last few microseconds of the timer's delay
+releases reset at the dropped level (Design review, finding H6). That case
+stands on ``signoff/pending``.
 
 .. figure:: study/dip_map.png
 
-   The dip map at the four points that finished. A green square is a dip
-   that asserted reset.
+   The dip map at the four points that ran (``python -m aberset.por.study
+   --parts dip rising_dip hold_mismatch mismatch``, commit 8a68e3e). A green
+   square is a dip that asserted reset and released it at least 10 us after
+   the recovery.
 
 Dips during power-up
 --------------------
 
-A dip while the supply still rests below the trip, before the first
-release, is the block's known weakness. The study lets the supply rest at
-2.0 V or 2.25 V, drops it to 1.0 V for 20 us and brings it back to the same
-level. At 8 of 10 points reset was released at the resting level, below the trip
-and below the specification's 2.3 V. It held only at ss and 0 C and at sf and
-0 C with a rest at 2.0 V. The cause is the one of the shallow dips above:
-the dip does not empty the start-up timer, and on the recovery the
-comparator's two current copies settle about 6 us apart, which lifts det_out
-long enough to set the latch (Design review, finding U4). Reset is therefore
-only guaranteed if the supply rises without a dip to 1.0 V while it is
-between 2.0 V and the trip. The case stands on ``signoff/pending``.
+Reset must stay asserted if the supply dips while it still rests below the
+trip, before the first release. The detector's start-up timer is held empty
+while the comparator reads below the trip, so the recovery from such a dip
+cannot release reset. The study lets the supply rise at the corner's supply
+per millisecond to 2.0 V or 2.25 V and rest there, drops it to 1.0 V for
+20 us and brings it back to the same level for 0.2 ms. Reset counts as held
+while por_n stays below 0.3 V for the whole run.
 
-A related case found by review, a fall to 0.8 V held for 0.2 ms after a
-release and a recovery over 30 us or 100 us, released reset at 1.36 V to
-1.55 V at tt, ss and ff, 0 C on the extracted block (``signoff sim
-signoff/por.toml repower`` at commit 2775ce5, Design review, finding W2). It
-held at sf and fs and at 85 C. This case is on ``signoff/pending`` as well.
+.. list-table:: Dip to 1.0 V for 20 us during power-up, extracted
+   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
+   mismatch``, commit 8a68e3e)
+   :header-rows: 1
+
+   * - Point
+     - Rest at 2.0 V
+     - Rest at 2.25 V
+     - Highest por_n
+   * - tt, 27 C
+     - held
+     - held
+     - 10.9 mV
+   * - ss, 0 C
+     - held
+     - held
+     - 12.1 mV
+   * - ff, 85 C
+     - held
+     - held
+     - 9.4 mV
+   * - sf, 0 C
+     - held
+     - held
+     - 13.2 mV
+   * - fs, 85 C
+     - held
+     - held
+     - 16.7 mV
+
+Reset was held at all 10 points, so it was never released below the trip.
+Before the mend, the study at commit af85f93 released reset at the resting
+level at 8 of these points. The highest por_n comes early in the ramp, while
+the supply is between 0.36 V and 0.86 V, and not from the dip.
+
+A second power-up after a release is the other case that the timer's
+restart covers. The supply falls to 0.8 V in 1 us, stays there for 0.2 ms
+and comes back to the corner's supply over 100 us. Before the mend this
+released reset at 1.36 V to 1.55 V at tt, ss and ff, 0 C (``signoff sim
+signoff/por.toml repower`` at commit 2775ce5). The study ran it, and the
+dip during power-up from 2.25 V, on 10 mismatch samples (seed 7) at tt and
+ff, 0 C. The release level is vdd where por_n last rises through
+vdd/2.
+
+.. list-table:: Hold over 10 mismatch samples, extracted
+   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
+   mismatch``, commit 8a68e3e)
+   :header-rows: 1
+
+   * - Case
+     - Point
+     - Held
+     - Released
+     - Release level
+   * - Second power-up from 0.8 V
+     - tt, 0 C
+     - 10 of 10
+     - 10 of 10
+     - 2.977 V to 3.109 V
+   * - Second power-up from 0.8 V
+     - ff, 0 C
+     - 10 of 10
+     - 10 of 10
+     - 2.906 V to 3.043 V
+   * - Dip during power-up from 2.25 V
+     - tt, 0 C
+     - 10 of 10 (por_n at most 11.9 mV)
+     - not released, as the supply stays at 2.25 V
+     - none
+   * - Dip during power-up from 2.25 V
+     - ff, 0 C
+     - 10 of 10 (por_n at most 11.2 mV)
+     - not released, as the supply stays at 2.25 V
+     - none
+
+Every sample held reset until the supply was back above 2.3 V, and no
+sample released below 2.3 V. On the second power-up reset was released 87 us
+to 92 us after the start of the recovery at tt and 75 us to 80 us after it
+at ff, once the timer had counted its whole delay again.
 
 Mismatch
 --------
 
-The trip's spread from device mismatch is about 26 mV (1 sigma) at every
-corner. The study ran 40 mismatch samples (seed 7) of the 1 ms ramp at the
-two corners that lie nearest the limits.
+The trip's spread from device mismatch is 24 mV to 25 mV (1 sigma) at the
+two corners that lie nearest the limits. The study ran 40 mismatch samples
+(seed 7) of the 1 ms ramp at each of them.
 
 .. list-table:: Trip over 40 mismatch samples, extracted
+   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
+   mismatch``, commit 8a68e3e)
    :header-rows: 1
 
    * - Point
@@ -240,27 +337,33 @@ two corners that lie nearest the limits.
      - Margin to 2.3 V
      - Margin to 2.8 V
    * - sf, 0 C
-     - 2.611 V to 2.726 V
-     - 2.674 V
-     - 27.1 mV
-     - 2.592 V to 2.755 V
-     - 292 mV
-     - 45 mV
+     - 2.609 V to 2.718 V
+     - 2.662 V
+     - 25.4 mV
+     - 2.586 V to 2.738 V
+     - 286 mV
+     - 62 mV
    * - fs, 85 C
-     - 2.387 V to 2.501 V
-     - 2.449 V
-     - 26.6 mV
-     - 2.369 V to 2.529 V
-     - 69 mV
-     - 271 mV
+     - 2.385 V to 2.491 V
+     - 2.436 V
+     - 24.0 mV
+     - 2.364 V to 2.508 V
+     - 64 mV
+     - 292 mV
 
-The high side at sf and 0 C keeps 45 mV, short of the 50 mV that the
-design aims at, and stands on ``signoff/pending``. The low side at fs and
-85 C keeps 69 mV. A trip about 12 mV lower would leave 57 mV on both sides.
+Both sides keep more than the 50 mV that the design aims at, 62 mV to
+2.8 V at sf and 0 C and 64 mV to 2.3 V at fs and 85 C, so the two margins
+are nearly equal. The mean lies 12 mV to 13 mV lower at both points than in
+the study at commit af85f93, before the mend, which left 45 mV on the high
+side at sf and 0 C. These margins hold for the 1 ms ramp. A slower ramp
+trips lower, and at fs and 85 C the review of the hold found the 10 ms ramp
+releasing at 2.311 V (Design review, finding H7, on ``signoff/pending``).
 
 .. figure:: study/mismatch.png
 
-   Trip histograms of the 40 samples, with the mean and 3 sigma marked.
+   Trip histograms of the 40 samples, with the mean and 3 sigma marked
+   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
+   mismatch``, commit 8a68e3e).
 
 Slow falls and sags
 -------------------

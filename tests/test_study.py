@@ -172,7 +172,42 @@ def test_sag_asserts_below_the_release_level(tmp_path, bottom, asserted):
                                                      (0.0, 1e-3, True)])
 def test_dip_judge_just_past_its_limits(depth, duration, missed):
     assert bool(study.dip_misses(depth, duration, {"asserted": 0})) == missed
-    assert study.dip_misses(depth, duration, {"asserted": 1}) == []
+    assert study.dip_misses(depth, duration, {"asserted": 1, "released": 1, "reset_width": 20e-6}) == []
+
+
+@pytest.mark.parametrize("width, missed", [(9.99e-6, True), (10.01e-6, False), (28e-9, True), (-1e-3, True)])
+def test_dip_reset_width_just_past_10_us(width, missed):
+    misses = study.dip_misses(2.2, 1e-3, {"asserted": 1, "released": 1, "reset_width": width})
+    print(width, misses)
+    assert bool(misses) == missed
+    # A dip that was not asserted has no reset to judge
+    assert study.dip_misses(2.2, 1e-3, {"asserted": 0, "released": 1, "reset_width": width}) == []
+
+
+def test_dip_asserted_and_never_released_is_a_miss():
+    misses = study.dip_misses(1.0, 20e-6, {"asserted": 1, "released": 0, "reset_width": 30e-6})
+    assert misses == ["reset is not released after a dip to 1 V for 20 us"]
+
+
+@pytest.mark.parametrize("release, missed", [(2.299, True), (2.301, False)])
+def test_repower_judge_just_past_2p3_volts(release, missed):
+    assert bool(study.repower_misses({"held": 1, "released": 1, "release_vdd": release})) == missed
+
+
+def test_repower_judge_names_each_miss():
+    assert study.repower_misses({"held": 0, "released": 1, "release_vdd": 3.0}) == [
+        "por_n rose above 0.3 V before the supply was back at 2.3 V"]
+    assert study.repower_misses({"held": 1, "released": 0, "release_vdd": 3.0}) == ["never releases"]
+    assert len(study.repower_misses({"held": 0, "released": 1, "release_vdd": 1.38})) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_asserted_depth_in_both_orders(order):
+    # 1.6 V misses at 1 us only, so every length asserts down from 1.4 V, not from 1.8 V
+    rows = [{"depth": 1.4, "asserted": 1}, {"depth": 1.6, "asserted": 0}, {"depth": 1.6, "asserted": 1},
+            {"depth": 1.8, "asserted": 1}, {"depth": 0.0, "asserted": 1}]
+    assert study.asserted_depth(rows[::order]) == "1.4 V"
+    assert study.asserted_depth([{"depth": 0.0, "asserted": 0}]) == "no depth"
 
 
 def test_ramp_judge_just_past_2p3_volts():
@@ -322,6 +357,168 @@ def test_trace_fails_on_a_missing_or_garbled_file(tmp_path):
     assert study.trace(point) == ([0.0, 1e-6], [0.0, 0.1], [0.0, 0.0])
 
 
+def hold_row(bench, sample, **figures):
+    return {"part": "hold_mismatch", "bench": bench, "corner": "tt", "temp": 0.0, "sample": sample, **figures}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_summary_in_both_orders(order):
+    rows = [hold_row("repower", 70001, held=1, released=1, release_vdd=3.01),
+            hold_row("repower", 70002, held=1, released=1, release_vdd=2.95),
+            hold_row("repower", 70003, held=0, released=1, release_vdd=3.08),
+            hold_row("rising_dip", 70001, held=1, held_max=0.0117, level=2.25),
+            hold_row("rising_dip", 70002, held=1, held_max=0.0108, level=2.25)]
+    lines = [line for line in study.summary(rows[::order]) if line.startswith("hold")]
+    assert lines == ["hold repower tt 0 C: held at 2 of 3 samples, released at 3, release vdd 2.950 V (sample 70002) "
+                     "to 3.080 V (sample 70003)",
+                     "hold rising_dip tt 0 C: held at 2 of 2 samples, por_n at most 11.70 mV (sample 70001)"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dip_summary_splits_the_widths_in_both_orders(order):
+    def dip(depth, duration, width, asserted=1):
+        return {"part": "dip", "corner": "tt", "temp": 27.0, "depth": depth, "duration": duration,
+                "asserted": asserted, "released": 1, "reset_width": width}
+
+    rows = [dip(0.0, 1e-3, 20.4e-6), dip(1.0, 1e-6, 20.2e-6), dip(1.8, 1e-3, 12.0e-6), dip(1.4, 5e-6, 19.0e-6),
+            dip(2.2, 1e-3, -1e-3, asserted=0)]
+    line = next(line for line in study.summary(rows[::order]) if line.startswith("dip"))
+    print(line)
+    assert "asserted at every length down from 1.8 V; not asserted at 2.2 V/1000 us" in line
+    assert "dips to 1.0 V or below 20.20 us (1 V/1 us) to 20.40 us (0 V/1000 us)" in line
+    assert "dips above 1.0 V 12.00 us (1.8 V/1000 us) to 19.00 us (1.4 V/5 us)" in line
+
+
+REPOWER_OUT = ("repower tt low=0.8 recovery=0.0001 temp=0.0 mismatch: t_release=0.0004881..0.00049244"
+               "(sigma 3.07e-06), release_vdd=2.9775..3.086(sigma 0.0627), held=1, "
+               "held_max=0.00013913..0.00014411(sigma 3.52e-06), released=1\n"
+               "Not a sign-off. Extracted netlists; runs in /tmp/spec\n")
+
+
+def repower_logs(folder, values=((70001, 2.97748), (70002, 3.08604)), printed=2):
+    for sample, release in values:
+        run = folder / f"tt_low_0.8_recovery_0.0001_temp_0.0_sample_{sample}"
+        run.mkdir(parents=True)
+        lines = [f"t_release           =  4.9e-04", f"release_vdd         =  {release:e}", "held = 1.0000000000e+00",
+                 "held_max = 1.4e-04", "released = 1.0000000000e+00", f"release_vdd = {release:.10e}"]
+        (run / "run.log").write_text("\n".join(lines[:printed + 4]) + "\n")
+
+
+def test_parse_takes_a_shared_figure_and_the_bench_main_figure():
+    points, spreads = study.parse(REPOWER_OUT, {"repower"})
+    assert points == []
+    assert (spreads[0].least, spreads[0].greatest, spreads[0].sigma) == (2.9775, 3.086, 0.0627)
+    assert spreads[0].figures["held"] == (1.0, 1.0, 0.0)
+    assert spreads[0].parameters == {"low": 0.8, "recovery": 1e-4, "temp": 0.0}
+
+
+@pytest.mark.parametrize("text", ["repower tt temp=0 mismatch: held=1, released=1\n",
+                                  "repower tt temp=0 mismatch: release_vdd=2.9..3.0(sigma 0.1), held=yes\n",
+                                  "repower tt temp=0 mismatch: release_vdd=2.9..3.0 sigma 0.1\n"])
+def test_parse_fails_on_garbled_hold_lines(text):
+    with pytest.raises(StudyError):
+        study.parse(text, {"repower"})
+
+
+def test_check_takes_a_call_without_its_nominal_run_from_the_spread():
+    call = study.hold_calls()[0]
+    points, spreads = study.parse(REPOWER_OUT, {"repower"})
+    ordered = study.check(call, points, spreads)
+    assert [(point.bench, point.corner, point.parameters) for point in ordered] == [
+        ("repower", "tt", {"temp": 0.0, "low": 0.8, "recovery": 1e-4})]
+    with pytest.raises(StudyError, match="printed 0 mismatch lines"):
+        study.check(call, points, [])
+    with pytest.raises(StudyError, match="printed 2 mismatch lines"):
+        study.check(call, points, spreads * 2)
+
+
+def test_hold_samples_count_a_figure_printed_twice(tmp_path):
+    # signoff's spread takes both printings of release_vdd, so its sigma is the spread over four values
+    repower_logs(tmp_path)
+    samples = study.sample_figures(tmp_path, "tt", study.SAMPLE_FIGURES["repower"])
+    assert samples[70002]["release_vdd"] == pytest.approx([3.08604, 3.08604])
+    spread = study.parse(REPOWER_OUT, {"repower"})[1][0]
+    study.agree_all(samples, spread)
+    once = {sample: {**figures, "release_vdd": figures["release_vdd"][:1]} for sample, figures in samples.items()}
+    with pytest.raises(StudyError, match="release_vdd"):
+        study.agree_all(once, spread)
+
+
+def test_hold_sample_with_two_unequal_printings_fails(tmp_path):
+    repower_logs(tmp_path)
+    log = tmp_path / "tt_low_0.8_recovery_0.0001_temp_0.0_sample_70001" / "run.log"
+    log.write_text(log.read_text().replace("release_vdd = 2.9774800000e+00", "release_vdd = 2.9790000000e+00"))
+    with pytest.raises(StudyError, match="prints release_vdd as"):
+        study.sample_figures(tmp_path, "tt", study.SAMPLE_FIGURES["repower"])
+
+
+@pytest.mark.parametrize("garble", ["held = \nheld_max = 1.4e-04", "held = one"])
+def test_hold_sample_with_a_missing_or_garbled_figure_fails(tmp_path, garble):
+    repower_logs(tmp_path)
+    log = tmp_path / "tt_low_0.8_recovery_0.0001_temp_0.0_sample_70002" / "run.log"
+    log.write_text(log.read_text().replace("held = 1.0000000000e+00\nheld_max = 1.4e-04", garble))
+    with pytest.raises(StudyError):
+        study.sample_figures(tmp_path, "tt", study.SAMPLE_FIGURES["repower"])
+
+
+def test_sample_trips_refuse_a_trip_printed_twice(tmp_path):
+    folder = tmp_path / "sf_temp_0.0_sample_70001"
+    folder.mkdir()
+    (folder / "run.log").write_text("trip_rise = 2.6\ntrip_rise = 2.6\n")
+    with pytest.raises(StudyError, match="2 times"):
+        study.sample_trips(tmp_path, "sf")
+
+
+def test_hold_rows_judge_each_sample(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    call = study.hold_calls()[0]
+    folder = tmp_path / call.name
+    repower_logs(folder / "spec" / "repower", values=((70001, 2.97748), (70002, 3.08604)))
+    (folder / "signoff.out").write_text(REPOWER_OUT)
+    with pytest.raises(StudyError, match="holds 2 samples at tt, not 10"):
+        study.run_call(call, tmp_path, 1, reuse=True)
+    call.samples = 2
+    points = study.run_call(call, tmp_path, 1, reuse=True)
+    rows = study.rows_of(points, tmp_path)
+    assert [(row["sample"], row["release_vdd"], row["miss"]) for row in rows] == [(70001, 2.97748, ""),
+                                                                                (70002, 3.08604, "")]
+    assert rows[0]["part"] == "hold_mismatch" and rows[0]["low"] == 0.8 and rows[0]["recovery"] == 1e-4
+
+
+def test_parts_write_a_csv_of_their_own(tmp_path, monkeypatch):
+    # Nothing has finished in an empty folder, so the run leaves every call out and names it
+    monkeypatch.setattr(study, "UNFINISHED", [])
+    monkeypatch.setattr(study, "describe_tree", lambda: "commit 0000000")
+    doc = tmp_path / "doc"
+    assert study.main(["--parts", "rising_dip", "hold_mismatch", "--finished-only", "--out", str(tmp_path / "out"),
+                       "--doc", str(doc)]) == 0
+    assert [path.name for path in doc.iterdir()] == ["rising_dip-hold_mismatch.csv"]
+    lines = (doc / "rising_dip-hold_mismatch.csv").read_text().splitlines()
+    assert lines[0] == ("# Generated by python -m aberset.por.study --parts rising_dip hold_mismatch on the "
+                        "commit 0000000, extracted layout; units V, s, V/s and C")
+    # The calls run side by side, so they are named in the order that they were left out
+    left_out = set(lines[1].removeprefix("# Left out, not finished: ").split(", "))
+    assert left_out == {call.name for call in study.rising_dip_calls() + study.hold_calls()}
+
+
+def test_unknown_part_is_refused():
+    with pytest.raises(SystemExit):
+        study.main(["--parts", "nopart", "--finished-only"])
+
+
+def test_tree_names_its_changed_files(monkeypatch):
+    answers = {"rev-parse": "8a68e3e0000000000000000000000000000000000\n",
+               "status": " M aberset/por/study.py\n M signoff/por.toml\n"}
+
+    def run(words, **options):
+        return study.subprocess.CompletedProcess(words, 0, answers[words[1]], "")
+
+    monkeypatch.setattr(study.subprocess, "run", run)
+    assert study.describe_tree() == "uncommitted tree on top of 8a68e3e (changed: aberset/por/study.py, signoff/por.toml)"
+    answers["status"] = ""
+    assert study.describe_tree() == "commit 8a68e3e"
+
+
 def test_calls_cover_the_plan():
     calls = [call for part in study.PARTS.values() for call in part()]
     runs = {call.name: call.runs for call in calls}
@@ -331,4 +528,7 @@ def test_calls_cover_the_plan():
                and call.sweeps.get("rise") == ("10u",)) == 15
     assert sum(call.runs for call in calls if call.bench in ("study_fall", "study_sag")) == 60
     assert sum(call.samples for call in calls if call.bench == "ramp") == 80
-    assert sum(call.runs for call in calls if call.bench == "rising_dip") == 10
+    assert sum(call.runs for call in calls if call.part == "rising_dip") == 10
+    assert sum(call.runs for call in calls if call.part == "hold_mismatch") == 40
+    assert {(call.bench, call.corner, call.temps) for call in calls if call.part == "hold_mismatch"} == {
+        (bench, corner, (0,)) for bench in ("repower", "rising_dip") for corner in ("tt", "ff")}

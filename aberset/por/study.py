@@ -33,6 +33,7 @@ TRIP_TEMPS = (0, 27, 55, 85)
 SLOW_RAMP_POINTS = (("tt", 27), ("ss", 0), ("ff", 85))
 DIP_POINTS = (("tt", 27), ("ss", 0), ("ff", 85), ("sf", 0), ("fs", 85))
 MISMATCH_POINTS = (("sf", 0), ("fs", 85))
+HOLD_POINTS = (("tt", 0), ("ff", 0))
 
 DEPTHS = ("0", "0.5", "0.8", "1.0", "1.2", "1.4", "1.6", "1.8", "2.0", "2.2")
 DURATIONS = ("1u", "5u", "20u", "100u", "1m")
@@ -40,13 +41,17 @@ FALL_RATES = ("1000", "100")
 SAG_BOTTOMS = ("2.0", "1.5")
 LEVELS = ("2.0", "2.25")
 SAMPLES = 40
+HOLD_SAMPLES = 10
 SEED = 7
+REPOWER = {"low": ("0.8",), "recovery": ("100e-6",)}
+HOLD_LEVEL = ("2.25",)
 
 # Limits of the misses
 RELEASE_FLOOR = 2.3
 TRIP_CEILING = 2.8
 DEEP_DIP = 1.2
 LONG_DIP = 5e-6
+RESET_WIDTH = 10e-6
 MARGIN = 0.050
 TOLERANCE = 1e-9
 
@@ -56,13 +61,21 @@ FIGURES = {
     "study_dip": ("asserted", "released", "reset_width"),
     "study_fall": ("released_before", "asserted", "assert_vdd"),
     "study_sag": ("released_before", "asserted", "assert_vdd", "released_after"),
-    "rising_dip": ("held",),
+    "rising_dip": ("held", "held_max"),
     "ramp": ("trip_rise",),
+    "repower": ("held", "released", "release_vdd"),
 }
 
-PARAMETERS = ("rise", "depth", "duration", "rate", "bottom", "level")
+# Figures read from each mismatch sample's run log, the first being the one checked against signoff's spread
+SAMPLE_FIGURES = {
+    "ramp": ("trip_rise",),
+    "repower": ("release_vdd", "held", "released"),
+    "rising_dip": ("held_max", "held"),
+}
+
+PARAMETERS = ("rise", "depth", "duration", "rate", "bottom", "level", "low", "recovery")
 COLUMNS = ("part", "bench", "corner", "temp", *PARAMETERS, "sample",
-           "held", "released", "trip_rise", "release_delay", "asserted", "reset_width",
+           "held", "released", "trip_rise", "release_delay", "asserted", "reset_width", "held_max", "release_vdd",
            "released_before", "assert_vdd", "released_after",
            "mean", "sigma", "margin_low", "margin_high", "miss", "run")
 
@@ -72,7 +85,6 @@ POINT_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<parameters>(?: \w+=
                         r"(?P<body>.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 SPREAD = re.compile(r"^(\w+)=(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
-SAMPLE_FIGURE = re.compile(r"^trip_rise\s*=\s*(\S+)", re.MULTILINE)
 IGNORED = ("row ", "Not a sign-off")
 FINISHED = "Simulation executed"
 
@@ -109,10 +121,11 @@ class Call:
     sweeps: dict[str, tuple[str, ...]] = field(default_factory=dict)
     samples: int = 0
     name: str = ""
+    nominal: bool = True
 
     @property
     def runs(self) -> int:
-        return len(self.points()) * (1 + self.samples)
+        return len(self.points()) * (int(self.nominal) + self.samples)
 
     def points(self) -> list[dict[str, float]]:
         names = ["temp", *self.sweeps]
@@ -160,6 +173,7 @@ class Spread:
     least: float
     greatest: float
     sigma: float
+    figures: dict[str, tuple[float, float, float]] = field(default_factory=dict)
 
 
 def same_parameters(found: dict[str, float], wanted: dict[str, float]) -> bool:
@@ -183,19 +197,25 @@ def parse(text: str, benches: set[str]) -> tuple[list[Point], list[Spread]]:
             parameters[name] = number(value, f"parameter {name} in {line!r}")
         items = found.group("body").split(", ")
 
-        # Read a mismatch spread
+        # Read a mismatch spread; a figure that every sample shares is printed as one value
         if found.group("mismatch"):
-            spread = None
+            spread_figures = {}
             for item in items:
                 match = SPREAD.match(item)
+                if match:
+                    spread_figures[match.group(1)] = tuple(number(match.group(index), f"{match.group(1)} in {line!r}")
+                                                           for index in (2, 3, 4))
+                    continue
+                match = FIGURE.match(item)
                 if not match:
                     raise StudyError(f"cannot parse the mismatch figure {item!r} in {line!r}")
-                if match.group(1) == "trip_rise":
-                    spread = Spread(found.group("bench"), found.group("corner"), parameters,
-                                    *(number(match.group(index), f"trip_rise in {line!r}") for index in (2, 3, 4)))
-            if spread is None:
-                raise StudyError(f"the mismatch line prints no trip_rise: {line!r}")
-            spreads.append(spread)
+                value = number(match.group(2), f"{match.group(1)} in {line!r}")
+                spread_figures[match.group(1)] = (value, value, 0.0)
+            main = SAMPLE_FIGURES.get(found.group("bench"), ("trip_rise",))[0]
+            if main not in spread_figures:
+                raise StudyError(f"the mismatch line prints no {main}: {line!r}")
+            spreads.append(Spread(found.group("bench"), found.group("corner"), parameters, *spread_figures[main],
+                                  spread_figures))
             continue
 
         # Read the figures, or the reason that the run failed
@@ -208,35 +228,65 @@ def parse(text: str, benches: set[str]) -> tuple[list[Point], list[Spread]]:
 
 
 def check(call: Call, points: list[Point], spreads: list[Spread]) -> list[Point]:
-    """The call's points in order, each printed once with every figure that its bench owes."""
+    """The call's points in order, each printed once with every figure that its bench owes.
+
+    A call without its nominal run takes its points from the mismatch lines, as signoff sim runs the nominal
+    point of a bench only where a row of the specification judges it.
+    """
     ordered = []
     for wanted in call.points():
         matches = [point for point in points
                    if point.bench == call.bench and point.corner == call.corner
                    and same_parameters(point.parameters, wanted)]
         label = f"{call.bench} {call.corner} " + " ".join(f"{name}={value:g}" for name, value in wanted.items())
+        if not call.nominal and not matches:
+            ordered.append(Point(call.bench, call.corner, dict(wanted), {}))
+            continue
         if len(matches) != 1:
             raise StudyError(f"signoff sim printed {len(matches)} lines for {label}, not 1")
         missing = [name for name in FIGURES[call.bench] if name not in matches[0].figures]
         if missing:
             raise StudyError(f"figure {', '.join(missing)} missing at {label}")
         ordered.append(matches[0])
-    if call.samples and len(spreads) != len(ordered):
-        raise StudyError(f"signoff sim printed {len(spreads)} mismatch lines for {call.name}, not {len(ordered)}")
+    if call.samples:
+        for point in ordered:
+            found = [spread for spread in spreads if spread.bench == call.bench and spread.corner == call.corner
+                     and same_parameters(spread.parameters, point.parameters)]
+            if len(found) != 1:
+                raise StudyError(f"signoff sim printed {len(found)} mismatch lines for {call.name} at "
+                                 f"{point.label}, not 1")
     return ordered
 
 
-def sample_trips(folder: Path, corner: str) -> dict[int, float]:
-    """trip_rise of each mismatch sample, from the run logs that signoff sim keeps."""
-    trips = {}
+def sample_figures(folder: Path, corner: str, names: tuple[str, ...]) -> dict[int, dict[str, list[float]]]:
+    """Every value that each mismatch sample's run log prints for the figures, from the logs that signoff sim keeps."""
+    samples = {}
     for run in sorted(folder.glob(f"{corner}_*sample_*")):
         log = run / "run.log"
         if not log.is_file():
             raise StudyError(f"{log} is missing")
-        found = SAMPLE_FIGURE.findall(log.read_text(errors="replace"))
-        if len(found) != 1:
-            raise StudyError(f"{log} prints trip_rise {len(found)} times, not once")
-        trips[int(run.name.rsplit("_", 1)[1])] = number(found[0], f"trip_rise in {log}")
+        text = log.read_text(errors="replace")
+        figures = {}
+        for name in names:
+            # A measure that is also printed appears twice, with more digits the second time
+            found = [number(value, f"{name} in {log}")
+                     for value in re.findall(rf"^{name}[ \t]*=[ \t]*(\S+)", text, re.MULTILINE)]
+            if not found:
+                raise StudyError(f"{log} prints no {name}")
+            if any(not math.isclose(value, found[0], rel_tol=1e-5, abs_tol=1e-12) for value in found):
+                raise StudyError(f"{log} prints {name} as {', '.join(f'{value:.6g}' for value in found)}")
+            figures[name] = found
+        samples[int(run.name.rsplit("_", 1)[1])] = figures
+    return samples
+
+
+def sample_trips(folder: Path, corner: str) -> dict[int, float]:
+    """trip_rise of each mismatch sample of the ramp, printed once in each log."""
+    trips = {}
+    for sample, figures in sample_figures(folder, corner, ("trip_rise",)).items():
+        if len(figures["trip_rise"]) != 1:
+            raise StudyError(f"sample {sample} prints trip_rise {len(figures['trip_rise'])} times, not once")
+        trips[sample] = figures["trip_rise"][0]
     return trips
 
 
@@ -247,9 +297,23 @@ def agree(trips: list[float], spread: Spread) -> None:
     sigma = statistics.stdev(trips) if len(trips) > 1 else 0.0
     checks = ((min(trips), spread.least, 1e-4), (max(trips), spread.greatest, 1e-4), (sigma, spread.sigma, 6e-3))
     for own, printed, tolerance in checks:
-        if not math.isclose(own, printed, rel_tol=tolerance):
+        if not math.isclose(own, printed, rel_tol=tolerance, abs_tol=1e-15):
             raise StudyError(f"the run logs give {own:.6g} where signoff sim printed {printed:.6g} "
                              f"at {spread.corner}")
+
+
+def agree_all(samples: dict[int, dict[str, list[float]]], spread: Spread) -> None:
+    """Every figure of the samples must give the spread that signoff printed for it."""
+    for name in SAMPLE_FIGURES[spread.bench]:
+        if name not in spread.figures:
+            raise StudyError(f"signoff sim printed no spread of {name} at {spread.corner}")
+
+        # Count a value printed twice in a log twice, as signoff's spread does
+        try:
+            agree([value for figures in samples.values() for value in figures[name]],
+                  Spread(spread.bench, spread.corner, spread.parameters, *spread.figures[name]))
+        except StudyError as error:
+            raise StudyError(f"{name}: {error}") from None
 
 
 # Judges
@@ -268,8 +332,14 @@ def ramp_misses(figures: dict[str, float]) -> list[str]:
 def dip_misses(depth: float, duration: float, figures: dict[str, float]) -> list[str]:
     deep = depth <= DEEP_DIP + TOLERANCE
     long = duration >= LONG_DIP * (1 - TOLERANCE)
-    if deep and long and figures["asserted"] < 1:
-        return [f"a dip to {depth:g} V for {duration * 1e6:g} us does not assert reset"]
+    if figures["asserted"] < 1:
+        if deep and long:
+            return [f"a dip to {depth:g} V for {duration * 1e6:g} us does not assert reset"]
+        return []
+    if figures["released"] < 1:
+        return [f"reset is not released after a dip to {depth:g} V for {duration * 1e6:g} us"]
+    if figures["reset_width"] < RESET_WIDTH * (1 - TOLERANCE):
+        return [f"reset lasts {figures['reset_width'] * 1e6:.3g} us after the supply is back, under 10 us"]
     return []
 
 
@@ -277,6 +347,17 @@ def rising_dip_misses(level: float, figures: dict[str, float]) -> list[str]:
     if figures["held"] < 1:
         return [f"reset released at {level:g} V after a dip to 1.0 V during power-up"]
     return []
+
+
+def repower_misses(figures: dict[str, float]) -> list[str]:
+    misses = []
+    if figures["held"] < 1:
+        misses.append("por_n rose above 0.3 V before the supply was back at 2.3 V")
+    if figures["released"] < 1:
+        misses.append("never releases")
+    elif figures["release_vdd"] < RELEASE_FLOOR:
+        misses.append(f"releases at {figures['release_vdd']:.3f} V, below 2.3 V")
+    return misses
 
 
 def settled_misses(figures: dict[str, float]) -> list[str]:
@@ -410,7 +491,7 @@ def locate(call: Call, folder: Path, ordered: list[Point], spreads: list[Spread]
         matches = sorted((folder / "spec" / call.bench).glob(f"{point.corner}_*"))
         point.folder = next((run for run in matches if "sample" not in run.name
                              and same_parameters(folder_parameters(run.name, point.corner), point.parameters)), None)
-    if call.samples:
+    if call.samples and call.bench == "ramp":
         spec = folder / "spec" / call.bench
         for point, spread in zip(ordered, spreads):
             trips = sample_trips(spec, point.corner)
@@ -418,6 +499,17 @@ def locate(call: Call, folder: Path, ordered: list[Point], spreads: list[Spread]
                 raise StudyError(f"{spec} holds {len(trips)} samples at {point.corner}, not {call.samples}")
             agree(list(trips.values()), spread)
             point.figures["samples"] = trips
+    elif call.samples:
+        spec = folder / "spec" / call.bench
+        for point in ordered:
+            spread = next(spread for spread in spreads
+                          if same_parameters(spread.parameters, point.parameters))
+            samples = sample_figures(spec, point.corner, SAMPLE_FIGURES[call.bench])
+            if len(samples) != call.samples:
+                raise StudyError(f"{spec} holds {len(samples)} samples at {point.corner}, not {call.samples}")
+            agree_all(samples, spread)
+            point.figures["samples"] = {sample: {name: values[0] for name, values in figures.items()}
+                                        for sample, figures in samples.items()}
     return ordered
 
 
@@ -526,8 +618,18 @@ def mismatch_calls() -> list[Call]:
             for corner, temp in MISMATCH_POINTS]
 
 
+def hold_calls() -> list[Call]:
+    calls = []
+    for corner, temp in HOLD_POINTS:
+        calls.append(Call("hold_mismatch", "repower", corner, (temp,), dict(REPOWER), samples=HOLD_SAMPLES,
+                          nominal=False, name=f"hold_repower_{corner}_{temp}"))
+        calls.append(Call("hold_mismatch", "rising_dip", corner, (temp,), {"level": HOLD_LEVEL},
+                          samples=HOLD_SAMPLES, nominal=False, name=f"hold_rising_dip_{corner}_{temp}"))
+    return calls
+
+
 PARTS = {"ramp": ramp_calls, "dip": dip_calls, "fall": fall_calls, "rising_dip": rising_dip_calls,
-         "mismatch": mismatch_calls}
+         "mismatch": mismatch_calls, "hold_mismatch": hold_calls}
 
 
 # Rows
@@ -553,6 +655,8 @@ def rows_of(points: list[Point], out: Path) -> list[dict]:
         elif point.bench == "study_dip" and "trace" not in point.parameters:
             rows.append(row("dip", point, out, dip_misses(point.parameters["depth"], point.parameters["duration"],
                                                           point.figures)))
+        elif point.bench in ("repower", "rising_dip") and "samples" in point.figures:
+            rows += hold_rows(point)
         elif point.bench == "rising_dip":
             rows.append(row("rising_dip", point, out, rising_dip_misses(point.parameters["level"], point.figures)))
         elif point.bench in ("study_fall", "study_sag"):
@@ -570,6 +674,20 @@ def rows_of(points: list[Point], out: Path) -> list[dict]:
     return rows
 
 
+def hold_rows(point: Point) -> list[dict]:
+    rows = []
+    for sample, figures in point.figures["samples"].items():
+        if point.bench == "repower":
+            misses = repower_misses(figures)
+        else:
+            misses = rising_dip_misses(point.parameters["level"], figures)
+        entry = {"part": "hold_mismatch", "bench": point.bench, "corner": point.corner, "temp": point.temp,
+                 "sample": sample, **figures, "miss": "; ".join(misses)}
+        entry.update({name: value for name, value in point.parameters.items() if name in PARAMETERS})
+        rows.append(entry)
+    return rows
+
+
 def where(entry: dict) -> str:
     text = f"{entry['corner']} {entry['temp']:g} C"
     for name in PARAMETERS:
@@ -582,10 +700,10 @@ def miss_lines(rows: list[dict]) -> list[str]:
     return [f"{entry['part']} {where(entry)}: {entry['miss']}" for entry in rows if entry.get("miss")]
 
 
-def write_csv(rows: list[dict], path: Path, run: str) -> None:
+def write_csv(rows: list[dict], path: Path, run: str, command: str = GENERATOR) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
-        stream.write(f"# Generated by {GENERATOR} on the {run}; units V, s, V/s and C\n")
+        stream.write(f"# Generated by {command} on the {run}; units V, s, V/s and C\n")
         if UNFINISHED:
             stream.write(f"# Left out, not finished: {', '.join(UNFINISHED)}\n")
         writer = csv.DictWriter(stream, fieldnames=COLUMNS, extrasaction="raise")
@@ -606,10 +724,14 @@ def describe_tree() -> str:
         commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
         changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                                 check=True).stdout.strip()
+                                 check=True).stdout.rstrip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise StudyError(f"cannot read the commit: {error}") from error
-    return f"uncommitted tree on top of {commit[:7]}" if changes else f"commit {commit[:7]}"
+    if not changes:
+        return f"commit {commit[:7]}"
+    paths = sorted(line[3:] for line in changes.splitlines() if line.strip())
+    named = ", ".join(paths[:6]) + (f" and {len(paths) - 6} more" if len(paths) > 6 else "")
+    return f"uncommitted tree on top of {commit[:7]} (changed: {named})"
 
 
 # Summary
@@ -642,13 +764,19 @@ def summary(rows: list[dict]) -> list[str]:
         missed = [f"{entry['depth']:g} V/{entry['duration'] * 1e6:g} us" for entry in group if entry["asserted"] != 1]
         stuck = [f"{entry['depth']:g} V/{entry['duration'] * 1e6:g} us" for entry in group
                  if entry["asserted"] == 1 and entry["released"] != 1]
-        widths = extremes([entry for entry in group if entry["asserted"] == 1], "reset_width")
-        text = f"dip {corner} {temp} C: not asserted at {', '.join(missed) or 'no point'}"
+        text = f"dip {corner} {temp} C: asserted at every length down from {asserted_depth(group)}"
+        text += f"; not asserted at {', '.join(missed) or 'no point'}"
         if stuck:
             text += f"; asserted and not released at {', '.join(stuck)}"
-        if widths:
-            text += (f"; reset width {widths[0]['reset_width'] * 1e6:.1f} us to "
-                     f"{widths[1]['reset_width'] * 1e6:.1f} us")
+        for label, deep in (("to 1.0 V or below", True), ("above 1.0 V", False)):
+            chosen = [entry for entry in group if entry["asserted"] == 1 and entry["released"] == 1
+                      and (entry["depth"] <= 1.0 + TOLERANCE) == deep]
+            widths = extremes(chosen, "reset_width")
+            if widths:
+                text += (f"; reset after dips {label} {widths[0]['reset_width'] * 1e6:.2f} us "
+                         f"({widths[0]['depth']:g} V/{widths[0]['duration'] * 1e6:g} us) to "
+                         f"{widths[1]['reset_width'] * 1e6:.2f} us "
+                         f"({widths[1]['depth']:g} V/{widths[1]['duration'] * 1e6:g} us)")
         lines.append(text)
 
     # Slow falls and sags
@@ -674,6 +802,26 @@ def summary(rows: list[dict]) -> list[str]:
         lines.append(f"rising dip: held at {len(group) - len(released)} of {len(group)} points"
                      + (f", released at {', '.join(released)}" if released else ""))
 
+    # Hold over mismatch
+    for bench in ("repower", "rising_dip"):
+        for corner, temp in HOLD_POINTS:
+            group = [entry for entry in rows if entry["part"] == "hold_mismatch" and entry["bench"] == bench
+                     and entry["corner"] == corner and entry["temp"] == temp]
+            if not group:
+                continue
+            held = sum(entry["held"] == 1 for entry in group)
+            text = f"hold {bench} {corner} {temp} C: held at {held} of {len(group)} samples"
+            if bench == "repower":
+                released = sum(entry["released"] == 1 for entry in group)
+                levels = extremes(group, "release_vdd")
+                text += (f", released at {released}, release vdd {levels[0]['release_vdd']:.3f} V "
+                         f"(sample {levels[0]['sample']}) to {levels[1]['release_vdd']:.3f} V "
+                         f"(sample {levels[1]['sample']})")
+            else:
+                highest = extremes(group, "held_max")[1]
+                text += f", por_n at most {highest['held_max'] * 1e3:.2f} mV (sample {highest['sample']})"
+            lines.append(text)
+
     # Mismatch
     for entry in rows:
         if entry["part"] == "mismatch" and entry.get("mean") not in (None, ""):
@@ -681,6 +829,18 @@ def summary(rows: list[dict]) -> list[str]:
                          f"sigma {entry['sigma'] * 1e3:.1f} mV, margins {entry['margin_low'] * 1e3:.1f} mV "
                          f"to 2.3 V and {entry['margin_high'] * 1e3:.1f} mV to 2.8 V")
     return lines
+
+
+def asserted_depth(group: list[dict]) -> str:
+    """The shallowest depth down from which every dip of the group asserted reset."""
+    depths = sorted({entry["depth"] for entry in group})
+    reached = None
+    for depth in depths:
+        if all(entry["asserted"] == 1 for entry in group if entry["depth"] == depth):
+            reached = depth
+        else:
+            break
+    return "no depth" if reached is None else f"{reached:g} V"
 
 
 # Plots
@@ -710,15 +870,16 @@ def trace(point: Point) -> tuple[list[float], list[float], list[float]]:
     return times, supply, output
 
 
-def plots(rows: list[dict], ramp_trace: Point, dip_trace: Point | None, folder: Path, run: str) -> list[Path]:
+def plots(rows: list[dict], ramp_trace: Point | None, dip_trace: Point | None, folder: Path, run: str,
+          command: str = GENERATOR) -> list[Path]:
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    footer = f"{GENERATOR}, {run}"
-    metadata = {"Software": GENERATOR, "Description": f"Generated by {GENERATOR} on the {run}"}
+    footer = f"{command}, {run}"
+    metadata = {"Software": GENERATOR, "Description": f"Generated by {command} on the {run}"}
 
     def save(figure, name: str) -> None:
         figure.text(0.01, 0.01, footer, fontsize=6, color="0.4")
@@ -733,6 +894,19 @@ def plots(rows: list[dict], ramp_trace: Point, dip_trace: Point | None, folder: 
         written.append(path)
 
     # Draw the ramp
+    if ramp_trace is not None:
+        draw_ramp(ramp_trace, save, pyplot)
+
+    # Draw the dip
+    if dip_trace is None:
+        print("study: no dip trace, so no dip_waveform.png", flush=True)
+    else:
+        draw_dip(dip_trace, save, pyplot)
+    draw_rest(rows, save, pyplot)
+    return written
+
+
+def draw_ramp(ramp_trace: Point, save, pyplot) -> None:
     times, supply, output = trace(ramp_trace)
     figure, axes = pyplot.subplots(figsize=(7, 4))
     axes.plot([value * 1e3 for value in times], supply, label="vdd")
@@ -744,14 +918,6 @@ def plots(rows: list[dict], ramp_trace: Point, dip_trace: Point | None, folder: 
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     save(figure, "ramp_waveform.png")
-
-    # Draw the dip
-    if dip_trace is None:
-        print("study: no dip trace, so no dip_waveform.png", flush=True)
-    else:
-        draw_dip(dip_trace, save, pyplot)
-    draw_rest(rows, save, pyplot)
-    return written
 
 
 def draw_dip(dip_trace: Point, save, pyplot) -> None:
@@ -770,8 +936,16 @@ def draw_dip(dip_trace: Point, save, pyplot) -> None:
 
 
 def draw_rest(rows: list[dict], save, pyplot) -> None:
+    parts = {entry["part"] for entry in rows}
+    if "ramp" in parts:
+        draw_trip(rows, save, pyplot)
+    if "mismatch" in parts:
+        draw_mismatch(rows, save, pyplot)
+    if "dip" in parts:
+        draw_dip_map(rows, save, pyplot)
 
-    # Draw the trip against temperature
+
+def draw_trip(rows: list[dict], save, pyplot) -> None:
     figure, axes = pyplot.subplots(figsize=(7, 4))
     for corner in CORNERS:
         group = sorted((entry for entry in rows if entry["part"] == "ramp" and entry["corner"] == corner
@@ -785,13 +959,17 @@ def draw_rest(rows: list[dict], save, pyplot) -> None:
     axes.grid(alpha=0.3)
     save(figure, "trip_temperature.png")
 
-    # Draw the mismatch histograms
+
+def draw_mismatch(rows: list[dict], save, pyplot) -> None:
     figure, panels = pyplot.subplots(1, len(MISMATCH_POINTS), figsize=(8, 3.6))
     for axes, (corner, temp) in zip(panels, MISMATCH_POINTS):
         trips = [entry["trip_rise"] for entry in rows if entry["part"] == "mismatch" and entry["corner"] == corner
                  and entry["temp"] == temp and entry.get("sample") not in (None, "")]
-        summary_row = next(entry for entry in rows if entry["part"] == "mismatch" and entry["corner"] == corner
-                           and entry["temp"] == temp and entry.get("mean") not in (None, ""))
+        summary_row = next((entry for entry in rows if entry["part"] == "mismatch" and entry["corner"] == corner
+                            and entry["temp"] == temp and entry.get("mean") not in (None, "")), None)
+        if summary_row is None:
+            axes.set_title(f"{corner}, {temp} C: not finished", fontsize=9)
+            continue
         axes.hist(trips, bins=12, color="tab:blue", alpha=0.8)
         for offset in (-3, 0, 3):
             axes.axvline(summary_row["mean"] + offset * summary_row["sigma"], color="0.3",
@@ -802,7 +980,8 @@ def draw_rest(rows: list[dict], save, pyplot) -> None:
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, "mismatch.png")
 
-    # Draw the dip map
+
+def draw_dip_map(rows: list[dict], save, pyplot) -> None:
     figure, panels = pyplot.subplots(1, len(DIP_POINTS), figsize=(12, 3.6), sharey=True)
     depths = [spice_number(depth) for depth in DEPTHS]
     durations = [spice_number(duration) for duration in DURATIONS]
@@ -810,18 +989,27 @@ def draw_rest(rows: list[dict], save, pyplot) -> None:
         for entry in rows:
             if entry["part"] == "dip" and entry["corner"] == corner and entry["temp"] == temp:
                 column = min(range(len(durations)), key=lambda index: abs(durations[index] - entry["duration"]))
-                asserted = entry["asserted"] == 1
-                axes.scatter(column, entry["depth"], marker="s", s=90,
-                             color="tab:green" if asserted else "tab:red")
+                if entry["asserted"] != 1:
+                    color = "tab:red"
+                elif entry.get("miss"):
+                    color = "tab:orange"
+                else:
+                    color = "tab:green"
+                axes.scatter(column, entry["depth"], marker="s", s=90, color=color)
+        if not any(entry["part"] == "dip" and entry["corner"] == corner and entry["temp"] == temp for entry in rows):
+            axes.text((len(durations) - 1) / 2, (depths[0] + depths[-1]) / 2, "not run", ha="center", va="center",
+                      color="0.4")
         axes.set_xticks(range(len(durations)), [f"{value * 1e6:g}" for value in durations])
         axes.set_yticks(depths)
         axes.set(xlabel="length (us)", title=f"{corner}, {temp} C")
         axes.set_xlim(-0.6, len(durations) - 0.4)
     panels[0].set_ylabel("depth (V)")
     figure.legend(handles=[pyplot.Line2D([], [], marker="s", linestyle="", color="tab:green", label="asserted"),
+                           pyplot.Line2D([], [], marker="s", linestyle="", color="tab:orange",
+                                         label="asserted, reset short or stuck"),
                            pyplot.Line2D([], [], marker="s", linestyle="", color="tab:red", label="not asserted")],
-                  loc="upper right", fontsize=8)
-    figure.tight_layout(rect=(0, 0.04, 0.93, 1))
+                  loc="upper right", ncol=3, fontsize=8)
+    figure.tight_layout(rect=(0, 0.04, 1, 0.93))
     save(figure, "dip_map.png")
 
 
@@ -837,31 +1025,38 @@ def main(argv: list[str] | None = None) -> int:
                         help="run nothing: write the CSV and plots from the calls that have finished, and name the rest")
     parser.add_argument("--reuse", action="store_true",
                         help="take a call's figures from the signoff.out that an earlier study left in its folder")
+    parser.add_argument("--parts", nargs="+", choices=list(PARTS), metavar="NAME",
+                        help=f"run only these parts, in this order ({', '.join(PARTS)}; default every part); "
+                             "the CSV is then named after them, so that study.csv keeps the other parts")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= JOBS:
         print(f"study: -j must be 1 to {JOBS}")
         return 2
+    parts = list(dict.fromkeys(args.parts or PARTS))
+    command, table = GENERATOR, "study.csv"
+    if set(parts) != set(PARTS):
+        command += " --parts " + " ".join(parts)
+        table = "-".join(parts) + ".csv"
 
     started = time.monotonic()
     try:
-        run = describe_tree()
-        if args.schematic:
-            run += ", schematic"
-        print(f"study: on the {run}", flush=True)
+        run = describe_tree() + (", schematic" if args.schematic else ", extracted layout")
+        print(f"study: {command} on the {run}", flush=True)
         points, times = [], {}
-        for part, calls in PARTS.items():
-            found, times[part] = run_part(part, calls(), args.out.resolve(), args.jobs, args.schematic, args.reuse,
-                                          args.finished_only)
+        for part in parts:
+            found, times[part] = run_part(part, PARTS[part](), args.out.resolve(), args.jobs, args.schematic,
+                                          args.reuse, args.finished_only)
             points += found
 
         # Judge and write
         rows = rows_of(points, args.out)
-        write_csv(rows, args.doc / "study.csv", run)
-        print(f"study: wrote {args.doc / 'study.csv'} ({len(rows)} rows)", flush=True)
-        ramp_trace = next(point for point in points if point.bench == "study_ramp" and "trace" in point.parameters)
+        write_csv(rows, args.doc / table, run, command)
+        print(f"study: wrote {args.doc / table} ({len(rows)} rows)", flush=True)
+        ramp_trace = next((point for point in points if point.bench == "study_ramp" and "trace" in point.parameters),
+                          None)
         dip_trace = next((point for point in points if point.bench == "study_dip" and "trace" in point.parameters),
                          None)
-        plots(rows, ramp_trace, dip_trace, args.doc, run)
+        plots(rows, ramp_trace, dip_trace, args.doc, run, command)
     except StudyError as error:
         print(f"study: FAILED: {error}", flush=True)
         return 1
