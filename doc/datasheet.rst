@@ -193,12 +193,12 @@ the recovery edge to the rise of por_n through vdd/2.
      - 15.3 us to 15.5 us
      - 14.7 us (1.6 V, 1 ms) to 15.3 us
    * - fs, 85 C
-     - not run
-     - not run
-     - not run
-     - not run
+     - 2.2 V
+     - none
+     - 17.3 us to 18.0 us
+     - 15.3 us (2.2 V, 5 us) to 17.8 us
 
-At the four points that ran, every dip to 1.2 V or below asserted reset at
+At every point, every dip to 1.2 V or below asserted reset at
 every length, every asserted dip was released after the recovery, and every
 reset lasted at least 10 us after the supply was back. The shortest reset,
 10.4 us, followed a dip to 2.2 V for 5 us at ff and 85 C. The reset after a
@@ -208,10 +208,9 @@ brown-out level and the trip, and that is the detector's nature: it answers
 a fast drop of about 1.3 V to 1.7 V from the corner's supply, depending on
 the corner, and a shallower dip leaves reset released.
 
-The point at fs and 85 C and the study's dip trace at tt and 27 C were not
-run, because the study was stopped after about 75 minutes, and the CSV
-names both as left out. The study at commit af85f93, before the mend, did
-not finish them either, so the map has no figures at fs and 85 C.
+The point at fs and 85 C and the dip trace at tt and 27 C were run
+afterwards by the same study with ``--reuse``, which took the other points
+from the first run's folders, and the CSV holds all five points.
 
 The map does not cover a dip during the timer's count. The review of the
 hold found that a drop to 1.6 V to 2.2 V in 1 us, which does not fire the
@@ -221,10 +220,15 @@ stands on ``signoff/pending``.
 
 .. figure:: study/dip_map.png
 
-   The dip map at the four points that ran (``python -m aberset.por.study
+   The dip map at the five points (``python -m aberset.por.study
    --parts dip rising_dip hold_mismatch mismatch``, commit 8a68e3e). A green
    square is a dip that asserted reset and released it at least 10 us after
    the recovery.
+
+.. figure:: study/dip_waveform.png
+
+   The dip to 1.0 V for 20 us at tt and 27 C, with the supply and por_n
+   (``python -m aberset.por.study``, the dip trace, commit 8a68e3e).
 
 Dips during power-up
 --------------------
