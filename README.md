@@ -29,9 +29,9 @@ The floorplan picture with its area table, and the ramp and dip of the extracted
     .venv/bin/python -m aberset.por.floorplan    # draws doc/figures/por_floorplan.png and prints the area by part
     .venv/bin/python -m aberset.por.crossings    # 32 crossings of process, temperature, passives and supply
 
-The characterisation study runs the longer benches on the extracted block through `signoff sim` and writes doc/study/study.csv and its plots. `-j` sets the cores (at most 8), and `--reuse` takes each call that an earlier study finished from the signoff.out in its run folder, so a study that was cut off goes on where it stopped:
+The characterisation study runs the longer benches on the extracted block through `signoff sim` and writes doc/study/study.csv and its plots. `-j` sets the cores (at most 8), and `--reuse` takes each call that an earlier study finished from the signoff.out in its run folder, so a study that was cut off goes on where it stopped. `--parts` runs only the parts it names (ramp, dip, fall, rising_dip, hold_mismatch, mismatch) and writes their CSV under a name of its own, so study.csv keeps the rest:
 
-    .venv/bin/python -m aberset.por.study        # ramps, dip map, slow falls and sags, dips during power-up, mismatch
+    .venv/bin/python -m aberset.por.study        # ramps, dip map, slow falls and sags, dips during power-up, hold samples, mismatch
 
 
 The POR datasheet in doc/ gives the block's figures over the corners and the study's, the guide "Trip model of the POR detector" explains the model and gives its figures, and "POR layout" the floorplan, the routing and the extracted figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
