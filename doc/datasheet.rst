@@ -13,10 +13,13 @@ Trip model of the POR detector.
 
 Every figure below was simulated on the extracted layout, with the kit's
 models at the five process corners. The tables of the specification's rows
-come from ``signoff run signoff/por.toml`` in ``.ci/run`` at commit 017bfc9,
-which ended in SIGNOFF PASS. The characterisation figures and the plots
-come from ``python -m aberset.por.study`` at commit af85f93, whose design is
-that of d9b9d2b.
+come from ``signoff run signoff/por.toml`` in the two-core ``.ci/run`` of
+commit 69784f2, whose spec check passed every row. The characterisation
+figures and the plots come from ``python -m aberset.por.study`` on commit
+8a68e3e, whose block is that of 1e8b5f2, in parts, with the rest taken by
+``--reuse``, and its rows are in ``study/study.csv``. The run's
+``signoff/por.toml`` named the 20-unit resistor array
+(resistor_array_w1p41_l10_r10_r20), as commit 81cabd5 does.
 
 Ports
 -----
@@ -89,11 +92,10 @@ Power-up
 --------
 
 Reset stays asserted (por_n low) while the supply rises, and por_n is
-released once the supply has passed the trip. The trip falls with
-temperature by about 0.7 mV/K and is highest at sf and lowest at fs. The
-release itself follows the trip at once on a slow ramp. On a fast ramp the
-detector's start-up timer holds reset for a while after the supply has
-settled.
+released once the supply has passed the trip and the detector's start-up
+timer has counted its delay above it. The trip falls with temperature by
+about 1 mV/K and is highest at sf and lowest at fs. On a fast ramp the
+timer holds reset for a while after the supply has settled.
 
 .. list-table:: Ramps from 0 V to the corner's supply, extracted
    :header-rows: 1
@@ -105,24 +107,24 @@ settled.
      - Trip or release
    * - 10 us
      - every corner at 0, 27 and 85 C
-     - 15 of 15 (por_n at most 39 mV)
      - 15 of 15
-     - 10.7 us (ff, 0 C) to 31.8 us (ss, 85 C) after the ramp ends
+     - 15 of 15
+     - 8.1 us to 24.5 us after the ramp ends
    * - 1 ms
      - tt, 27 C
      - yes
      - yes
-     - 2.572 V
+     - 2.5625 V
    * - 10 ms
      - every corner at 0, 27, 55 and 85 C
      - 20 of 20
      - 20 of 20
-     - 2.409 V (fs, 85 C) to 2.630 V (sf, 0 C)
+     - 2.311 V (fs, 85 C) to 2.556 V (sf, 0 C)
    * - 100 ms
      - tt at 27 C, ss at 0 C, ff at 85 C
      - 3 of 3
      - 3 of 3
-     - 2.525 V, 2.566 V and 2.477 V
+     - 2.435 V, 2.484 V and 2.367 V
 
 .. figure:: study/ramp_waveform.png
 
@@ -132,10 +134,13 @@ settled.
 
    The trip on the 10 ms ramp against temperature at each corner.
 
-The 1 ms ramp trips 35 mV to 41 mV higher than the 10 ms ramp at the same
-point (``signoff run`` against the study), because the decision and the
-latch's set take about 12 us, while the supply goes on rising at about
-3.3 V/ms.
+The 1 ms ramp releases 97 mV to 132 mV higher than the 10 ms ramp at the
+same point (``signoff run`` against the study), because the comparator's
+decision takes about 12 us and the timer then counts 13 us to 27 us while
+the supply goes on rising at about 3.3 V/ms. On the 10 ms ramp at fs and
+85 C the release comes at 2.311 V, 11 mV above the specification's lower
+edge, and a supply that rests at 2.30 V there is released. This stands on
+``signoff/pending`` (Design review, finding H7).
 
 Dips
 ----
@@ -151,11 +156,7 @@ above the trip.
 
 The figures of this section, of Dips during power-up and of Mismatch come
 from ``python -m aberset.por.study --parts dip rising_dip hold_mismatch
-mismatch`` on commit 8a68e3e, whose block is that of 1e8b5f2. The run's
-``signoff/por.toml`` named the 20-unit resistor array
-(resistor_array_w1p41_l10_r10_r20) in its library, as commit 81cabd5 does,
-where 8a68e3e still names the 24-unit one. Its rows are in
-``study/dip-rising_dip-hold_mismatch-mismatch.csv``.
+mismatch`` on commit 8a68e3e, as the introduction describes.
 
 Each point of the map was run from the corner's supply with 1 us edges, at
 the depths 0, 0.5, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0 and 2.2 V and the
@@ -163,8 +164,7 @@ lengths 1, 5, 20 and 100 us and 1 ms. The reset width runs from the end of
 the recovery edge to the rise of por_n through vdd/2.
 
 .. list-table:: Dip map from the corner's supply, 1 us edges, extracted
-   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
-   mismatch``, commit 8a68e3e)
+   (``python -m aberset.por.study``, commit 8a68e3e)
    :header-rows: 1
 
    * - Point
@@ -220,8 +220,8 @@ stands on ``signoff/pending``.
 
 .. figure:: study/dip_map.png
 
-   The dip map at the five points (``python -m aberset.por.study
-   --parts dip rising_dip hold_mismatch mismatch``, commit 8a68e3e). A green
+   The dip map at the five points (``python -m aberset.por.study``, commit
+   8a68e3e). A green
    square is a dip that asserted reset and released it at least 10 us after
    the recovery.
 
@@ -242,8 +242,7 @@ per millisecond to 2.0 V or 2.25 V and rest there, drops it to 1.0 V for
 while por_n stays below 0.3 V for the whole run.
 
 .. list-table:: Dip to 1.0 V for 20 us during power-up, extracted
-   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
-   mismatch``, commit 8a68e3e)
+   (``python -m aberset.por.study``, commit 8a68e3e)
    :header-rows: 1
 
    * - Point
@@ -286,8 +285,7 @@ ff, 0 C. The release level is vdd where por_n last rises through
 vdd/2.
 
 .. list-table:: Hold over 10 mismatch samples, extracted
-   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
-   mismatch``, commit 8a68e3e)
+   (``python -m aberset.por.study``, commit 8a68e3e)
    :header-rows: 1
 
    * - Case
@@ -329,8 +327,7 @@ two corners that lie nearest the limits. The study ran 40 mismatch samples
 (seed 7) of the 1 ms ramp at each of them.
 
 .. list-table:: Trip over 40 mismatch samples, extracted
-   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
-   mismatch``, commit 8a68e3e)
+   (``python -m aberset.por.study``, commit 8a68e3e)
    :header-rows: 1
 
    * - Point
@@ -366,8 +363,7 @@ releasing at 2.311 V (Design review, finding H7, on ``signoff/pending``).
 .. figure:: study/mismatch.png
 
    Trip histograms of the 40 samples, with the mean and 3 sigma marked
-   (``python -m aberset.por.study --parts dip rising_dip hold_mismatch
-   mismatch``, commit 8a68e3e).
+   (``python -m aberset.por.study``, commit 8a68e3e).
 
 Slow falls and sags
 -------------------
@@ -379,13 +375,21 @@ over 10 ms, rest there for 1 ms and come back, at every corner and at 0, 27
 and 85 C. Reset counts as asserted where por_n falls through vdd/2 while the
 supply is still at least 0.8 V; below that the outputs lose their drive.
 
-A fall of 1 V/ms asserted reset at 1 of 15 points, at a supply of 0.805 V (fs, 0 C). Elsewhere por_n followed the supply down and passed vdd/2 only at 0.568 V to 0.785 V, where the outputs lose their drive.
+A fall of 1 V/ms asserted reset at 0 of 15 points. por_n followed the
+supply down and passed vdd/2 only at 0.562 V to 0.795 V (fs, 0 C), where
+the outputs lose their drive. The study at commit af85f93, before the
+hold was mended, counted fs at 0 C as asserted, at 0.805 V, just above the
+0.8 V at which the study counts a fall as asserted.
 
-A fall of 0.1 V/ms asserted reset at 0 of 15 points. Elsewhere por_n followed the supply down and passed vdd/2 only at 0.514 V to 0.687 V, where the outputs lose their drive, or not at all before the supply reached 0.5 V.
+A fall of 0.1 V/ms asserted reset at 0 of 15 points. por_n passed vdd/2
+only at 0.512 V to 0.678 V, or not at all before the supply reached 0.5 V
+(tt and ff, 85 C).
 
-A sag to 2.0 V over 10 ms, held 1 ms and back, asserted reset at 0 of 15 points, and reset was released after the return at 15 of 15.
+A sag to 2.0 V or to 1.5 V over 10 ms, held 1 ms and back, asserted reset at
+0 of 15 points each, and reset stayed released after the return at 15 of 15.
 
-A sag to 1.5 V over 10 ms, held 1 ms and back, asserted reset at 0 of 15 points, and reset was released after the return at 15 of 15.
+These figures come from the study on commit 8a68e3e, as the introduction
+describes.
 
 This is a limitation of the block, not a fault of one corner. A slow sag to
 2.0 V or to 1.5 V over 10 ms asserted no reset at any corner, and a slow
@@ -395,6 +399,7 @@ that must be reset on such a sag needs a second, level-sensing supervisor.
 Area
 ----
 
-The block measures 350.4 um x 110.4 um, 38670 um2 (``signoff run``, the
-row area above), against the specification's 40000 um2. POR layout gives
+The block's outline measures 342.0 um x 110.8 um, and ``signoff run`` reads
+its area as 38061 um2 (the row area above), against the specification's
+40000 um2. POR layout gives
 the floorplan and the area by part.
