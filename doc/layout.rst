@@ -377,5 +377,13 @@ shared with the study, and 4069 s at commit 5254b25 under a load of about
 27. On a clean clone of commit 7378fed with the whole machine, ``.ci/run``
 took 1778 s (signoff run 1358 s). The two-core time was not measured again.
 The rows added with commit 81cabd5 add 60 extracted runs of repower and
-rising_dip, two of the study's 1 ms dip and the two hold faults. The time of
-the first CI run of commit 81cabd5 is not given here.
+rising_dip, two of the study's 1 ms dip and the two hold faults. The dip
+during power-up now reaches its level in 0.1 ms, and partial_recovery, ripple
+and rising_dip take steps of up to 0.5 us and keep only the vectors that they
+read, which cut those benches to about a quarter, a half and a sixth of their
+time with the same figures. On a clean clone of commit 69784f2 with an empty
+HOME, pinned to two cores with ``taskset -c 0,1`` while the study ran on
+other cores, ``.ci/run`` took 1904 s: ``signoff run`` 1427 s (spec 1228 s,
+faults 198 s) and ``make test`` 441 s. Of the spec check's two-core time,
+the ramp with its 120 mismatch samples takes 35 %, the 10 ms ramp 18 %,
+the dip 17 % and the ripple 12 % (run folders of that run).
