@@ -522,9 +522,9 @@ also sets the reset width after the dip to 1.0 V, which must stay at least
 about 10 us there. The sizing adds the delay's lift (85 mV at fs and 85 C,
 65 mV at sf and 0 C) to its aims and chooses R2 of 20 units.
 
-Each attempt was run on an extracted netlist of the design of 24e985a with
-the devices added by hand, and the kept design on its own layout, with the
-ramp and dip benches at every corner and at 0, 27 and 85 C.
+Each attempt was run on the extracted netlist of the design of 24e985a,
+edited as text to add or resize the devices, and the kept design on its own
+layout, with the ramp and dip benches at every corner and at 0, 27 and 85 C.
 
 .. list-table:: Attempts at the hold, extracted
    :header-rows: 1
