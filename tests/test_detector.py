@@ -110,18 +110,32 @@ def test_partial_recovery_keeps_det_out_low(point, steps):
     assert found["det_out_max"] < 0.1
 
 
-# The timer counts only while the comparator reads above the trip, so its delay must outlast, twice over,
-# the comparator's excursion after the step to 2.2 V, below the trip. Taken across the corners, the longest
-# excursion (7.75 us at ss and 0 C) against the shortest delay (9.59 us at ff and 0 C) misses since the
-# timer was shortened for the hold; at each point itself the test below holds
-@pytest.mark.xfail(strict=True, reason="listed miss: the shortest timer delay (ff, 0 C) is under twice the "
-                   "longest excursion (ss, 0 C); signoff/pending, aberset:test:release_delay_across_corners")
-def test_release_delay_is_twice_the_start_up(steps):
+def start_up_times(steps) -> tuple[dict[str, float], dict[str, float]]:
+    """Time the comparator node stays high after the step to 2.2 V, and the timer's delay above the trip."""
     for key, found in steps.items():
         assert all(name in found for name in ("node_low", "node_high", "released")), \
             f"the step at {key} printed no start-up times"
     high = {key: found["node_low"] - 20e-6 for key, found in steps.items()}
     release = {key: found["released"] - found["node_high"] for key, found in steps.items()}
+    return high, release
+
+
+# Runs outside the xfail cases below, so that a missing or garbled start-up time fails here
+def test_step_prints_start_up_times(steps):
+    high, release = start_up_times(steps)
+    for key in sorted(high):
+        print(f"{key}: comparator node high for {high[key] * 1e6:.2f} us, timer delay {release[key] * 1e6:.2f} us")
+        assert 0 < high[key] < 100e-6 and 0 < release[key] < 130e-6, key
+
+
+# The timer counts only while the comparator reads above the trip, so its delay must outlast, twice over,
+# the comparator's excursion after the step to 2.2 V, below the trip. Since the timer was shortened for the
+# hold, this misses across the corners (7.75 us at ss and 0 C against 9.59 us at ff and 0 C) and at ff, tt,
+# sf and fs, 0 C on their own. The delay still outlasts the excursion once at every point
+@pytest.mark.xfail(strict=True, reason="listed miss: the shortest timer delay (ff, 0 C) is under twice the "
+                   "longest excursion (ss, 0 C); signoff/pending, aberset:test:release_delay_across_corners")
+def test_release_delay_is_twice_the_start_up(steps):
+    high, release = start_up_times(steps)
     longest, shortest, holds = release_rule(high, release)
     print(f"comparator node high for at most {high[longest] * 1e6:.2f} us ({longest}); "
           f"timer delay above the trip at least {release[shortest] * 1e6:.2f} us ({shortest})")
@@ -131,16 +145,15 @@ def test_release_delay_is_twice_the_start_up(steps):
 @pytest.mark.xfail(strict=True, reason="listed miss: at ff, tt, sf and fs, 0 C the timer delay is under twice the "
                    "excursion; signoff/pending, aberset:test:release_delay_across_corners")
 def test_release_delay_is_twice_the_start_up_at_each_point(steps):
-    short = []
-    for key, found in sorted(steps.items()):
-        assert all(name in found for name in ("node_low", "node_high", "released")), \
-            f"the step at {key} printed no start-up times"
-        high = found["node_low"] - 20e-6
-        release = found["released"] - found["node_high"]
-        print(f"{key}: comparator node high for {high * 1e6:.2f} us, timer delay {release * 1e6:.2f} us")
-        if not release_rule({key: high}, {key: release})[2]:
-            short.append(key)
+    high, release = start_up_times(steps)
+    short = [key for key in sorted(high) if not release_rule({key: high[key]}, {key: release[key]})[2]]
     assert not short, f"timer delay under twice the excursion at {short}"
+
+
+def test_release_delay_outlasts_the_start_up_at_each_point(steps):
+    high, release = start_up_times(steps)
+    short = [key for key in sorted(high) if release[key] <= high[key]]
+    assert not short, f"timer delay under the excursion at {short}"
 
 
 def test_mismatch_sigma_agrees_with_model(tmp_path, model):
