@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
-CONFIG := signoff/por.toml
+CONFIGS := signoff/por.toml signoff/bandgap.toml
 
 .PHONY: all build check signoff test clean
 
@@ -25,12 +25,14 @@ check: $(VENV)/ready
 	@test -s build/pnp_cells.txt || { echo "check: build/pnp_cells.txt is missing or empty, run make build first"; exit 1; }
 	$(VPY) -m aberset.rules.guard_ring $$(sed 's|.*|build/gds/&.gds|' build/pnp_cells.txt)
 
+# Sign off every block, and fail when any one fails
 signoff:
-	signoff run $(CONFIG)
+	@failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed on$$failed"; exit 1; fi
 
 # Extract the built cells, which the resistor test simulates, then run the tests
 test: $(VENV)/ready
-	signoff extract $(CONFIG)
+	signoff extract signoff/por.toml
 	$(VPY) -m pytest -v
 
 clean:

@@ -22,8 +22,22 @@ def listed_cells() -> list:
     return block.cells() + [PorLayout()]
 
 
-# cells that make build writes and signoff checks
+def bandgap_cells(others: list) -> list:
+    """The bandgap's cells at the sizes of its sizes.toml, each once, leaving out those already in others."""
+    from aberset.bandgap.cells import cells
+
+    found = {}
+    taken = {cell.name for cell in others}
+    for cell in cells():
+        if cell.name not in taken:
+            found.setdefault(cell.name, cell)
+    return list(found.values())
+
+
+# cells that make build writes and signoff checks, the POR's first
 CELLS = listed_cells()
+BANDGAP_CELLS = bandgap_cells(CELLS)
+BUILT = CELLS + BANDGAP_CELLS
 
 MAGIC_TIMEOUT = 300
 
@@ -33,10 +47,11 @@ PNP_LIST = "pnp_cells.txt"
 
 def schematics() -> list:
     """Blocks built as netlists only, until their layout is drawn."""
+    from aberset.bandgap.block import block as bandgap
     from aberset.por.detector import Detector
     from aberset.por.sizes import load
 
-    return [Detector(load())]
+    return [Detector(load()), bandgap()]
 
 
 def write_pnp_list(root: Path, built: list) -> None:
@@ -88,8 +103,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     root = Path(args.out)
-    chosen = [cell for cell in CELLS if not args.cells or cell.name in args.cells]
-    unknown = set(args.cells) - {cell.name for cell in CELLS}
+    chosen = [cell for cell in BUILT if not args.cells or cell.name in args.cells]
+    unknown = set(args.cells) - {cell.name for cell in BUILT}
     if unknown:
         raise SystemExit(f"build: unknown cells {sorted(unknown)}")
     for cell in chosen:

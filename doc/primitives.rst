@@ -23,6 +23,15 @@ e0. The places around Q0 that carry no active Q1 unit, and the optional outer
 ring, hold dummies with emitter, base and collector on vss. Active Q1 units
 are placed corners first, so every even ratio keeps the centroid of Q1 on Q0.
 
+The bandgap needs a third emitter, Q2, of the same unit as Q0. Its units take
+places of the dummy ring in the top row, the middle one first and then pairs
+on either side, so the centroid of Q2 stays above Q0. Q0 and Q1 keep the
+places and the neighbours that they have without Q2, because a Q2 unit
+differs from a dummy only in its wiring. A second one-unit array would have
+needed its own guard ring and would lie farther from Q0. Each Q2 unit has the
+via stack of a Q1 unit, a metal3 bar joins them along the top row, and port e2
+leaves the array at the top on metal3, beside e0.
+
 The guard ring's inner edge lies 0.4 um outside the units. The bases sit
 0.765 um inside each unit, so the ring is 1.165 um from the nearest base. The
 kit's own collector ring lies only 0.635 um from its base and never counts as
@@ -50,6 +59,10 @@ Parameters
    * - ``ring_width``
      - 0.5 um
      - Width of the guard ring's tap.
+   * - ``q2_units``
+     - 0
+     - Units of Q2, 0 to 5, in the top row of the dummy ring, which they
+       need. With 0 the array has no Q2 and no port e2.
 
 .. list-table:: ``GuardRing``
    :header-rows: 1
@@ -82,7 +95,7 @@ Parameters
      - Net of the ring.
 
 The cell name follows the parameters, for example ``pnp_array_r8_dummy`` for
-ratio 8 with the dummy ring.
+ratio 8 with the dummy ring, or ``pnp_array_r8_q2_1_dummy`` with one Q2 unit.
 
 Ports
 -----
@@ -99,6 +112,9 @@ Ports
    * - e1
      - metal3, bottom edge
      - Emitters of the active Q1 units
+   * - e2
+     - metal3, top edge
+     - Emitters of the Q2 units, only where ``q2_units`` is above 0
    * - vss
      - metal1, guard ring
      - Bases, collectors, dummies and guard ring
@@ -118,8 +134,8 @@ Built cell
      - 1326
      - 15.5
 
-The POR uses ``pnp_array_r8_dummy``, and it is the only PNP array that is
-built. The area and the wiring capacitance are the figures of the sign-off
+The POR uses ``pnp_array_r8_dummy``. The bandgap's array with Q2 is given in
+Bandgap cells. The area and the wiring capacitance are the figures of the sign-off
 run at the detector's sizes (see Building and checking), which passed DRC,
 LVS and extraction on the cell.
 
@@ -178,7 +194,10 @@ missing or unreadable GDS and an unknown kit fail as well.
 The built cells are the PNP array, the cells that
 ``aberset.por.detector.cells()`` returns at the sizes of
 ``aberset/por/sizes.toml``, and then the two capacitor cells of
-``aberset.build.CAPACITORS``. The figures of the built cells and of the four
+``aberset.build.CAPACITORS``. After them and the POR block the build writes
+the bandgap's cells, which ``aberset.bandgap.cells.cells()`` returns at the
+sizes of ``aberset/bandgap/sizes.toml``, leaving out any cell that the POR
+already builds. The figures of the built cells and of the four
 bench rows of the detector's cells in this guide come from the sign-off run at
 the detector's sizes, the full ``signoff run signoff/por.toml`` of 2026-12-24
 that first built the detector's cells at those sizes. The figures of the
@@ -258,10 +277,10 @@ Parameters
      - Length ``l`` of each unit, at least 0.5 um, in steps of 0.01 um.
    * - ``r1_units``
      - 3
-     - Units of R1 in series, 1 to 32.
+     - Units of R1 in series, 1 to 64.
    * - ``r2_units``
      - 8
-     - Units of R2 in series, 1 to 32.
+     - Units of R2 in series, 1 to 64.
    * - ``ring_gap``
      - 0.5 um
      - Space from the strips and the routing bands to the guard ring's inner
@@ -585,6 +604,15 @@ Gates in series (``series``) are drawn and named as for the matched pair,
 and the order is kept by whole fingers. Only the first gate of an input
 finger, which holds its drain, is joined to its gate contact.
 
+With ``inputs`` at 0 the cell is a set of current sources on one gate, which
+is the port g, and it has no diode. The outputs are then placed mirrored
+about the centre of the row: half of each output's fingers are interleaved
+as above and followed by the same places in reverse, so every output has its
+centroid on the centre. An output with an odd count puts its middle finger in
+the centre. Where more than one output has an odd count no mirrored order
+exists, and the row is interleaved as a whole. The bandgap's M1, M2, M3 and
+tail are such a cell.
+
 Parameters
 ----------
 
@@ -606,7 +634,8 @@ Parameters
      - Length of one finger, 0.5 to 20 um.
    * - ``inputs``
      - 2
-     - Fingers of the diode-connected input, at least 1.
+     - Fingers of the diode-connected input. With 0 there is no diode and
+       the gate is a port of its own.
    * - ``outputs``
      - ``[2]``
      - Fingers of each output. ``[2]`` with two inputs is a 1:1 mirror,
@@ -627,7 +656,8 @@ Parameters
 The cell name follows the parameters, for example ``mirror_n_w2_l20_i2_o2``
 for two input and two output fingers, or ``mirror_n_w2_l20_i2_o2_1`` for the
 outputs ``[2, 1]``. Two gates in series add ``_s2`` before the other
-options, as for the matched pair.
+options, as for the matched pair. A cell with no diode is named with ``i0``,
+for example ``mirror_p_w1_l20_i0_o8_8_8_4_s3``.
 
 Ports
 -----
@@ -641,6 +671,9 @@ Ports
    * - in
      - metal2, left edge
      - Gates of every finger and drains of the input fingers
+   * - g
+     - metal2, left edge
+     - Gates of every finger, in place of in where ``inputs`` is 0
    * - out, or out0, out1 ...
      - metal2, left edge
      - Drains of each output
@@ -928,3 +961,152 @@ not simulated.
 You can run a bench at one corner while you work::
 
     signoff sim signoff/por.toml cap_c2_r2 --corner ss
+
+Bandgap cells
+=============
+
+The bandgap reference takes its matched parts from the primitives above.
+``aberset.bandgap.cells`` builds each of them from the sizes of
+``aberset/bandgap/sizes.toml``, so the cell names follow the sizes. The table
+gives the cells at the present sizes. Their ports are in the order in which
+the bandgap's schematic places them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cell
+     - Ports
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - Q0, Q1 and Q2
+     - ``pnp_array_r8_q2_1_dummy``
+     - e0 e1 e2 vss
+     - 35.6 x 37.3
+     - 1326
+     - 16.9
+   * - R1 and R2
+     - ``resistor_array_w2p85_l15p14_r5_r51``
+     - r1a r1b r2a r2b vss
+     - 238.2 x 25.5
+     - 6075
+     - 170.8
+   * - M1, M2, M3 and the tail
+     - ``mirror_p_w1_l20_i0_o8_8_8_4_s3``
+     - g out0 out1 out2 out3 s bulk
+     - 1815.7 x 9.5
+     - 17177
+     - 3857
+   * - Input pair
+     - ``matched_pair_p_w10_l20_f10``
+     - da ga db gb s bulk
+     - 466.6 x 17.5
+     - 8147
+     - 1460
+   * - Compensation
+     - ``capacitor_array_w24_l24_c3_r1``
+     - top bottom
+     - 77.6 x 26.4
+     - 2047
+     - 207.2
+
+The areas and wiring capacitances are those of ``signoff run
+signoff/bandgap.toml --only drawn`` at these sizes, which passed DRC, LVS and
+extraction on every cell. Note that the sources are drawn as one row of 84
+gates, 1.8 mm long, so the row is the largest of the cells. Together the cells
+cover 34 772 um2.
+
+Benches
+-------
+
+The decks ``benches/bandgap_pnp.sp``, ``bandgap_res.sp``,
+``bandgap_sources.sp``, ``bandgap_pair.sp`` and ``bandgap_cap.sp`` are
+written from the sizes by ``python -m aberset.bandgap.benches``, which renders
+``aberset/templates/bandgap_*.sp.j2``. You must run it again after a change
+of the sizes, and then rename the cells in ``signoff/bandgap.toml``. The
+option ``--check`` only compares the decks on disk with fresh ones, and a
+unit test runs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - pnp
+     - 1 uA into each of e0, e1 and e2
+     - ``dvbe_ratio``, delta VBE of Q0 against Q1 over VT ln 8, and
+       ``dveb_q2``, VEB of Q2 minus that of Q0
+   * - res
+     - 1 uA into r1a and into r2a, r1b and r2b on ground
+     - ``ratio``, R2 over R1 divided by 51/5
+   * - sources
+     - s and bulk on the corner's supply, drains held at 0.65 V (M1, M2),
+       1.23 V (M3) and 1.9 V (tail), gate swept and then set where M1 carries
+       1 uA
+     - ``m2_ratio`` and ``m3_ratio`` over M1, ``tail_ratio`` over half of M1
+   * - pair
+     - source and bulk at 1.9 V, each device diode-connected at 0.25 uA
+     - ``dvsg``, VSG of A minus VSG of B
+   * - cap
+     - 1 V at 1 MHz on the top plate, against one kit unit of 24 x 24 um
+     - ``c`` in F, and ``units``, c over the kit unit
+
+.. list-table:: The cells' rows on the extracted cells, five corners at 0, 27 and 85 C
+   :header-rows: 1
+
+   * - Row
+     - Limits
+     - tt, 27 C
+     - Over the corners
+   * - ``pnp_ratio``
+     - 0.98 to 1.04
+     - 1.0119
+     - 1.0109 to 1.0129
+   * - ``pnp_q2``
+     - -5 mV to 5 mV
+     - 0.0 mV
+     - within 1e-12 V of zero
+   * - ``res_ratio``
+     - 0.99 to 1.01
+     - 0.99987
+     - 0.99985 to 0.99989
+   * - ``m2_ratio``
+     - 0.98 to 1.02
+     - 1.0000
+     - 1.0000
+   * - ``m3_ratio``
+     - 0.98 to 1.02
+     - 0.99718
+     - 0.99696 to 0.99752
+   * - ``tail_ratio``
+     - 0.98 to 1.02
+     - 0.99385
+     - 0.99339 to 0.99457
+   * - ``pair_dvsg``
+     - -2 mV to 2 mV
+     - 0.0 mV
+     - within 1e-10 V of zero
+   * - ``cap_value``
+     - 3.0 pF to 4.2 pF
+     - 3.661 pF
+     - 3.252 pF (ff) to 4.094 pF (ss)
+   * - ``cap_units``
+     - 2.6 to 3.6
+     - 3.139
+     - 3.123 to 3.157
+
+The figures come from ``signoff run signoff/bandgap.toml --only spec`` at
+these sizes. The reason for each limit is written above its row in
+``signoff/bandgap.toml``. Every limit is left by a unit or a finger lost or
+added. The PNP array, the sources and the capacitor were run built with a
+unit or a finger less or more, and the pair on its schematic with one finger
+left out. The resistor's figures follow from its unit counts. The pair is the
+tightest case. At 0.25 uA each device is in weak inversion,
+so a finger lost moves ``dvsg`` by only 5.5 mV to 6.8 mV. Mismatch was not
+simulated.
+
+You can run a bench at one corner while you work::
+
+    signoff sim signoff/bandgap.toml sources --corner ss

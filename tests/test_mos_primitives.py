@@ -284,7 +284,7 @@ def test_dummies_at_both_ends(cell):
     lambda: Mirror(kind="x"),
     lambda: Mirror(l=20.5),
     lambda: Mirror(w=0.41),
-    lambda: Mirror(inputs=0),
+    lambda: Mirror(inputs=-1),
     lambda: Mirror(outputs=[]),
     lambda: Mirror(outputs=[2, 0]),
     lambda: Mirror(ring_gap=0.35),
@@ -294,7 +294,7 @@ def test_dummies_at_both_ends(cell):
     lambda: Mirror(series=-2),
 ], ids=["pair_odd", "pair_zero", "pair_l20p5", "pair_l30", "pair_l0p45", "pair_w0p41", "pair_kind_x",
         "pair_dummies", "pair_gap", "pair_ring", "mirror_kind_x", "mirror_l20p5", "mirror_w0p41",
-        "mirror_no_input", "mirror_no_output", "mirror_empty_output", "mirror_gap", "pair_series_0",
+        "mirror_negative_input", "mirror_no_output", "mirror_empty_output", "mirror_gap", "pair_series_0",
         "pair_series_negative", "mirror_series_0", "mirror_series_negative"])
 def test_out_of_range_refused(make):
     with pytest.raises(ValueError) as error:

@@ -141,8 +141,8 @@ def test_default_arrangement():
     {"length": 20.005},
     {"r1_units": 0},
     {"r2_units": 0},
-    {"r1_units": 33},
-    {"r2_units": 33},
+    {"r1_units": 65},
+    {"r2_units": 65},
     {"ring_gap": 0.475},
     {"ring_gap": 0.502},
     {"ring_width": 0.4},
@@ -154,7 +154,7 @@ def test_out_of_range_refused(values):
 
 
 def test_limits_accepted():
-    for values in ({"length": 0.5}, {"r1_units": 32, "r2_units": 32}, {"ring_gap": 0.48}):
+    for values in ({"length": 0.5}, {"r1_units": 64, "r2_units": 64}, {"ring_gap": 0.48}):
         print(ResistorArray(**values).name, values)
 
 

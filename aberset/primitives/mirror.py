@@ -24,6 +24,16 @@ def interleave(counts: list[int]) -> list[int]:
     return order
 
 
+def symmetric(counts: list[int]) -> list[int]:
+    """Interleaved half row mirrored about the centre, so that every device has its centroid there.
+    With more than one odd count no such order exists, and the row is interleaved as a whole."""
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        return interleave(counts)
+    half = interleave([count // 2 for count in counts])
+    return half + odd + half[::-1]
+
+
 @dataclass(frozen=True)
 class Mirror(RowCell):
     kind: str = "n"
@@ -39,8 +49,8 @@ class Mirror(RowCell):
     def __post_init__(self):
         check_device(self.kind, self.w, self.l)
         object.__setattr__(self, "outputs", tuple(self.outputs))
-        if self.inputs < 1:
-            raise ValueError(f"{self.inputs} input fingers is under 1")
+        if self.inputs < 0:
+            raise ValueError(f"{self.inputs} input fingers is negative")
         if not self.outputs or min(self.outputs) < 1:
             raise ValueError(f"outputs {list(self.outputs)} must list at least one output of at least 1 finger")
         check_row(self.dummies, self.series, self.ring_gap, self.ring_width)
@@ -58,16 +68,29 @@ class Mirror(RowCell):
         return [f"out{index}" for index in range(len(self.outputs))]
 
     @property
+    def gate(self) -> str:
+        """Gate net: the diode's drain, or a port of its own when there is no diode."""
+        return "in" if self.inputs else "g"
+
+    @property
     def ports(self) -> tuple[str, ...]:
-        return ("in", *self.output_ports, "s", "bulk")
+        return (self.gate, *self.output_ports, "s", "bulk")
+
+    def order(self) -> list[int]:
+        """Device of each place, 0 for the diode and 1 onwards for the outputs."""
+        if self.inputs:
+            return interleave([self.inputs, *self.outputs])
+
+        # Outputs alone are mirrored about the centre, because no diode fixes the order
+        return [device + 1 for device in symmetric(list(self.outputs))]
 
     def units(self) -> list[Finger]:
         roles = ["in", *self.output_ports]
         counts = [0] * len(roles)
         active = []
-        for device in interleave([self.inputs, *self.outputs]):
+        for device in self.order():
             role = roles[device]
-            active.append(Finger(f"x{role}_{counts[device]}", role, role, "in", "s", self.series))
+            active.append(Finger(f"x{role}_{counts[device]}", role, role, self.gate, "s", self.series))
             counts[device] += 1
         return with_dummies(active, self.dummies, "bulk")
 

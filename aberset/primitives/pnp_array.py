@@ -37,17 +37,22 @@ STUB = 1.0
 # Q1 places around the centre, corners first so that an even count keeps the centroid
 Q1_ORDER = [(-1, -1), (1, 1), (1, -1), (-1, 1), (0, -1), (0, 1), (-1, 0), (1, 0)]
 
+# Q2 columns in the top row of the dummy ring, from the centre column, so that every count keeps
+# the centroid of Q2 above Q0
+Q2_ODD = [0, -1, 1, -2, 2]
+Q2_EVEN = [-1, 1, -2, 2]
+
 
 @dataclass(frozen=True)
 class Unit:
     name: str
     column: int
     row: int
-    role: str  # q0, q1 or dummy
+    role: str  # q0, q1, q2 or dummy
 
     @property
     def emitter(self) -> str:
-        return {"q0": "e0", "q1": "e1", "dummy": "vss"}[self.role]
+        return {"q0": "e0", "q1": "e1", "q2": "e2", "dummy": "vss"}[self.role]
 
 
 @dataclass(frozen=True)
@@ -56,16 +61,28 @@ class PnpArray:
     dummy_ring: bool = True
     ring_gap: float = 0.4
     ring_width: float = 0.5
+    q2_units: int = 0
 
     def __post_init__(self):
         if not 1 <= self.ratio <= 8:
             raise ValueError(f"ratio {self.ratio} is outside 1 to 8")
+        if not 0 <= self.q2_units <= len(Q2_ODD):
+            raise ValueError(f"{self.q2_units} Q2 units is outside 0 to {len(Q2_ODD)}")
+        if self.q2_units and not self.dummy_ring:
+            raise ValueError("Q2 takes places of the dummy ring, so it needs dummy_ring")
         if round(BASE_INSET + self.ring_gap, 6) < 1.0:
             raise ValueError(f"ring gap {self.ring_gap} um puts the guard ring under 1 um from a base")
 
     @property
     def name(self) -> str:
-        return f"pnp_array_r{self.ratio}" + ("_dummy" if self.dummy_ring else "")
+        name = f"pnp_array_r{self.ratio}"
+        if self.q2_units:
+            name += f"_q2_{self.q2_units}"
+        return name + ("_dummy" if self.dummy_ring else "")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("e0", "e1", "e2", "vss") if self.q2_units else ("e0", "e1", "vss")
 
     @property
     def size(self) -> int:
@@ -75,6 +92,11 @@ class PnpArray:
     def centre(self) -> int:
         return self.size // 2
 
+    def q2_places(self) -> list[tuple[int, int]]:
+        order = Q2_ODD if self.q2_units % 2 else Q2_EVEN
+        columns = sorted(self.centre + offset for offset in order[: self.q2_units])
+        return [(column, self.size - 1) for column in columns]
+
     def units(self) -> list[Unit]:
         centre = self.centre
         active = {(centre + dx, centre + dy) for dx, dy in Q1_ORDER[: self.ratio]}
@@ -83,10 +105,13 @@ class PnpArray:
             place = (centre + dx, centre + dy)
             if place in active:
                 units.append(Unit(f"xq1_{index}", *place, "q1"))
+        q2_places = self.q2_places()
+        for index, place in enumerate(q2_places):
+            units.append(Unit(f"xq2_{index}", *place, "q2"))
         dummies = 0
         for row in range(self.size):
             for column in range(self.size):
-                if (column, row) == (centre, centre) or (column, row) in active:
+                if (column, row) == (centre, centre) or (column, row) in active or (column, row) in q2_places:
                     continue
                 units.append(Unit(f"xdummy_{dummies}", column, row, "dummy"))
                 dummies += 1
@@ -122,6 +147,21 @@ class PnpArray:
         """metal3 from the bus down past the guard ring."""
         low = (self.centre - 1) * PITCH
         return Rect(low + BUS_LANE[0], self.guard_ring.outer.y0 - STUB, low + BUS_LANE[1], low + BUS_ROW[1])
+
+    @property
+    def e2_bar(self) -> Rect:
+        """Span of the metal3 bar that joins the Q2 emitters along the top row."""
+        places = self.q2_places()
+        row = places[0][1] * PITCH
+        return Rect(places[0][0] * PITCH + BUS_LANE[0], row + BUS_ROW[0],
+                    places[-1][0] * PITCH + BUS_LANE[1], row + BUS_ROW[1])
+
+    @property
+    def e2_stub(self) -> Rect:
+        """metal3 from the bar up past the guard ring, over the Q2 unit nearest the centre."""
+        column = min((column for column, _ in self.q2_places()), key=lambda column: abs(column - self.centre))
+        return Rect(column * PITCH + BUS_LANE[0], self.e2_bar.y0, column * PITCH + BUS_LANE[1],
+                    self.guard_ring.outer.y1 + STUB)
 
     def spice(self) -> str:
         return render("pnp_array.spice.j2", array=self, device=DEVICE)
@@ -187,6 +227,17 @@ class PnpArray:
         e1_stub = self.e1_stub
         script.paint("metal3", e1_stub)
 
+        if self.q2_units:
+            script.comment("Route e2 on metal3")
+            for unit in units:
+                if unit.role == "q2":
+                    dx, dy = unit.column * PITCH, unit.row * PITCH
+                    script.paint("metal2", Q1_PATCH.moved(dx, dy))
+                    script.paint("via1", Q1_VIA1.moved(dx, dy))
+                    script.paint("via2", Q1_VIA2.moved(dx, dy))
+            script.paint("metal3", self.e2_bar)
+            script.paint("metal3", self.e2_stub)
+
         script.comment("Route e0 on metal2")
         centre = self.centre * PITCH
         script.paint("metal2", self.e0_lane)
@@ -196,6 +247,10 @@ class PnpArray:
         script.port("e0", "metal2", Rect(centre + Q0_LANE[0], outer.y1 + STUB - 0.5,
                                          centre + Q0_LANE[1], outer.y1 + STUB), 1)
         script.port("e1", "metal3", Rect(e1_stub.x0, e1_stub.y0, e1_stub.x1, e1_stub.y0 + 0.5), 2)
+        if self.q2_units:
+            e2_stub = self.e2_stub
+            script.port("e2", "metal3", Rect(e2_stub.x0, e2_stub.y1 - 0.5, e2_stub.x1, e2_stub.y1), 3)
         bottom = ring.sides()[0]
-        script.port("vss", "metal1", Rect(bottom.x0 + 0.5, bottom.y0, bottom.x0 + 1.5, bottom.y1), 3)
+        script.port("vss", "metal1", Rect(bottom.x0 + 0.5, bottom.y0, bottom.x0 + 1.5, bottom.y1),
+                    self.ports.index("vss") + 1)
         return script

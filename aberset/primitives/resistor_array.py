@@ -40,6 +40,9 @@ STUB_HALF = 0.3
 # port stubs reach this far past the guard ring
 STUB = 1.0
 
+# units in either chain
+MAX_UNITS = 64
+
 
 
 @dataclass(frozen=True)
@@ -68,8 +71,8 @@ class ResistorArray:
         if abs(self.length * 100 - round(self.length * 100)) > 1e-6:
             raise ValueError(f"length {self.length} um is not a multiple of 0.01 um")
         for chain, units in (("R1", self.r1_units), ("R2", self.r2_units)):
-            if not 1 <= units <= 32:
-                raise ValueError(f"{chain} has {units} units, outside 1 to 32")
+            if not 1 <= units <= MAX_UNITS:
+                raise ValueError(f"{chain} has {units} units, outside 1 to {MAX_UNITS}")
         if round(self.ring_gap, 6) < MIN_RING_GAP:
             raise ValueError(f"ring gap {self.ring_gap} um is under {MIN_RING_GAP} um")
         if abs(self.ring_gap / GRID - round(self.ring_gap / GRID)) > 1e-6:
