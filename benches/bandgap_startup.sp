@@ -5,6 +5,8 @@ vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdut vdd 0 vref bandgap
 cref vref 0 1p
 
+* A guess near the operating point for the op, as in the dc bench, and a run from rest (uic)
+.nodeset v(vref)=1.23 v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.e1)=0.6 v(xdut.e2)=0.65 v(xdut.pg)=1.7 v(xdut.ld)=1.7 v(xdut.tail)=1.7 v(xdut.fa)=0.6 v(xdut.fb)=0.6 v(xdut.nsink)=1.2 v(xdut.ncasc)=1.8 v(xdut.s)=0
 .option method=gear
 .save v(vdd) v(vref) i(vsup)
 
@@ -24,7 +26,7 @@ op
 let vref_op = v(vref)
 set final_value = "$&vref_op"
 
-tran 0.1u $&t_end 0 2u
+tran 0.1u $&t_end 0 2u uic
 let final = $final_value
 meas tran vref_end find v(vref) at=$&t_end
 let error = abs(v(vref) - final)

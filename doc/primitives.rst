@@ -613,6 +613,31 @@ the centre. Where more than one output has an odd count no mirrored order
 exists, and the row is interleaved as a whole. The bandgap's M1, M2, M3 and
 tail are such a cell.
 
+Folded rows
+-----------
+
+A mirror that would be too long in one row can be folded into ``rows`` rows
+inside one guard ring. The rows are stacked at one pitch, a whole number of
+track pitches, and each is centred on the same vertical line, so a shorter
+row leaves room at both ends. Row r and row rows - 1 - r are each other's
+reflection through the centre of the array, so every device has its centroid
+there in both directions. With an odd number of rows the middle row is
+mirrored about its own centre and takes the odd fingers, so at most one
+device may have an odd count, and with an even number of rows every count
+must be even. Other counts are refused. The fingers are shared out so that
+the rows stay as even in length as the counts allow. The bandgap's sources
+(2, 2, 2 and 1 fingers) fold into three rows: M1 and M2 in the bottom row,
+M3, the tail and M3 in the middle, and M2 and M1 at the top.
+
+Each row has its own dummies at both ends and its own tracks. Because a tie
+straight up or down would cross the other rows, the dummies are joined drain
+to gate as a diode, and a metal1 bar across the middle of their diffusion
+runs sideways to the ring. Every track runs left out of the ring to a
+vertical metal1 strap of its net, 1 um past the ring and then one track
+pitch a net in port order, and each strap meets its net's tracks in every
+row through via1. The port labels sit on the lowest track of each net, at
+the strap.
+
 Parameters
 ----------
 
@@ -652,12 +677,17 @@ Parameters
    * - ``ring_width``
      - 0.5 um
      - As for the matched pair.
+   * - ``rows``
+     - 1
+     - Rows of the folded array, at least 1. One row draws the cell exactly
+       as before the parameter existed.
 
 The cell name follows the parameters, for example ``mirror_n_w2_l20_i2_o2``
 for two input and two output fingers, or ``mirror_n_w2_l20_i2_o2_1`` for the
 outputs ``[2, 1]``. Two gates in series add ``_s2`` before the other
 options, as for the matched pair. A cell with no diode is named with ``i0``,
-for example ``mirror_p_w1_l20_i0_o8_8_8_4_s3``.
+for example ``mirror_p_w1_l20_i0_o8_8_8_4_s3``. Folded rows add ``_r`` and
+their number last, for example ``mirror_p_w4_l20_i0_o2_2_2_1_s2_r3``.
 
 Ports
 -----

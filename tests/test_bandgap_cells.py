@@ -195,15 +195,27 @@ def test_sources_finger_counts():
     counts = [sum(1 for finger in SOURCES.units() if finger.role == f"out{index}") for index in range(4)]
     print(counts)
     assert counts == [SIZES.sources.fingers] * 3 + [SIZES.sources.tail]
-    assert len(instances(SOURCES.spice())) == series * sum(counts) + 2
+    assert len(instances(SOURCES.spice())) == series * sum(counts) + 2 * SOURCES.rows
 
 
 def test_sources_order_is_mirrored_with_dummies_at_the_ends():
-    roles = [finger.role for finger in SOURCES.units()]
-    print(roles)
-    assert roles[0] == roles[-1] == "dummy"
-    assert roles[1:-1] == roles[1:-1][::-1]
-    assert "dummy" not in roles[1:-1]
+    rows = [[finger.role for finger in row] for row in SOURCES.row_units()]
+    print(rows)
+    for row in rows:
+        assert row[0] == row[-1] == "dummy"
+        assert "dummy" not in row[1:-1]
+    flat = [role for row in rows for role in row]
+    assert flat == flat[::-1]
+
+
+def test_sources_fit_the_longest_side():
+    outline = SOURCES.outline
+    print(SOURCES.name, outline.width, outline.height)
+    assert max(outline.width, outline.height) <= cells.LONGEST_SIDE
+    single = Mirror(kind="p", w=SOURCES.w, l=SOURCES.l, inputs=0, outputs=SOURCES.outputs, series=SOURCES.series)
+    if SOURCES.rows > 1:
+        assert single.outline.width > cells.LONGEST_SIDE
+        assert SOURCES.name == single.name + f"_r{SOURCES.rows}"
 
 
 @pytest.mark.parametrize("counts, expected", [

@@ -716,3 +716,81 @@ def test_pair_stack_conductance_against_a_current_step(tmp_path):
     hand = 0.6e-9 / conductance
     print(f"conductance {conductance * 1e6:.4f} uS, hand {hand * 1e3:.4f} mV, bench {step * 1e3:.4f} mV")
     assert step == pytest.approx(hand, rel=0.02)
+
+
+# Rows
+
+def centroids(mirror):
+    """Centre of each device's gates, in x from the layout's own offsets and in y by row."""
+    stack = mirror.row
+    found = {}
+    for index, row in enumerate(stack.rows):
+        dx, dy = stack.offset(index)
+        for place, device in enumerate(row.devices):
+            if not device.dummy:
+                found.setdefault(device.drain if device.role == "in" else device.role, []).append(
+                    (row.gate_centre(place) + dx, dy))
+    return {role: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+            for role, points in found.items()}
+
+
+@pytest.mark.parametrize("outputs, rows", [((2, 2, 2, 1), 3), ((4, 4, 4, 2), 2), ((4, 4, 4, 2), 4),
+                                           ((4, 4, 4, 2), 5), ((8, 8, 8, 4), 4)])
+def test_rows_centre_every_device(outputs, rows):
+    mirror = Mirror(kind="p", w=4, l=20, inputs=0, outputs=outputs, series=2, rows=rows)
+    stack = mirror.row
+    centre = (stack.width / 2, (rows - 1) * stack.pitch / 2)
+    found = centroids(mirror)
+    print(mirror.name, centre, found)
+    assert len(stack.rows) == rows
+    for role, (x, y) in found.items():
+        assert x == pytest.approx(centre[0], abs=1e-3)
+        assert y == pytest.approx(centre[1], abs=1e-6)
+
+
+@pytest.mark.parametrize("rows", [2, 3, 4])
+def test_rows_keep_every_finger_and_end_in_dummies(rows):
+    mirror = Mirror(kind="p", w=4, l=20, inputs=0, outputs=(4, 4, 4, 2), series=2, rows=rows)
+    groups = mirror.row_units()
+    assert len(groups) == rows
+    for group in groups:
+        assert group[0].dummy and group[-1].dummy
+        assert not any(finger.dummy for finger in group[1:-1])
+    roles = [finger.role for group in groups for finger in group]
+    assert [roles.count(f"out{index}") for index in range(4)] == [4, 4, 4, 2]
+    names = [finger.name for group in groups for finger in group]
+    assert len(names) == len(set(names))
+
+
+def test_rows_name_and_one_row_unchanged():
+    single = Mirror(kind="p", w=4, l=20, inputs=0, outputs=(2, 2, 2, 1), series=2)
+    assert Mirror(kind="p", w=4, l=20, inputs=0, outputs=(2, 2, 2, 1), series=2, rows=1) == single
+    folded = Mirror(kind="p", w=4, l=20, inputs=0, outputs=(2, 2, 2, 1), series=2, rows=3)
+    assert folded.name == single.name + "_r3"
+    # sixteen gates in one row against eight in the longest of three
+    assert single.outline.width == pytest.approx(16 * 20.58 + 15 * 0.5 + 2 * 1.0 + 1.0 + 0.33, abs=1e-6)
+    assert folded.outline.width == pytest.approx(8 * 20.58 + 7 * 0.5 + 2 * 1.0 + 0.33 + 1.0 - 0.2 + 5 * 0.8 + 0.2,
+                                                 abs=1e-6)
+
+
+@pytest.mark.parametrize("outputs, rows", [((2, 2, 2, 1), 2), ((3, 3, 2), 3), ((1,), 2)])
+def test_rows_that_cannot_centre_are_refused(outputs, rows):
+    with pytest.raises(ValueError):
+        Mirror(kind="p", w=4, l=20, inputs=0, outputs=outputs, rows=rows)
+
+
+def test_zero_rows_refused():
+    with pytest.raises(ValueError):
+        Mirror(kind="p", w=4, l=20, inputs=0, outputs=(2, 2), rows=0)
+
+
+def test_rows_tracks_reach_their_straps():
+    mirror = Mirror(kind="p", w=4, l=20, inputs=0, outputs=(2, 2, 2, 1), series=2, rows=3)
+    stack = mirror.row
+    ring = stack.guard_ring
+    for net, height, left, right in stack.tracks():
+        assert left == pytest.approx(stack.straps[net] - 0.2)
+        assert right > ring.inner.x0
+    assert max(stack.straps.values()) + 0.2 <= ring.outer.x0 - 0.5
+    text = mirror.magic_tcl()
+    assert text.count("paint via1") >= len(stack.tracks()) * 2

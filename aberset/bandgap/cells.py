@@ -3,7 +3,12 @@
 from __future__ import annotations
 
 from aberset.bandgap.sizes import Sizes, load
-from aberset.primitives import CapacitorArray, MatchedPair, Mirror, PnpArray, ResistorArray
+from aberset.kit import PFET
+from aberset.primitives import CapacitorArray, Device, DeviceRow, MatchedPair, Mirror, PnpArray, ResistorArray
+
+# longest side of a drawn cell
+LONGEST_SIDE = 250.0
+MOST_ROWS = 8
 
 
 def pnp(sizes: Sizes) -> PnpArray:
@@ -15,12 +20,26 @@ def resistors(sizes: Sizes) -> ResistorArray:
     return ResistorArray(width=res.width, length=res.unit_length, r1_units=res.r1_units, r2_units=res.r2_units)
 
 
+def fits(cell) -> bool:
+    outline = cell.outline
+    return max(outline.width, outline.height) <= LONGEST_SIDE
+
+
 def sources(sizes: Sizes) -> Mirror:
-    """M1, M2, M3 and the tail on one gate, with no diode."""
+    """M1, M2, M3 and the tail on one gate, with no diode, in the fewest rows that keep every side in bounds."""
     source = sizes.sources
     fingers = source.fingers
-    return Mirror(kind="p", w=source.w, l=source.l, inputs=0, outputs=(fingers, fingers, fingers, source.tail),
-                  series=source.series)
+    outputs = (fingers, fingers, fingers, source.tail)
+    for rows in range(1, MOST_ROWS + 1):
+        try:
+            cell = Mirror(kind="p", w=source.w, l=source.l, inputs=0, outputs=outputs, series=source.series, rows=rows)
+        except ValueError:
+            continue
+        if fits(cell):
+            return cell
+
+    # No fold keeps within bounds, so the single row stands and the sizing reports its side
+    return Mirror(kind="p", w=source.w, l=source.l, inputs=0, outputs=outputs, series=source.series)
 
 
 def pair(sizes: Sizes) -> MatchedPair:
@@ -36,3 +55,42 @@ def compensation(sizes: Sizes) -> CapacitorArray:
 def cells(sizes: Sizes | None = None) -> list:
     sizes = sizes or load()
     return [pnp(sizes), resistors(sizes), sources(sizes), pair(sizes), compensation(sizes)]
+
+
+# Single devices
+
+def device_rows(sizes: Sizes | None = None) -> list[DeviceRow]:
+    """The block's single devices as rows of kit devices, one row a kind, each row cut to keep in bounds.
+
+    These rows only estimate the area, because the layout of the block places them itself.
+    """
+    from aberset.bandgap.block import block
+
+    sizes = sizes or load()
+    parts = {"p": [], "n": []}
+    for _, stacks in block(sizes).groups():
+        for stack in stacks:
+            kind = "p" if stack.device == PFET else "n"
+            size = stack.size
+            for finger in range(size.fingers):
+                name = stack.name if size.fingers == 1 else f"{stack.name}_{finger}"
+                parts[kind].append(Device(name, stack.drain, stack.gate, stack.source, size.w, size.l, size.series))
+
+    found = []
+    for kind, devices in parts.items():
+        bulk = "vdd" if kind == "p" else "vss"
+        chunk = []
+        for device in devices:
+            trial = DeviceRow(f"{kind}_row_{len(found)}", kind, bulk, tuple(chunk + [device]))
+            if chunk and not fits(trial):
+                found.append(DeviceRow(f"{kind}_row_{len(found)}", kind, bulk, tuple(chunk)))
+                chunk = []
+            chunk.append(device)
+        if chunk:
+            found.append(DeviceRow(f"{kind}_row_{len(found)}", kind, bulk, tuple(chunk)))
+    return found
+
+
+def area(cell) -> float:
+    outline = cell.outline
+    return outline.width * outline.height

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import itertools
 import math
 import sys
 import tempfile
@@ -13,11 +14,13 @@ from pathlib import Path
 
 from aberset import kit as kitmod
 from aberset import ngspice
+from aberset.bandgap import cells as parts
 from aberset.bandgap import model as bandgap
-from aberset.bandgap.sizes import (SIZES, Pnp, Resistors, Sinks, Sizes, SizesError, Sources, load, to_toml)
+from aberset.bandgap.sizes import SIZES, Pnp, Sinks, Sizes, SizesError, Sources, load, to_toml
 from aberset.kit import NFET, PFET, KitError
 from aberset.por.sizes import Transistor
-from aberset.primitives.resistor_array import DEVICES, END_LENGTH, MARKER_GROWTH, MARKER_SPACING, MARKER_WIDTH
+from aberset.primitives import Device, DeviceRow, MatchedPair, ResistorArray
+from aberset.primitives.resistor_array import DEVICES
 
 # aims
 SIGMA_AIM = 7.0e-3
@@ -28,6 +31,8 @@ CURRENT_CEILING = 0.9 * 10e-6
 VREF_WINDOW = (1.20, 1.26)
 VREF_MARGIN = 0.015
 AREA_LIMIT = 40000.0
+MATCHED_AREA = 18000.0
+LONGEST_SIDE = parts.LONGEST_SIDE
 
 # The search sizes for 0.5 mV under the sigma aim, because the model leaves out the cascodes, the bias
 # mirrors and the amplifier's finite gain, which the schematic's 40 samples will include.
@@ -37,12 +42,15 @@ DRIFT_TARGET = 15.0
 # device choices
 GATE = 20.0
 SERIES = (1, 2, 3, 4, 6, 8)
-SOURCE_WIDTHS = (1.0, 2.0, 4.0)
-SOURCE_FINGERS = (4, 8)
-SINK_WIDTHS = (1.0, 2.0, 4.0)
-SINK_FINGERS = (2, 4, 6, 8)
+SOURCE_WIDTHS = (1.0, 2.0, 4.0, 8.0)
+SOURCE_FINGERS = (2, 4, 8)
+SINK_WIDTHS = (1.0, 2.0, 4.0, 8.0)
+SINK_FINGERS = (1, 2, 4)
+PAIR_WIDTHS = (10.0, 15.0, 20.0, 25.0, 30.0, 40.0)
 PAIR_FINGER = Transistor(10.0, GATE)
-PAIR_FINGERS = tuple(range(2, 25))
+PAIR_FINGERS = tuple(range(2, 25, 2))
+# The load runs at M1's density, and its gates are twice as many in series as a source's, up to this
+MOST_LOAD_SERIES = 8
 RESISTOR_WIDTHS = tuple(width for width in sorted(DEVICES) if width >= 1.41)
 RATIO = 8
 MOST_R1_UNITS = 8
@@ -52,9 +60,8 @@ MOST_R1_UNITS = 8
 MOST_SOURCE_VSG = 1.8
 MOST_SINK_VGS = 1.4
 
-# area of parts that the search leaves alone, and the allowance for wells, contacts and routing
-PNP_AREA = 1500.0
-ROUTING = 1.6
+# allowance for the routing between the drawn cells and rows
+ROUTING = 1.3
 SEARCH_CORNERS = bandgap.SIGMA_CORNERS
 JOBS = 3
 
@@ -141,30 +148,50 @@ def drifts(model: bandgap.Model, names=SEARCH_CORNERS) -> dict[str, float]:
 
 # Area
 
-def strip_area(width: float, length: float, count: int) -> float:
-    pitch = max(width + 2 * MARKER_GROWTH, MARKER_WIDTH) + MARKER_SPACING
-    return count * pitch * (length + 2 * END_LENGTH)
+def outline_area(cell) -> float:
+    outline = cell.outline
+    return outline.width * outline.height
 
 
-def areas(sizes: Sizes) -> dict[str, float]:
-    """Gate area of every device, strips with their spacing, PNP array and MIM units, in um2."""
-    sources, sinks, res = sizes.sources, sizes.sinks, sizes.resistors
-    finger = sources.copy(1).area
-    return {
-        "sources": finger * (3 * sources.fingers + sources.tail + sum(sources.bias)),
-        "pair": 2 * sizes.pair.area,
-        "load": 2 * sizes.load.area,
-        "sinks": 2 * sinks.device.area + sinks.diode_device.area,
-        "cascodes": 2 * sizes.cascode.area + sizes.cascode_bias.area,
-        "start-up": sizes.startup_pullup.area + sizes.startup_sense.area + sizes.startup_pulldown.area,
-        "resistors": strip_area(res.width, res.unit_length, res.r1_units + res.r2_units),
-        "pnp": PNP_AREA,
-        "compensation": sizes.compensation.units * sizes.compensation.unit ** 2,
-    }
+def longest_side(cell) -> float:
+    outline = cell.outline
+    return max(outline.width, outline.height)
+
+
+def single_rows(kind: str, name: str, devices: list[Device]) -> list[DeviceRow]:
+    """Devices in rows of one kind, each row cut to keep within the longest side."""
+    bulk = "vdd" if kind == "p" else "vss"
+    rows, chunk = [], []
+    for device in devices:
+        if chunk and longest_side(DeviceRow(name, kind, bulk, tuple(chunk + [device]))) > LONGEST_SIDE:
+            rows.append(DeviceRow(f"{name}_{len(rows)}", kind, bulk, tuple(chunk)))
+            chunk = []
+        chunk.append(device)
+    return rows + [DeviceRow(f"{name}_{len(rows)}", kind, bulk, tuple(chunk))]
+
+
+def devices_area(kind: str, name: str, finger: Transistor, count: int) -> float:
+    """Drawn area of count single fingers in rows, as the block's other devices are drawn."""
+    devices = [Device(f"x{index}", "d", "g", "s", finger.w, finger.l, finger.series) for index in range(count)]
+    return sum(outline_area(row) for row in single_rows(kind, name, devices))
+
+
+def matched_areas(sizes: Sizes) -> dict[str, float]:
+    """Drawn area of every matched cell, by name."""
+    return {cell.name: outline_area(cell) for cell in parts.cells(sizes)}
+
+
+def single_area(sizes: Sizes) -> float:
+    """Drawn area of the block's single devices, in rows as cells.device_rows cuts them."""
+    return sum(outline_area(row) for row in parts.device_rows(sizes))
 
 
 def block_area(sizes: Sizes) -> float:
-    return ROUTING * sum(areas(sizes).values())
+    return ROUTING * (sum(matched_areas(sizes).values()) + single_area(sizes))
+
+
+def sides(sizes: Sizes) -> dict[str, float]:
+    return {cell.name: longest_side(cell) for cell in parts.cells(sizes)}
 
 
 # Candidate fingers
@@ -176,6 +203,9 @@ def shape_name(kind: str, finger: Transistor) -> str:
 def candidates(sizes: Sizes) -> dict[str, tuple[str, Transistor]]:
     fingers = {"source": (PFET, Transistor(sizes.sources.w, sizes.sources.l, 1, sizes.sources.series)),
                "pair": (PFET, PAIR_FINGER)}
+    for width in PAIR_WIDTHS:
+        finger = Transistor(width, GATE)
+        fingers[shape_name("pair", finger)] = (PFET, finger)
     for width in SOURCE_WIDTHS:
         for series in SERIES:
             finger = Transistor(width, GATE, 1, series)
@@ -191,12 +221,19 @@ def candidates(sizes: Sizes) -> dict[str, tuple[str, Transistor]]:
 
 @dataclass(frozen=True)
 class Choice:
-    """One step of a part's ladder: its sizes, gate area and the figure that orders it."""
+    """One step of a part's ladder: its sizes and drawn area, in a matched cell and in single devices."""
 
     part: str
     finger: Transistor
     fingers: int
     area: float
+    single: float = 0.0
+    # the load that goes with a choice of sources
+    load: Transistor | None = None
+
+    @property
+    def drawn(self) -> float:
+        return self.area + self.single
 
 
 @dataclass
@@ -216,7 +253,7 @@ class Corner:
 
     def pair_gm(self, choice: Choice) -> float:
         half = self.current / 4
-        return self.gm_over_id("pair", half / choice.fingers) * half
+        return self.gm_over_id(shape_name("pair", choice.finger), half / choice.fingers) * half
 
     def terms(self, chosen: dict[str, Choice]) -> dict[str, float]:
         offset = abs(self.weights["offset"])
@@ -235,9 +272,8 @@ class Corner:
         copy = self.slopes.pfet / math.sqrt(sources.fingers * sources.finger.area)
         found["sources"] = ratio * copy * math.sqrt(sum(self.weights[key] ** 2 for key in ("e1", "e2", "e3")))
         load = self.current / 4
-        load_fingers = sources.fingers // 4
         found["load"] = (offset * ratio * load / gm_pair * self.slopes.pfet
-                         * math.sqrt(2 / (load_fingers * sources.finger.area)))
+                         * math.sqrt(2 / sources.load.area))
         found["resistors"] = self.resistor_terms[chosen["resistors"].finger.w]
         found["pnp"] = self.fixed
         return found
@@ -253,9 +289,9 @@ def gate_voltage(corners: list[Corner], kind: str, finger: Transistor, share: fl
 
 
 def pareto(choices: list[Choice], figure) -> list[Choice]:
-    """Choices by area, keeping each one that beats every smaller one."""
+    """Choices by drawn area, keeping each one that beats every smaller one."""
     kept, best = [], math.inf
-    for choice in sorted(choices, key=lambda item: (item.area, figure(item))):
+    for choice in sorted(choices, key=lambda item: (item.drawn, figure(item))):
         value = figure(choice)
         if value < best * (1 - 1e-9):
             kept.append(choice)
@@ -263,31 +299,62 @@ def pareto(choices: list[Choice], figure) -> list[Choice]:
     return kept
 
 
-def ladders(corners: list[Corner], lengths: dict[float, float], units: tuple[int, int]) -> dict[str, list[Choice]]:
-    reference = Choice("pair", PAIR_FINGER, 8, 0.0)
-    found = {"pair": [Choice("pair", PAIR_FINGER, count, 2 * count * PAIR_FINGER.area) for count in PAIR_FINGERS]}
+def load_for(finger: Transistor, fingers: int) -> Transistor:
+    """One load finger at M1's density with a quarter of its current, twice as long as a source finger."""
+    series = min(2 * finger.series, MOST_LOAD_SERIES)
+    width = round(finger.w * fingers / 4 * series / finger.series, 2)
+    return Transistor(width, finger.l, 1, series)
 
-    # Sinks: two sinks and a diode of half their fingers, in strong enough inversion
+
+def pair_area(finger: Transistor, fingers: int) -> float | None:
+    """Drawn area of the pair, or None when a side would be too long."""
+    cell = MatchedPair(kind="p", w=finger.w, l=finger.l, fingers=fingers, series=finger.series)
+    return outline_area(cell) if longest_side(cell) <= LONGEST_SIDE else None
+
+
+def sources_area(finger: Transistor, fingers: int) -> float | None:
+    """Drawn area of the sources' mirror, or None when no fold keeps it in bounds."""
+    sizes = Sizes(sources=Sources(finger.w, finger.l, finger.series, fingers, fingers // 2, (1, 1)))
+    cell = parts.sources(sizes)
+    return outline_area(cell) if longest_side(cell) <= LONGEST_SIDE else None
+
+
+def ladders(corners: list[Corner], lengths: dict[float, float], units: tuple[int, int]) -> dict[str, list[Choice]]:
+    """Choices of every part by drawn area."""
+    pairs = []
+    for width in PAIR_WIDTHS:
+        finger = Transistor(width, GATE)
+        for count in PAIR_FINGERS:
+            drawn = pair_area(finger, count)
+            if drawn is not None:
+                pairs.append(Choice("pair", finger, count, drawn))
+    reference = min(pairs, key=lambda item: abs(item.fingers * item.finger.area - 1600))
+
+    # Sinks: two sinks and their diode of as many fingers, in strong enough inversion
     sinks = []
     for width in SINK_WIDTHS:
         for series in SERIES:
             finger = Transistor(width, GATE, 1, series)
             for count in SINK_FINGERS:
                 if gate_voltage(corners, "sink", finger, 0.5, count) <= MOST_SINK_VGS:
-                    sinks.append(Choice("sinks", finger, count, 2.5 * count * finger.area))
+                    sinks.append(Choice("sinks", finger, count, 0.0, devices_area("n", "sinks", finger, 3 * count)))
 
     def sink_figure(choice: Choice) -> float:
         chosen = {"pair": reference, "sinks": choice, "sources": found_sources[0], "resistors": found_res[0]}
         return max(corner.terms(chosen)["sinks"] for corner in corners)
 
-    # Sources: three copies, the tail, two bias branches and two load fingers for every four fingers
+    # Sources: three copies and the tail at half a copy, with the loads at M1's density
     sources = []
     for width in SOURCE_WIDTHS:
         for series in SERIES:
             finger = Transistor(width, GATE, 1, series)
             for count in SOURCE_FINGERS:
-                if gate_voltage(corners, "source", finger, 1.0, count) <= MOST_SOURCE_VSG:
-                    sources.append(Choice("sources", finger, count, 4.5 * count * finger.area))
+                if gate_voltage(corners, "source", finger, 1.0, count) > MOST_SOURCE_VSG:
+                    continue
+                drawn = sources_area(finger, count)
+                if drawn is not None:
+                    load = load_for(finger, count)
+                    sources.append(Choice("sources", finger, count, drawn, devices_area("p", "load", load, 2), load))
 
     def source_figure(choice: Choice) -> float:
         chosen = {"pair": reference, "sinks": sinks[0], "sources": choice, "resistors": found_res[0]}
@@ -295,65 +362,76 @@ def ladders(corners: list[Corner], lengths: dict[float, float], units: tuple[int
         return max(math.hypot(term["sources"], term["load"]) for term in terms)
 
     r1, r2 = units
-    found_res = [Choice("resistors", Transistor(width, lengths[width]), r1 + r2,
-                        strip_area(width, lengths[width], r1 + r2)) for width in RESISTOR_WIDTHS]
+    found_res = []
+    for width in RESISTOR_WIDTHS:
+        cell = ResistorArray(width=width, length=lengths[width], r1_units=r1, r2_units=r2)
+        if longest_side(cell) <= LONGEST_SIDE:
+            found_res.append(Choice("resistors", Transistor(width, lengths[width]), r1 + r2, outline_area(cell)))
+    found_res.sort(key=lambda item: item.area)
     found_sources = sorted(sources, key=lambda item: item.area)
-    if not sinks or not sources:
-        raise ValueError("no sink or source finger keeps its gate voltage under the cap at every corner")
-    found["sinks"] = pareto(sinks, sink_figure)
-    found["sources"] = pareto(sources, source_figure)
-    found["resistors"] = found_res
-    return found
+    if not sinks or not sources or not found_res or not pairs:
+        raise ValueError("no sink, source, pair or resistor keeps its gate voltage and sides in bounds at every corner")
+    return {
+        "pair": pareto(pairs, lambda choice: max(corner.terms(dict(
+            pair=choice, sinks=sinks[0], sources=found_sources[0], resistors=found_res[0]))["pair"]
+            for corner in corners)),
+        "sinks": pareto(sinks, sink_figure),
+        "sources": pareto(sources, source_figure),
+        "resistors": pareto(found_res, lambda choice: max(corner.resistor_terms[choice.finger.w] for corner in corners)),
+    }
 
 
-def grow(corners: list[Corner], ladder: dict[str, list[Choice]], target: float = SIGMA_TARGET,
-         report=say) -> tuple[dict[str, Choice], float]:
-    """Start every part at its smallest choice, then step the part that buys the most variance per um2."""
-    place = {part: 0 for part in ladder}
-
-    def chosen_at(places: dict[str, int]) -> dict[str, Choice]:
-        return {part: ladder[part][index] for part, index in places.items()}
-
-    def worst(places: dict[str, int]) -> float:
-        return max(corner.sigma(chosen_at(places)) for corner in corners)
-
-    sigma = worst(place)
-    report(f"smallest parts give {sigma * 1e3:.2f} mV")
-    while sigma > target:
-        best, gain = None, 0.0
-        for part, index in place.items():
-            if index + 1 >= len(ladder[part]):
-                continue
-            trial = dict(place, **{part: index + 1})
-            added = ladder[part][index + 1].area - ladder[part][index].area
-            value = (sigma ** 2 - worst(trial) ** 2) / max(added, 1.0)
-            if value > gain:
-                best, gain = part, value
-        if best is None:
-            report(f"no larger part lowers the spread further, best {sigma * 1e3:.2f} mV")
-            break
-        place[best] += 1
-        sigma = worst(place)
-        step = ladder[best][place[best]]
-        report(f"{best} to {step.fingers} x {step.finger.w:g}/{step.finger.l:g} x {step.finger.series}, "
-               f"{step.area:.0f} um2, worst sigma {sigma * 1e3:.2f} mV")
-    return chosen_at(place), sigma
+def search(corners: list[Corner], ladder: dict[str, list[Choice]], fixed: float, target: float = SIGMA_TARGET,
+           report=say) -> tuple[dict[str, Choice], float]:
+    """Every combination of the ladders' steps: of those that hold the sigma, the least drawn area in all among
+    those whose matched cells keep under MATCHED_AREA with the fixed cells, or else the least matched area."""
+    names = list(ladder)
+    held, best_sigma = [], None
+    for steps in itertools.product(*(ladder[name] for name in names)):
+        chosen = dict(zip(names, steps))
+        sigma = max(corner.sigma(chosen) for corner in corners)
+        if best_sigma is None or sigma < best_sigma[0]:
+            best_sigma = (sigma, chosen)
+        if sigma <= target:
+            matched = fixed + sum(step.area for step in steps)
+            held.append((matched, matched + sum(step.single for step in steps), sigma, chosen))
+    if not held:
+        sigma, chosen = best_sigma
+        report(f"no combination holds {target * 1e3:g} mV, least {sigma * 1e3:.2f} mV")
+        return chosen, sigma
+    within = [item for item in held if item[0] <= MATCHED_AREA]
+    report(f"{len(held)} combinations hold {target * 1e3:g} mV, {len(within)} of them with the matched cells "
+           f"under {MATCHED_AREA:g} um2")
+    matched, total, sigma, chosen = (min(within, key=lambda item: (item[1], item[2])) if within
+                                     else min(held, key=lambda item: (item[0], item[1], item[2])))
+    report(f"chosen: matched cells {matched:.0f} um2, with the sinks and loads {total:.0f} um2, "
+           f"worst sigma {sigma * 1e3:.2f} mV")
+    return chosen, sigma
 
 
 def apply(sizes: Sizes, chosen: dict[str, Choice], lengths: dict[float, float]) -> Sizes:
-    sources, sinks, res = chosen["sources"], chosen["sinks"], chosen["resistors"]
+    # Each bias branch is one finger of the sources, so with M1 of two fingers it carries half a branch.
+    # The sinks' diode then has as many fingers as a sink, which keeps each sink at half a branch.
+    sources, sinks, res, pair = chosen["sources"], chosen["sinks"], chosen["resistors"], chosen["pair"]
     source = sources.finger
     count = sources.fingers
+    bias = count // 2
     width = res.finger.w
     return dataclasses.replace(
         sizes,
         resistors=dataclasses.replace(sizes.resistors, width=width, unit_length=lengths[width]),
         pnp=Pnp(RATIO, 1),
-        sources=Sources(source.w, source.l, source.series, count, count // 2, (count // 4, count // 4)),
-        pair=Transistor(PAIR_FINGER.w, PAIR_FINGER.l, chosen["pair"].fingers, PAIR_FINGER.series),
-        sinks=Sinks(sinks.finger.w, sinks.finger.l, sinks.finger.series, sinks.fingers, sinks.fingers // 2),
-        load=Transistor(source.w, source.l, count // 4, source.series),
+        sources=Sources(source.w, source.l, source.series, count, count // 2, (bias, bias)),
+        pair=Transistor(pair.finger.w, pair.finger.l, pair.fingers, pair.finger.series),
+        sinks=Sinks(sinks.finger.w, sinks.finger.l, sinks.finger.series, sinks.fingers, sinks.fingers),
+        load=sources.load,
+        cascode=widest(sizes.cascode),
     )
+
+
+def widest(size: Transistor) -> Transistor:
+    """The same device in one finger, at the same W/L and gate area."""
+    return Transistor(round(size.w * size.fingers, 2), size.l, 1, size.series)
 
 
 # Steps
@@ -407,9 +485,9 @@ def check(model: bandgap.Model) -> list[str]:
     """Aims that the model of the chosen sizes misses, each with its figure."""
     misses = []
     sigmas = {name: model.sigma(name) for name in SEARCH_CORNERS}
-    if max(sigmas.values()) > SIGMA_AIM:
+    if max(sigmas.values()) > SIGMA_TARGET:
         misses.append("sigma " + ", ".join(f"{name} {value * 1e3:.2f} mV" for name, value in sigmas.items())
-                      + f" over {SIGMA_AIM * 1e3:g} mV")
+                      + f" over {SIGMA_TARGET * 1e3:g} mV")
     found = drifts(model, list(model.corners))
     if max(found.values()) > DRIFT_AIM:
         misses.append(f"drift {max(found.values()):.1f} ppm/C over {DRIFT_AIM:g} ppm/C")
@@ -421,9 +499,16 @@ def check(model: bandgap.Model) -> list[str]:
     currents = [model.supply(name, temp).total for name in model.corners for temp in bandgap.TEMPERATURES]
     if max(currents) > CURRENT_CEILING:
         misses.append(f"current {max(currents) * 1e6:.2f} uA over {CURRENT_CEILING * 1e6:g} uA")
+    matched = sum(matched_areas(model.sizes).values())
+    if matched > MATCHED_AREA:
+        misses.append(f"matched cells {matched:.0f} um2 over {MATCHED_AREA:g} um2, because the smallest pair, "
+                      f"sources and resistors that hold the sigma take that much with their rings, tracks and dummies")
+    for name, side in sides(model.sizes).items():
+        if side > LONGEST_SIDE:
+            misses.append(f"{name} has a side of {side:.1f} um, over {LONGEST_SIDE:g} um")
     area = block_area(model.sizes)
     if area > AREA_LIMIT:
-        misses.append(f"area {area:.0f} um2 over {AREA_LIMIT:g} um2")
+        misses.append(f"block estimate {area:.0f} um2 over {AREA_LIMIT:g} um2")
     return misses
 
 
@@ -449,7 +534,8 @@ def size(start: Sizes, work: Path, jobs: int = JOBS, kit_name: str = kitmod.KIT,
     corners = search_corners(model, sizes, lengths)
     ladder = ladders(corners, lengths, (sizes.resistors.r1_units, sizes.resistors.r2_units))
     report("choices by area: " + ", ".join(f"{part} {len(items)}" for part, items in ladder.items()))
-    chosen, sigma = grow(corners, ladder, SIGMA_TARGET, report)
+    fixed = sum(outline_area(cell) for cell in (parts.pnp(sizes), parts.compensation(sizes)))
+    chosen, sigma = search(corners, ladder, fixed, SIGMA_TARGET, report)
     sizes = apply(sizes, chosen, lengths)
 
     # Check the chosen sizes at every corner, and set the units again if the new sources moved the drift
@@ -467,9 +553,10 @@ def size(start: Sizes, work: Path, jobs: int = JOBS, kit_name: str = kitmod.KIT,
 
 
 def note(sizes: Sizes, misses: list[str]) -> str:
-    aims = (f"aimed at sigma {SIGMA_AIM * 1e3:g} mV at tt, ss and ff, drift {DRIFT_AIM:g} ppm/C, "
+    aims = (f"aimed at model sigma {SIGMA_TARGET * 1e3:g} mV at tt, ss and ff, drift {DRIFT_AIM:g} ppm/C, "
             f"{BRANCH * 1e6:g} uA a branch at tt, vref inside {VREF_WINDOW[0]:g} to {VREF_WINDOW[1]:g} V, "
-            f"under {CURRENT_CEILING * 1e6:g} uA and {AREA_LIMIT:g} um2")
+            f"under {CURRENT_CEILING * 1e6:g} uA, matched cells under {MATCHED_AREA:g} um2 with sides under "
+            f"{LONGEST_SIDE:g} um, block under {AREA_LIMIT:g} um2")
     return aims + ("; missed: " + "; ".join(misses) if misses else "; every aim met")
 
 
@@ -501,10 +588,18 @@ def main(argv: list[str] | None = None) -> int:
     print()
     print("\n".join(lines))
     print()
-    print("Area (um2)")
-    for part, value in areas(sizes).items():
-        print(f"  {part:14}{value:>9.0f}")
-    print(f"  {'block':14}{block_area(sizes):>9.0f}  (x {ROUTING:g} for wells, contacts and routing)")
+    print("Drawn area (um2)")
+    for cell in parts.cells(sizes):
+        outline = cell.outline
+        print(f"  {cell.name:42}{outline.width:>8.1f} x {outline.height:<7.1f}{outline_area(cell):>9.0f}")
+    matched = sum(matched_areas(sizes).values())
+    print(f"  {'matched cells':42}{'':18}{matched:>9.0f}")
+    for row in parts.device_rows(sizes):
+        outline = row.outline
+        print(f"  {row.name + ' (' + ', '.join(part.name for part in row.parts) + ')':42}"
+              f"{outline.width:>8.1f} x {outline.height:<7.1f}{outline_area(row):>9.0f}")
+    print(f"  {'single devices':42}{'':18}{single_area(sizes):>9.0f}")
+    print(f"  {'block':42}{'':18}{block_area(sizes):>9.0f}  (x {ROUTING:g} for the routing between them)")
     print()
     for miss in misses:
         say(f"aim not met: {miss}")

@@ -124,6 +124,11 @@ class Finger:
                 for index in range(self.series)]
 
 
+def shifted(rect: Rect, dx: float, dy: float) -> Rect:
+    """The rectangle moved, or itself when there is no move, so that a lone row's Tcl keeps its numbers."""
+    return rect.moved(dx, dy) if dx or dy else rect
+
+
 def dummy_finger(index: int, bulk: str) -> Finger:
     return Finger(f"xdummy_{index}", "dummy", bulk, bulk, bulk)
 
@@ -297,28 +302,95 @@ class Row:
         centres = self.terminals(net, side)
         return min(centres) - SHORT_REACH, max(centres) + SHORT_REACH
 
-    def script(self) -> Script:
-        script = Script()
-        devices = self.devices
-        ring = self.guard_ring
-        inner = ring.inner
-        origin_x, origin_y = ORIGIN[self.kind]
-        half = STUB_WIDTH / 2
+    # Drawing steps, each shifted by dx and dy so that a stack of rows can reuse them
 
-        script.comment("Place gates")
-        for index, device in enumerate(devices):
-            x, y = snap(self.left(index) - origin_x), snap(-origin_y)
+    def place_gates(self, script: Script, dx: float = 0.0, dy: float = 0.0) -> None:
+        origin_x, origin_y = ORIGIN[self.kind]
+        for index, device in enumerate(self.devices):
+            x, y = snap(self.left(index) - origin_x + dx), snap(-origin_y + dy)
             # gencell puts the instance's lower left corner on the box, which must exist first
             script.lines.append(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
             script.lines.append(f"magic::gencell sky130::{self.device} {device.name} "
                                 f"w {self.width(index):g} l {self.length(index):g} {GENERATOR_OPTIONS}")
+
+    def join_diodes(self, script: Script, dx: float = 0.0, dy: float = 0.0, dummies: bool = False) -> None:
+        for index, device in enumerate(self.devices):
+            if device.diode or (dummies and device.dummy):
+                left = self.left(index)
+                script.paint("metal1", shifted(Rect(left + STRIP[0], max(0, self.width(index) - 0.2),
+                                                    left + GATE_STRIP_INSET + 0.14, self.gate_strip_of(index)[1]),
+                                               dx, dy))
+
+    def join_series(self, script: Script, dx: float = 0.0, dy: float = 0.0) -> None:
+        devices = self.devices
+        for index, (device, following) in enumerate(zip(devices, devices[1:])):
+            if device.dummy or device.source != following.drain:
+                continue
+            right_strip = self.left(index) + self.diffusion(index) - STRIP[1]
+            left_strip = self.left(index + 1) + STRIP[1]
+            script.paint("metal1", shifted(Rect(right_strip, 0, left_strip,
+                                                min(self.width(index), self.width(index + 1))), dx, dy))
+
+    def drop(self, script: Script, dx: float = 0.0, dy: float = 0.0) -> None:
+        half = STUB_WIDTH / 2
+        for index, device in enumerate(self.devices):
+            if device.dummy:
+                continue
+            ends = [(self.source_centre(index), device.source)]
+            if not device.diode:
+                ends.append((self.drain_centre(index), device.drain))
+            for centre, net in ends:
+                if net not in self.ports:
+                    continue
+                track = self.bottom_track(net)
+                script.paint("metal1", shifted(Rect(centre - half, track - TRACK_WIDTH / 2, centre + half, 0), dx, dy))
+                script.paint("via1", shifted(Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2,
+                                                  track + VIA / 2), dx, dy))
+
+    def lift(self, script: Script, dx: float = 0.0, dy: float = 0.0) -> None:
+        half = STUB_WIDTH / 2
+        for index, device in enumerate(self.devices):
+            if device.dummy:
+                continue
+            centre, track = self.gate_centre(index), self.top_track(device.gate)
+            script.paint("metal1", shifted(Rect(centre - half, self.gate_strip_of(index)[0], centre + half,
+                                                track + TRACK_WIDTH / 2), dx, dy))
+            script.paint("via1", shifted(Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2),
+                                         dx, dy))
+
+    def tracks(self) -> list[tuple[str, float, str]]:
+        tracks = [(net, self.bottom_track(net), "bottom") for net in self.bottom_nets]
+        return tracks + [(net, self.top_track(net), "top") for net in self.top_nets]
+
+    @property
+    def span(self) -> float:
+        """Length of the row from the left edge of its first diffusion to the right edge of its last."""
+        last = len(self.devices) - 1
+        return self.left(last) + self.diffusion(last)
+
+    @property
+    def below(self) -> float:
+        return -min(self.bottom_track(net) for net in self.bottom_nets) + TRACK_WIDTH / 2
+
+    @property
+    def above(self) -> float:
+        return max(self.top_track(net) for net in self.top_nets) + TRACK_WIDTH / 2
+
+    def script(self) -> Script:
+        script = Script()
+        ring = self.guard_ring
+        inner = ring.inner
+        half = STUB_WIDTH / 2
+
+        script.comment("Place gates")
+        self.place_gates(script)
 
         if self.kind == "p":
             script.comment("Fill the n-well")
             script.paint("nwell", inner)
 
         script.comment("Tie dummies to the guard ring")
-        for index, device in enumerate(devices):
+        for index, device in enumerate(self.devices):
             if not device.dummy:
                 continue
             for centre in (self.drain_centre(index), self.source_centre(index)):
@@ -329,48 +401,21 @@ class Row:
         # The drain strip and the gate strip lie 0.05 um apart, so the join covers the corner
         # between them and leaves no notch
         script.comment("Join diode drains to their gates")
-        for index, device in enumerate(devices):
-            if device.diode:
-                left = self.left(index)
-                script.paint("metal1", Rect(left + STRIP[0], max(0, self.width(index) - 0.2),
-                                            left + GATE_STRIP_INSET + 0.14, self.gate_strip_of(index)[1]))
+        self.join_diodes(script)
 
         # The bar spans the 0.5 um diffusion gap between the source strip of one gate and the drain
         # strip of the next, level with the strips, so it stays clear of both gate contacts
         script.comment("Join gates in series")
-        for index, (device, following) in enumerate(zip(devices, devices[1:])):
-            if device.dummy or device.source != following.drain:
-                continue
-            right_strip = self.left(index) + self.diffusion(index) - STRIP[1]
-            left_strip = self.left(index + 1) + STRIP[1]
-            script.paint("metal1", Rect(right_strip, 0, left_strip, min(self.width(index), self.width(index + 1))))
+        self.join_series(script)
 
         script.comment("Drop sources and drains to their tracks")
-        for index, device in enumerate(devices):
-            if device.dummy:
-                continue
-            ends = [(self.source_centre(index), device.source)]
-            if not device.diode:
-                ends.append((self.drain_centre(index), device.drain))
-            for centre, net in ends:
-                if net not in self.ports:
-                    continue
-                track = self.bottom_track(net)
-                script.paint("metal1", Rect(centre - half, track - TRACK_WIDTH / 2, centre + half, 0))
-                script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
+        self.drop(script)
 
         script.comment("Lift gates to their tracks")
-        for index, device in enumerate(devices):
-            if device.dummy:
-                continue
-            centre, track = self.gate_centre(index), self.top_track(device.gate)
-            script.paint("metal1", Rect(centre - half, self.gate_strip_of(index)[0], centre + half,
-                                        track + TRACK_WIDTH / 2))
-            script.paint("via1", Rect(centre - VIA / 2, track - VIA / 2, centre + VIA / 2, track + VIA / 2))
+        self.lift(script)
 
         script.comment("Draw tracks on metal2")
-        tracks = [(net, self.bottom_track(net), "bottom") for net in self.bottom_nets]
-        tracks += [(net, self.top_track(net), "top") for net in self.top_nets]
+        tracks = self.tracks()
         for net, track, side in tracks:
             left, right = self.track_span(net, side)
             script.paint("metal2", Rect(left, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2))
@@ -383,6 +428,141 @@ class Row:
             left, _ = self.track_span(net, side)
             label = Rect(left, track - TRACK_WIDTH / 2, left + 0.5, track + TRACK_WIDTH / 2)
             script.port(net, "metal2", label, self.ports.index(net) + 1)
+        bottom = ring.sides()[0]
+        script.port(self.bulk, "metal1", Rect(bottom.x0 + 0.5, bottom.y0, bottom.x0 + 1.5, bottom.y1),
+                    self.ports.index(self.bulk) + 1)
+        return script
+
+
+# rows of a stack keep at least this much between the tracks of one row and those of the next
+ROW_GAP = 1.2
+
+
+@dataclass(frozen=True)
+class RowStack:
+    """Rows of fingers stacked inside one guard ring, each centred on the same vertical line.
+
+    Every row keeps its own tracks, which run left out of the ring to a metal1 strap for each net.
+    Dummies are tied sideways to the ring, because a tie up or down would cross the other rows.
+    """
+
+    rows: tuple[Row, ...]
+    ports: tuple[str, ...]
+    bulk: str = "bulk"
+    ring_gap: float = 0.5
+    ring_width: float = 0.5
+
+    @cached_property
+    def pitch(self) -> float:
+        """Distance between the diffusion bottoms of neighbouring rows, on the track pitch."""
+        least = max(row.above for row in self.rows) + ROW_GAP + max(row.below for row in self.rows)
+        return round(math.ceil(round(least / TRACK_PITCH, 6)) * TRACK_PITCH, 6)
+
+    @cached_property
+    def width(self) -> float:
+        return max(row.span for row in self.rows)
+
+    def offset(self, index: int) -> tuple[float, float]:
+        row = self.rows[index]
+        return snap((self.width - row.span) / 2), round(index * self.pitch, 6)
+
+    @property
+    def guard_ring(self) -> GuardRing:
+        bottom = -self.rows[0].below
+        top = (len(self.rows) - 1) * self.pitch + self.rows[-1].above
+        inner = Rect(-self.ring_gap, bottom - self.ring_gap, self.width + self.ring_gap, top + self.ring_gap)
+        ring_kind = "n" if self.rows[0].kind == "p" else "p"
+        return GuardRing(inner, width=self.ring_width, kind=ring_kind, net=self.bulk, thick_oxide=True)
+
+    @cached_property
+    def straps(self) -> dict[str, float]:
+        """Centre of each net's strap, the first port nearest the ring."""
+        used = {net for row in self.rows for net, _, _ in row.tracks()}
+        nets = [net for net in self.ports if net in used]
+        nearest = self.guard_ring.outer.x0 - STUB + TRACK_WIDTH / 2
+        return {net: round(nearest - index * TRACK_PITCH, 6) for index, net in enumerate(nets)}
+
+    def tracks(self) -> list[tuple[str, float, float, float]]:
+        """Net, height, left and right end of every track of every row."""
+        found = []
+        for index, row in enumerate(self.rows):
+            dx, dy = self.offset(index)
+            for net, track, _ in row.tracks():
+                found.append((net, track + dy, self.straps[net] - TRACK_WIDTH / 2, row.active_span()[1] + dx))
+        return found
+
+    @property
+    def outline(self) -> Rect:
+        extent = self.guard_ring.extent
+        left = min(self.straps.values()) - TRACK_WIDTH / 2
+        return Rect(min(left, extent.x0), extent.y0, extent.x1, extent.y1)
+
+    def script(self) -> Script:
+        script = Script()
+        ring = self.guard_ring
+        inner = ring.inner
+        offsets = [self.offset(index) for index in range(len(self.rows))]
+
+        script.comment("Place gates")
+        for row, (dx, dy) in zip(self.rows, offsets):
+            row.place_gates(script, dx, dy)
+
+        if self.rows[0].kind == "p":
+            script.comment("Fill the n-well")
+            script.paint("nwell", inner)
+
+        # A bar across the middle of the dummies' diffusion meets their drain and source strips and runs
+        # to the side of the ring, and the drain strip joins the gate as in a diode
+        script.comment("Tie dummies to the guard ring")
+        for row, (dx, dy) in zip(self.rows, offsets):
+            row.join_diodes(script, dx, dy, dummies=True)
+            dummy = [device.dummy for device in row.devices]
+            first = dummy.index(False)
+            last = len(dummy) - 1 - dummy[::-1].index(False)
+            bottom = row.w / 2 - min(row.w, TRACK_WIDTH) / 2 + dy
+            top = bottom + min(row.w, TRACK_WIDTH)
+            if first:
+                right = row.left(first - 1) + row.diffusion(first - 1) - STRIP[0] + dx
+                script.paint("metal1", Rect(inner.x0, bottom, right, top))
+            if last < len(dummy) - 1:
+                left = row.left(last + 1) + STRIP[0] + dx
+                script.paint("metal1", Rect(left, bottom, inner.x1, top))
+
+        script.comment("Join gates in series")
+        for row, (dx, dy) in zip(self.rows, offsets):
+            row.join_series(script, dx, dy)
+
+        script.comment("Drop sources and drains to their tracks")
+        for row, (dx, dy) in zip(self.rows, offsets):
+            row.drop(script, dx, dy)
+
+        script.comment("Lift gates to their tracks")
+        for row, (dx, dy) in zip(self.rows, offsets):
+            row.lift(script, dx, dy)
+
+        script.comment("Draw tracks on metal2")
+        tracks = self.tracks()
+        for net, track, left, right in tracks:
+            script.paint("metal2", Rect(left, track - TRACK_WIDTH / 2, right, track + TRACK_WIDTH / 2))
+
+        script.comment("Join the rows' tracks on metal1 straps")
+        half = STUB_WIDTH / 2
+        for net, centre in self.straps.items():
+            heights = [track for name, track, _, _ in tracks if name == net]
+            script.paint("metal1", Rect(centre - half, min(heights) - TRACK_WIDTH / 2,
+                                        centre + half, max(heights) + TRACK_WIDTH / 2))
+            for height in heights:
+                script.paint("via1", Rect(centre - VIA / 2, height - VIA / 2, centre + VIA / 2, height + VIA / 2))
+
+        script.comment("Guard ring")
+        script.extend(ring.script())
+
+        script.comment("Label ports")
+        for net, centre in self.straps.items():
+            track = min(height for name, height, _, _ in tracks if name == net)
+            left = centre - TRACK_WIDTH / 2
+            script.port(net, "metal2", Rect(left, track - TRACK_WIDTH / 2, left + 0.5, track + TRACK_WIDTH / 2),
+                        self.ports.index(net) + 1)
         bottom = ring.sides()[0]
         script.port(self.bulk, "metal1", Rect(bottom.x0 + 0.5, bottom.y0, bottom.x0 + 1.5, bottom.y1),
                     self.ports.index(self.bulk) + 1)
