@@ -426,7 +426,20 @@ def apply(sizes: Sizes, chosen: dict[str, Choice], lengths: dict[float, float]) 
         sinks=Sinks(sinks.finger.w, sinks.finger.l, sinks.finger.series, sinks.fingers, sinks.fingers),
         load=sources.load,
         cascode=widest(sizes.cascode),
+        cascode_bias=cascode_bias(sizes.cascode_bias, bias / count),
     )
+
+
+# The cascodes' diode was set for a bias branch of a quarter of M1. At that density it holds the
+# folding nodes at 0.5 V to 0.8 V from 0 C to 85 C, over the sinks' saturation and with at least
+# 0.68 V across the cascodes at ss, 3.0 V and 85 C; twice the current on the same diode lifted them
+# to 1.14 V and left 0.26 V across the cascodes there.
+DIODE_SHARE = 0.25
+
+
+def cascode_bias(diode: Transistor, share: float) -> Transistor:
+    """The cascodes' diode widened with its bias branch's share of M1, at the density it was set for."""
+    return Transistor(round(diode.w * share / DIODE_SHARE, 2), diode.l, diode.fingers, diode.series)
 
 
 def widest(size: Transistor) -> Transistor:
