@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from aberset.magic import cell_script
+from aberset.magic import cell_script, lef_script
 from aberset.por import block
 from aberset.primitives import PnpArray
 
@@ -43,6 +43,15 @@ MAGIC_TIMEOUT = 300
 
 # the guard ring rule's list of built cells that draw PNP units
 PNP_LIST = "pnp_cells.txt"
+
+# Magic's class and use of each block port in its LEF
+PORT_KINDS = {
+    "vdd": ("inout", "power"),
+    "vss": ("inout", "ground"),
+    "por": ("output", "signal"),
+    "por_n": ("output", "signal"),
+    "vref": ("output", "analog"),
+}
 
 
 def schematics() -> list:
@@ -96,6 +105,40 @@ def build_cell(cell, root: Path) -> None:
         raise SystemExit(f"build: Magic reported errors on {cell.name}: {errors[0]} (see {log})")
 
 
+def blocks(built: list) -> list:
+    """Built cells that place others, whose LEF abstract the build writes."""
+    return [cell for cell in built if getattr(cell, "subcells", lambda: [])()]
+
+
+def lef_header(cell: str) -> str:
+    return f"# {cell}: LEF abstract of the built {cell}.gds, written by aberset/build.py with Magic's lef write\n"
+
+
+def build_lef(cell, root: Path) -> None:
+    tcl_dir, lef_dir, log_dir = root / "tcl", root / "lef", root / "log"
+    for folder in (tcl_dir, lef_dir, log_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+
+    # Run Magic on the built GDS
+    script = tcl_dir / f"{cell.name}.lef.tcl"
+    script.write_text(lef_script(cell.name, PORT_KINDS))
+    lef = lef_dir / f"{cell.name}.lef"
+    lef.unlink(missing_ok=True)
+    env = dict(os.environ, ABERSET_GDS=str((root / "gds").resolve()), ABERSET_LEF=str(lef_dir.resolve()))
+    log = log_dir / f"{cell.name}.lef.log"
+    with log.open("w") as handle:
+        result = subprocess.run(magic_command(script), stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=env, timeout=MAGIC_TIMEOUT)
+    errors = [line for line in log.read_text().splitlines() if line.startswith("Error")]
+    if errors:
+        raise SystemExit(f"build: Magic reported errors on the LEF of {cell.name}: {errors[0]} (see {log})")
+    if result.returncode != 0 or not lef.is_file():
+        raise SystemExit(f"build: Magic wrote no LEF of {cell.name} (exit {result.returncode}), see {log}")
+
+    # Name the generator on the first line
+    lef.write_text(lef_header(cell.name) + lef.read_text())
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Build every netlist and layout")
     parser.add_argument("--out", default="build", help="build folder")
@@ -112,6 +155,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"build: {cell.name} ...", flush=True)
         build_cell(cell, root)
         print(f"build: {cell.name} done in {time.monotonic() - start:.1f} s", flush=True)
+    for cell in blocks(chosen):
+        build_lef(cell, root)
+        print(f"build: {cell.name} LEF written", flush=True)
     write_pnp_list(root, chosen)
     if not args.cells:
         (root / "spice").mkdir(parents=True, exist_ok=True)

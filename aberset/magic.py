@@ -106,3 +106,40 @@ def cell_script(cell: str, body: str, subcells: list[tuple[str, str]] = ()) -> s
         "quit -noprompt",
     ]
     return "\n".join(head) + "\n" + body + "\n".join(tail) + "\n"
+
+
+def lef_script(cell: str, kinds: dict[str, tuple[str, str]]) -> str:
+    """Batch script that reads a block's built GDS and writes its LEF abstract, each port with its class and use."""
+    table = " ".join(f"{name} {{{kind} {use}}}" for name, (kind, use) in sorted(kinds.items()))
+    lines = [
+        f"# {cell} abstract",
+        "drc off",
+        f"gds read $::env(ABERSET_GDS)/{cell}.gds",
+        f"load {cell}",
+        # port first finds nothing without a box
+        "select top cell",
+        "",
+        "# Set class and use of every port",
+        f"array set kinds {{{table}}}",
+        "set count 0",
+        "for {set index [port first]} {$index >= 0} {set index [port $index next]} {",
+        "    set name [port $index name]",
+        "    if {![info exists kinds($name)]} {",
+        f'        puts "Error: port $name of {cell} has no class and use for its LEF"',
+        "        quit -noprompt",
+        "    }",
+        "    port $name class [lindex $kinds($name) 0]",
+        "    port $name use [lindex $kinds($name) 1]",
+        "    incr count",
+        "}",
+        "if {$count == 0} {",
+        f'    puts "Error: {cell} has no ports"',
+        "    quit -noprompt",
+        "}",
+        "",
+        "# Write the abstract",
+        # pins are the labelled port shapes only, so that the rest of each net stays an obstruction
+        f"lef write $::env(ABERSET_LEF)/{cell}.lef -pinonly",
+        "quit -noprompt",
+    ]
+    return "\n".join(lines) + "\n"

@@ -5,8 +5,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdut vdd 0 vref bandgap
 cref vref 0 1p
 
-* A guess near the operating point for the op, as in the dc bench, and a run from rest (uic)
-.nodeset v(vref)=1.23 v(xdut.a)=0.65 v(xdut.b)=0.65 v(xdut.e1)=0.6 v(xdut.e2)=0.65 v(xdut.pg)=1.7 v(xdut.ld)=1.7 v(xdut.tail)=1.7 v(xdut.fa)=0.6 v(xdut.fb)=0.6 v(xdut.nsink)=1.2 v(xdut.ncasc)=1.8 v(xdut.s)=0
+* No nodeset here: under uic ngspice starts the run from the nodeset's values, not from rest
 .option method=gear
 .save v(vdd) v(vref) i(vsup)
 

@@ -6,7 +6,7 @@ from collections import Counter
 from dataclasses import dataclass
 
 from aberset.magic import Script
-from aberset.primitives.mos_row import Finger, Row, RowCell, check_device, check_ring
+from aberset.primitives.mos_row import Finger, Row, RowCell, RowStack, check_device, check_ring
 
 
 @dataclass(frozen=True)
@@ -75,6 +75,56 @@ class DeviceRow(RowCell):
         first = self.parts[0]
         return Row(self.kind, first.w, first.l, tuple(self.fingers()), self.ports, bulk=self.bulk,
                    ring_gap=self.ring_gap, ring_width=self.ring_width, short_tracks=True)
+
+    def magic_tcl(self) -> str:
+        return self.script().text()
+
+    def script(self) -> Script:
+        return self.row.script()
+
+
+@dataclass(frozen=True)
+class DeviceStack(RowCell):
+    """Rows of single transistors of one kind and bulk inside one guard ring, bottom row first.
+
+    Each row is drawn as a DeviceRow would draw it, and every net's tracks run left out of the
+    ring to one metal1 strap, as in a folded mirror.
+    """
+
+    name: str
+    kind: str
+    bulk: str
+    layers: tuple[tuple[Device, ...], ...]
+    ring_gap: float = 0.5
+    ring_width: float = 0.5
+
+    def __post_init__(self):
+        if not self.layers:
+            raise ValueError(f"stack {self.name} has no rows")
+        for index, parts in enumerate(self.layers):
+            if not parts:
+                raise ValueError(f"row {index} of stack {self.name} has no devices")
+        check_ring(self.ring_gap, self.ring_width)
+
+    def members(self) -> list[DeviceRow]:
+        return [DeviceRow(f"{self.name}_{index}", self.kind, self.bulk, tuple(parts), self.ring_gap, self.ring_width)
+                for index, parts in enumerate(self.layers)]
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        nets = []
+        for member in self.members():
+            nets += [net for net in member.ports if net != self.bulk and net not in nets]
+        return (*nets, self.bulk)
+
+    @property
+    def row(self) -> RowStack:
+        rows = []
+        for member in self.members():
+            first = member.parts[0]
+            rows.append(Row(self.kind, first.w, first.l, tuple(member.fingers()), member.ports, bulk=self.bulk,
+                            ring_gap=self.ring_gap, ring_width=self.ring_width))
+        return RowStack(tuple(rows), self.ports, bulk=self.bulk, ring_gap=self.ring_gap, ring_width=self.ring_width)
 
     def magic_tcl(self) -> str:
         return self.script().text()
