@@ -673,3 +673,46 @@ the 10 ms and 1 ms ramps and the 100 ms ramp at tt and sf, 0 C matched the
 clean block within 0.1 mV (runs of the fault's extracted netlist from
 ``signoff run`` in the first CI run of commit 81cabd5). The fault stays in the
 list, and its miss stands on ``signoff/pending``.
+
+The bandgap's loop sense
+------------------------
+
+The amplifier's output drives pg, the common gate of M1 to M3, the tail and
+the two bias branches, so a higher pg lowers every branch current. The
+folded stage has its load's diode on side b and its output on side a, so the
+input on b raises pg. Through b the loop is negative and through a it is
+positive. The loop through b dominates, because R1 lifts b above the emitter
+resistance of Q1 while a sees only that of Q0. The table gives each sense and
+its small-signal figure at 0.1 Hz, tt and 27 C, from the loop broken at the
+amplifier's inputs and at pg as in the psrr bench (``test_loop_sense`` in
+``tests/test_bandgap_block.py``, run on the schematic of commit eddb391).
+
+.. list-table:: Sense of the bandgap's loop
+   :header-rows: 1
+
+   * - Path
+     - Sense
+     - Figure
+   * - b, the gate of the pair device that drives fb, to pg
+     - b up, pg up
+     - +177700 V/V
+   * - a, the gate of the pair device that drives fa, to pg
+     - a up, pg down
+     - -177700 V/V
+   * - pg to a (M1 into Q0)
+     - pg up, a down
+     - -0.087 V/V
+   * - pg to b (M2 into R1 and Q1)
+     - pg up, b down
+     - -0.268 V/V
+   * - loop through b and a
+     - negative
+     - 90 dB at 0.1 Hz (177700 x 0.181)
+
+Before the start-up fault was written, the block without its start-up path
+was run from rest at tt and 27 C (the patch of bandgap_startup_removed on the
+schematic of commit eddb391, 20 ms from a 10 us and a 1 ms ramp). It rested
+on both ramps, with vref at 13 mV and 11 mV 1.3 ms after the start, 108 mV and
+105 mV after 20 ms, pg at 3.28 V and 34 pA from the supply. vref creeps up on
+leakage, so the core may start unaided after far longer than the bench runs.
+In ``signoff run`` the fault's startup_tt read 0 on both ramps.
