@@ -126,7 +126,17 @@ mismatch terms with the gain 1 + R2/R1 applied, and the current. It ends with
 The model's spread at tt and 27 C is 6.20 mV, of which the pair gives
 4.51 mV, the sinks 2.13 mV, the load 1.92 mV, M2 1.91 mV, the resistors
 1.89 mV, M3 1.29 mV, the PNP 0.77 mV and M1 0.62 mV. The pair's offset reaches
-vref with a gain of 10.6. The matched cells take 20710 um2 as drawn, and the
+vref with a gain of 10.6. The 40-sample runs of vref_sigma on the schematic
+gave 6.60 mV to 6.87 mV at tt, ss and ff, 6% to 9% over the model's 6.11 mV
+to 6.33 mV there, because the model leaves out the cascodes and the bias
+branches.
+
+M1 has two fingers, so each bias branch, one finger on pg, carries half a
+branch rather than the quarter of the plan. The sinks' diode is as wide as a
+sink, so the sinks still carry half a branch and the load a quarter. The
+total at ff, 85 C and res low is 7.24 uA, 28% inside the 10 uA row.
+
+The matched cells take 20710 um2 as drawn, and the
 sizing's estimate of the whole block with routing is 42354 um2, over the
 40000 um2 limit. The layout decides whether it fits.
 
