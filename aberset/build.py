@@ -10,7 +10,9 @@ import sys
 import time
 from pathlib import Path
 
-from aberset.magic import cell_script, lef_script
+import klayout.db as db
+
+from aberset.magic import Rect, cell_script, lef_script
 from aberset.por import block
 from aberset.primitives import PnpArray
 
@@ -34,10 +36,17 @@ def bandgap_cells(others: list) -> list:
     return list(found.values())
 
 
+def bandgap_layout() -> list:
+    """The bandgap block, after its cells."""
+    from aberset.bandgap.layout import BandgapLayout
+
+    return [BandgapLayout()]
+
+
 # cells that make build writes and signoff checks, the POR's first
 CELLS = listed_cells()
 BANDGAP_CELLS = bandgap_cells(CELLS)
-BUILT = CELLS + BANDGAP_CELLS
+BUILT = CELLS + BANDGAP_CELLS + bandgap_layout()
 
 MAGIC_TIMEOUT = 300
 
@@ -56,11 +65,10 @@ PORT_KINDS = {
 
 def schematics() -> list:
     """Blocks built as netlists only, until their layout is drawn."""
-    from aberset.bandgap.block import block as bandgap
     from aberset.por.detector import Detector
     from aberset.por.sizes import load
 
-    return [Detector(load()), bandgap()]
+    return [Detector(load())]
 
 
 def write_pnp_list(root: Path, built: list) -> None:
@@ -114,6 +122,19 @@ def lef_header(cell: str) -> str:
     return f"# {cell}: LEF abstract of the built {cell}.gds, written by aberset/build.py with Magic's lef write\n"
 
 
+def gds_outline(gds: Path, name: str) -> Rect:
+    """Bounding box of a cell in a GDS, in um, wells and implants included."""
+    if not gds.is_file():
+        raise SystemExit(f"build: no GDS at {gds} to write the LEF of {name} from")
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None or cell.bbox().empty():
+        raise SystemExit(f"build: {gds} has no cell {name} with shapes")
+    box = cell.dbbox()
+    return Rect(box.left, box.bottom, box.right, box.top)
+
+
 def build_lef(cell, root: Path) -> None:
     tcl_dir, lef_dir, log_dir = root / "tcl", root / "lef", root / "log"
     for folder in (tcl_dir, lef_dir, log_dir):
@@ -121,7 +142,8 @@ def build_lef(cell, root: Path) -> None:
 
     # Run Magic on the built GDS
     script = tcl_dir / f"{cell.name}.lef.tcl"
-    script.write_text(lef_script(cell.name, PORT_KINDS))
+    outline = gds_outline(root / "gds" / f"{cell.name}.gds", cell.name)
+    script.write_text(lef_script(cell.name, PORT_KINDS, outline))
     lef = lef_dir / f"{cell.name}.lef"
     lef.unlink(missing_ok=True)
     env = dict(os.environ, ABERSET_GDS=str((root / "gds").resolve()), ABERSET_LEF=str(lef_dir.resolve()))

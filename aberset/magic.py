@@ -108,7 +108,7 @@ def cell_script(cell: str, body: str, subcells: list[tuple[str, str]] = ()) -> s
     return "\n".join(head) + "\n" + body + "\n".join(tail) + "\n"
 
 
-def lef_script(cell: str, kinds: dict[str, tuple[str, str]]) -> str:
+def lef_script(cell: str, kinds: dict[str, tuple[str, str]], outline: Rect) -> str:
     """Batch script that reads a block's built GDS and writes its LEF abstract, each port with its class and use."""
     table = " ".join(f"{name} {{{kind} {use}}}" for name, (kind, use) in sorted(kinds.items()))
     lines = [
@@ -118,6 +118,11 @@ def lef_script(cell: str, kinds: dict[str, tuple[str, str]]) -> str:
         f"load {cell}",
         # port first finds nothing without a box
         "select top cell",
+        "",
+        # Magic reads back no implant or well margin past the devices, so its own bounding box falls
+        # short of the GDS's. The LEF's size is taken from the GDS instead.
+        "# Fix the outline",
+        f'property FIXED_BBOX "{outline.x0:.3f}um {outline.y0:.3f}um {outline.x1:.3f}um {outline.y1:.3f}um"',
         "",
         "# Set class and use of every port",
         f"array set kinds {{{table}}}",

@@ -62,6 +62,8 @@ class Grid:
         self.soft: list[dict[tuple[int, int], set[str]]] = [{}, {}]
         # places where a via2 lands on a small pad; a via3 there would leave too little metal3
         self.pads: set[tuple[int, int]] = set()
+        # nodes that the named nets must not take, to keep them off a sensitive wire
+        self.avoid: list[dict[tuple[int, int], set[str]]] = [{}, {}]
 
     def x(self, column: int) -> float:
         return round(self.x0 + column * PITCH, 6)
@@ -117,8 +119,15 @@ class Grid:
         for node in self.nodes_near(rect, margin):
             self.claim(layer, node, net or BLOCKED)
 
+    def keep_away(self, layer: int, rect: Rect, nets: tuple[str, ...], margin: float) -> None:
+        """Keep the nets' wires on one layer at least margin from rect."""
+        for node in self.nodes_near(rect, margin):
+            self.avoid[layer].setdefault(node, set()).update(nets)
+
     def free(self, layer: int, node: tuple[int, int], net: str) -> bool:
         if not self.inside(*node):
+            return False
+        if net in self.avoid[layer].get(node, ()):
             return False
         held = self.owner[layer].get(node)
         return held is None or held == net

@@ -204,6 +204,44 @@ You rebuild the picture and the table after ``make build`` with ``python -m
 aberset.por.floorplan``, which needs matplotlib (installed with the test
 extra).
 
+LEF abstract
+------------
+
+``make build`` writes the block's abstract to ``build/lef/por.lef`` in a
+second, short Magic run that reads ``build/gds/por.gds`` and runs ``lef
+write -pinonly``. Each pin is the labelled shape of its port, and the rest
+of the block's metal, from li1 to metal5, is written as obstructions, along
+with the wells. The size is the bounding box of the GDS given under Area.
+It is set on the cell before the LEF is written, because Magic reads back no
+implant or well margin and its own box would be 0.055 um short on each side.
+
+.. list-table:: Pins of ``por``
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Shape
+   * - vdd
+     - INOUT
+     - POWER
+     - metal3, 2 um at the left end of the rail
+   * - vss
+     - INOUT
+     - GROUND
+     - metal1, 2 um of the ring's bottom side
+   * - por_n, por
+     - OUTPUT
+     - SIGNAL
+     - metal3 landings under the right end of the rail
+
+The committed copy is ``lef/por.lef``. ``signoff run`` compares it with the
+built one (rebuilt) and with the layout (lef: the size, each pin on its own
+net's metal, and every piece of metal under a PIN or OBS), and
+``tests/test_lef.py`` checks its pins against the schematic's ports. After
+you change the layout, you copy ``build/lef/por.lef`` to ``lef/``. The
+bandgap's abstract is written in the same way to ``build/lef/bandgap.lef``.
+
 Extracted figures
 -----------------
 

@@ -54,6 +54,7 @@ class Table:
     parts: tuple[Part, ...]
     block: db.DBox
     block_area: float
+    kinds: tuple[str, ...] = tuple(KINDS)
 
     @property
     def parts_area(self) -> float:
@@ -66,7 +67,7 @@ class Table:
 
     def by_kind(self) -> dict[str, tuple[int, float]]:
         found = {}
-        for kind in KINDS:
+        for kind in self.kinds:
             members = [part for part in self.parts if part.kind == kind]
             if members:
                 found[kind] = (len(members), sum(part.area for part in members))
@@ -97,15 +98,15 @@ def share(area: float, whole: float) -> str:
     return f"{100 * area / whole:.1f} %"
 
 
-def kind_of(cell: str) -> str:
-    for kind, prefixes in KINDS.items():
+def kind_of(cell: str, kinds: dict[str, tuple[str, ...]] = KINDS) -> str:
+    for kind, prefixes in kinds.items():
         if cell.startswith(prefixes):
             return kind
-    known = ", ".join(f"{prefix}*" for prefixes in KINDS.values() for prefix in prefixes)
+    known = ", ".join(f"{prefix}*" for prefixes in kinds.values() for prefix in prefixes)
     raise FloorplanError(f"cell {cell} is of no known kind (known: {known})")
 
 
-def read(path: Path) -> tuple[db.Layout, db.Cell]:
+def read(path: Path, name: str = TOP) -> tuple[db.Layout, db.Cell]:
     if not path.is_file():
         raise FloorplanError(f"no GDS at {path}; run make build first")
     layout = db.Layout()
@@ -113,14 +114,14 @@ def read(path: Path) -> tuple[db.Layout, db.Cell]:
         layout.read(str(path))
     except RuntimeError as error:
         raise FloorplanError(f"cannot read {path}: {error}") from error
-    top = layout.cell(TOP)
+    top = layout.cell(name)
     if top is None:
         names = ", ".join(sorted(cell.name for cell in layout.top_cells())) or "none"
-        raise FloorplanError(f"{path} holds no cell {TOP} (top cells: {names})")
+        raise FloorplanError(f"{path} holds no cell {name} (top cells: {names})")
     return layout, top
 
 
-def table(layout: db.Layout, top: db.Cell) -> Table:
+def table(layout: db.Layout, top: db.Cell, kinds: dict[str, tuple[str, ...]] = KINDS) -> Table:
     # take areas from the integer boxes, so that they are exact to the database unit
     units = round(1 / layout.dbu)
     parts = []
@@ -128,17 +129,18 @@ def table(layout: db.Layout, top: db.Cell) -> Table:
         cell = instance.cell.name
         name = instance.property(NAME_PROPERTY)
         if name is None:
-            raise FloorplanError(f"an instance of {cell} in {TOP} has no name (GDS property {NAME_PROPERTY})")
+            raise FloorplanError(f"an instance of {cell} in {top.name} has no name (GDS property {NAME_PROPERTY})")
         box = instance.bbox()
-        parts.append(Part(str(name), cell, kind_of(cell), instance.dbbox(), box.width() * box.height() / units**2))
+        parts.append(Part(str(name), cell, kind_of(cell, kinds), instance.dbbox(),
+                          box.width() * box.height() / units**2))
     if not parts:
-        raise FloorplanError(f"cell {TOP} places no instance")
+        raise FloorplanError(f"cell {top.name} places no instance")
 
     # sort by kind, then from the bottom left
-    order = list(KINDS)
+    order = list(kinds)
     parts.sort(key=lambda part: (order.index(part.kind), part.box.bottom, part.box.left, part.name))
     block = top.bbox()
-    return Table(tuple(parts), top.dbbox(), block.width() * block.height() / units**2)
+    return Table(tuple(parts), top.dbbox(), block.width() * block.height() / units**2, tuple(kinds))
 
 
 def routing(layout: db.Layout, top: db.Cell) -> dict[str, list[db.DPolygon]]:
@@ -151,7 +153,7 @@ def routing(layout: db.Layout, top: db.Cell) -> dict[str, list[db.DPolygon]]:
     return found
 
 
-def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path) -> int:
+def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path, colours: dict[str, str] = COLOURS) -> int:
     try:
         import matplotlib
     except ImportError as error:
@@ -169,7 +171,7 @@ def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path) -> int:
     # draw parts, then routing over them
     for part in plan.parts:
         box = part.box
-        axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), facecolor=COLOURS[part.kind],
+        axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), facecolor=colours[part.kind],
                                  edgecolor="0.25", linewidth=0.5, alpha=0.75))
         upright = box.height() > box.width()
         axes.text(box.center().x, box.center().y, part.name, ha="center", va="center", fontsize=7,
@@ -189,7 +191,7 @@ def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path) -> int:
     axes.set_xlabel("x (um)", fontsize=8)
     axes.set_ylabel("y (um)", fontsize=8)
     axes.tick_params(labelsize=7)
-    handles = [Patch(facecolor=COLOURS[kind], edgecolor="0.25", alpha=0.75, label=kind) for kind in plan.by_kind()]
+    handles = [Patch(facecolor=colours[kind], edgecolor="0.25", alpha=0.75, label=kind) for kind in plan.by_kind()]
     handles += [Patch(facecolor=colour, alpha=0.45, label=name) for name, (_, colour) in ROUTING.items()]
     axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=len(handles), fontsize=8,
                 frameon=False)

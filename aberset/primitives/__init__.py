@@ -8,4 +8,5 @@ from aberset.primitives.matched_pair import MatchedPair
 from aberset.primitives.mirror import Mirror
 from aberset.primitives.resistor_array import ResistorArray
 
-__all__ = ["CapacitorArray", "Device", "DeviceRow", "DeviceStack", "GuardRing", "MatchedPair", "Mirror", "PnpArray", "ResistorArray"]
+__all__ = ["CapacitorArray", "Device", "DeviceRow", "DeviceStack", "GuardRing", "MatchedPair", "Mirror", "PnpArray",
+           "ResistorArray"]
