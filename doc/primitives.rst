@@ -255,6 +255,33 @@ leave through via1 on metal2, across the guard ring. Each dummy has both ends
 tied to the guard ring on metal1, so all its terminals are on vss and LVS drops
 it.
 
+Two rows
+--------
+
+With ``rows=2`` the strips are folded into two rows, one above the other,
+inside one guard ring. R1's units go half to each row, the odd unit to the
+bottom row, and R2 is cut so that each row is mirrored about the array's
+centre. Both centroids then fall on the centre across the array. Because the
+odd units of R1 and R2 sit in different rows, their vertical centroids are a
+fraction of a row apart, which a vertical gradient would turn into a small ratio
+error. The shorter row is filled out with dummies, so both rows hold the same
+number of strips with dummies at their ends. The bandgap's 5 + 51 units, for
+example, fold to these rows::
+
+    top     dummy dummy R2 x6 R1 R2 x13 R1 R2 x6 dummy dummy
+    bottom  dummy R2 x4 R1 R2 x9 R1 R2 x9 R1 R2 x4 dummy
+
+Each chain runs left to right along the bottom row, climbs to the top row
+from the top end of its last strip there, and runs right to left along the top
+row. The climb lies in a band from 1.5 um to 2.2 um above the bottom row's
+strips, on the chain's own layer, and the rows stand 3.8 um apart. An end of
+a chain that falls between the rows leaves on metal2 across its own strip, so
+the bottom row's ends leave at the bottom and the top row's at the top. The
+counts must leave both rows mirrored with rows of equal parity, and R1 needs
+at least one unit in each row; other counts are refused. The folded cell of
+5 + 51 units of 2.85 um by 15.14 um measures 127.8 x 48.6 um (6211 um2),
+against 238.2 x 25.5 um (6075 um2) in one row.
+
 The guard ring's inner edge lies 0.5 um from the outer strips and from the
 routing bands. Magic's full DRC asks for 0.48 um from the resistor's poly to
 any diffusion (poly.9), so a smaller gap is refused.
@@ -288,9 +315,13 @@ Parameters
    * - ``ring_width``
      - 0.5 um
      - Width of the guard ring's tap.
+   * - ``rows``
+     - 1
+     - Rows of strips, 1 or 2.
 
 The cell name follows the parameters, for example
-``resistor_array_w1p41_l20_r3_r8`` for the defaults. The netlist gives each
+``resistor_array_w1p41_l20_r3_r8`` for the defaults and
+``resistor_array_w2p85_l15p14_r5_r51_rows2`` for two rows. The netlist gives each
 unit only ``l``, as Magic extracts it, because the device's name carries its
 width.
 

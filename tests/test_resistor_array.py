@@ -132,6 +132,77 @@ def test_default_arrangement():
     assert roles == ["dummy", "r2", "r1", "r2", "r2", "r2", "r1", "r2", "r2", "r2", "r1", "r2", "dummy"]
 
 
+# Two rows
+
+FOLDED = [(5, 51), (3, 9), (2, 6), (4, 4), (2, 4), (7, 7), (2, 8)]
+
+
+def test_one_row_keeps_its_name_and_two_rows_say_so():
+    folded = ResistorArray(width=2.85, length=15.14, r1_units=5, r2_units=51, rows=2)
+    print(folded.name)
+    assert ResistorArray(rows=1).name == CELL
+    assert folded.name == "resistor_array_w2p85_l15p14_r5_r51_rows2"
+
+
+@pytest.mark.parametrize("r1_units, r2_units", FOLDED)
+def test_two_rows_share_the_units_and_the_centre(r1_units, r2_units):
+    array = ResistorArray(r1_units=r1_units, r2_units=r2_units, rows=2)
+    strips = array.strips()
+    print(array.name, array.split())
+    for role, units in (("r1", r1_units), ("r2", r2_units)):
+        placed = [strip for strip in strips if strip.role == role]
+        assert len(placed) == units
+        if units > 1:
+            assert {strip.row for strip in placed} == {0, 1}
+    # every row is mirrored about the array's centre, and ends in dummies
+    for row in (0, 1):
+        order = [strip.role for strip in strips if strip.row == row]
+        assert len(order) == array.slots + 2
+        assert order == order[::-1]
+        assert order[0] == order[-1] == "dummy"
+    for role in ("r1", "r2"):
+        assert array.centroid(role) == pytest.approx(array.centre)
+
+
+@pytest.mark.parametrize("r1_units, r2_units", FOLDED)
+def test_two_rows_chain_each_resistor_from_end_to_end(r1_units, r2_units):
+    array = ResistorArray(r1_units=r1_units, r2_units=r2_units, rows=2)
+    rows = instances(array.spice())
+    assert len(chain(rows, "r1a", "r1b")) == r1_units
+    assert len(chain(rows, "r2a", "r2b")) == r2_units
+    # the bottom row's ends leave at the bottom and the top row's at the top
+    sides = {net: side for net, side, _, _, _ in array.terminals()}
+    rows_of = {strip.ends[end]: strip.row for strip in array.strips() for end in (0, 1)}
+    print(array.name, sides)
+    assert sorted(sides) == ["r1a", "r1b", "r2a", "r2b"]
+    assert all(sides[net] == rows_of[net] for net in sides)
+
+
+@pytest.mark.parametrize("values", [
+    {"rows": 0},
+    {"rows": 3},
+    {"r1_units": 3, "r2_units": 8, "rows": 2},
+    {"r1_units": 1, "r2_units": 5, "rows": 2},
+    {"r1_units": 4, "r2_units": 1, "rows": 2},
+])
+def test_rows_out_of_range_refused(values):
+    print(values)
+    with pytest.raises(ValueError):
+        ResistorArray(**values)
+
+
+def test_rows_tcl_places_both_rows_on_grid():
+    array = ResistorArray(width=2.85, length=15.14, r1_units=5, r2_units=51, rows=2)
+    tcl = array.magic_tcl()
+    values = [float(value) for value in re.findall(r"(-?\d+\.\d+)um", tcl)]
+    assert all(snap(value) == value for value in values)
+    places = re.findall(r"magic::gencell sky130::\S+ (\w+) l 15.14 guard 0\n", tcl)
+    print(array.name, len(places), "strips")
+    assert len(places) == 2 * (array.slots + 2)
+    outline = array.outline
+    assert outline.width < 130 and outline.height < 50
+
+
 # Parameters
 
 @pytest.mark.parametrize("values", [
@@ -190,17 +261,20 @@ def touching(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
-@pytest.mark.parametrize("width, r1_units, r2_units", [(1.41, 3, 8), (0.35, 4, 5), (5.73, 2, 2), (0.69, 6, 1)])
-def test_routing_joins_exactly_the_netlist_nets(width, r1_units, r2_units):
+@pytest.mark.parametrize("width, r1_units, r2_units, rows", [
+    (1.41, 3, 8, 1), (0.35, 4, 5, 1), (5.73, 2, 2, 1), (0.69, 6, 1, 1),
+    (2.85, 5, 51, 2), (1.41, 3, 9, 2), (0.69, 2, 6, 2), (0.35, 4, 4, 2)])
+def test_routing_joins_exactly_the_netlist_nets(width, r1_units, r2_units, rows):
     # Join metal1 and li1 shapes that touch, with each strip end's own li1 and metal1 pad
-    array = ResistorArray(width=width, r1_units=r1_units, r2_units=r2_units)
+    array = ResistorArray(width=width, r1_units=r1_units, r2_units=r2_units, rows=rows)
     tcl = array.magic_tcl()
     shapes = [("metal1", box) for box in painted(tcl, "metal1")] + [("li1", box) for box in painted(tcl, "locali")]
     ends = []
     inset, low, high = PAD_METAL
     for strip in array.strips():
-        x, top = strip.slot * array.pitch, array.strip_height
-        for end, (y0, y1) in enumerate(((0, 2.16), (top - 2.16, top))):
+        x, base = strip.slot * array.pitch, array.lift(strip.row)
+        top = base + array.strip_height
+        for end, (y0, y1) in enumerate(((base, base + 2.16), (top - 2.16, top))):
             pad = array.pad(strip, end)
             ends.append((strip.ends[end], len(shapes)))
             shapes.append(("end", (x, y0, x + width, y1)))

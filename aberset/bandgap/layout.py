@@ -124,9 +124,16 @@ class BandgapLayout(PorLayout):
 
     @cached_property
     def axis(self) -> float:
-        """Vertical line on which every matched cell is centred."""
-        widest = max(item.cell.outline.width for band in self.bands for item in band)
-        return round(RING_CENTRE + RING_WIDTH / 2 + GAP + widest / 2, 6)
+        """Vertical line on which every matched cell is centred, far enough right for every band's left side."""
+        bottom, middle, pair, core, top = self.bands
+        amplifier, diode, pnp, comp, startup_n, startup_p = core
+        space = GAP + GRID
+
+        def left(items: list[Placed], centre: int) -> float:
+            return items[centre].cell.outline.width / 2 + sum(item.cell.outline.width + space for item in items[:centre])
+
+        reach = max(left(bottom, 1), left(middle, 1), left(pair, 0), left([amplifier, pnp], 1), left(top, 0))
+        return round(RING_CENTRE + RING_WIDTH / 2 + GAP + reach, 6)
 
     @cached_property
     def placed(self) -> list[Placed]:

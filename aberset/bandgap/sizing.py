@@ -23,7 +23,10 @@ from aberset.primitives import Device, DeviceRow, MatchedPair, ResistorArray
 from aberset.primitives.resistor_array import DEVICES
 
 # aims
-SIGMA_AIM = 7.0e-3
+# The 40-sample runs of the schematic gave 6.6 mV to 6.9 mV where the model gave 6.1 mV to 6.3 mV. An
+# aim of 8 mV still leaves about 2 mV to the 10 mV row and lets the resistor array shrink enough for
+# the block to fit its 40000 um2; at 7 mV the layout came to 42704 um2
+SIGMA_AIM = 8.0e-3
 DRIFT_AIM = 20.0
 BRANCH = 1.0e-6
 CURRENT_AIM = 6.0e-6
@@ -426,7 +429,7 @@ def apply(sizes: Sizes, chosen: dict[str, Choice], lengths: dict[float, float]) 
         sinks=Sinks(sinks.finger.w, sinks.finger.l, sinks.finger.series, sinks.fingers, sinks.fingers),
         load=sources.load,
         cascode=widest(sizes.cascode),
-        cascode_bias=cascode_bias(sizes.cascode_bias, bias / count),
+        cascode_bias=cascode_bias(Sizes().cascode_bias, bias / count),
     )
 
 
