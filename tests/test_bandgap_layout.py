@@ -47,8 +47,6 @@ def test_outline_and_area_figure(layout):
         assert layout.ring.inner.y0 < item.outline.y0 and item.outline.y1 < layout.ring.inner.y1
 
 
-@pytest.mark.xfail(strict=True, reason="the ring measures 246.8 x 172.4 um, 42548 um2: the resistor array sets "
-                                       "the width and five bands of parts the height")
 def test_area_under_the_limit(layout):
     print(f"layout: {layout.area:.0f} um2 against {AREA_LIMIT} um2")
     assert layout.area <= AREA_LIMIT

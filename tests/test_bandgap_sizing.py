@@ -179,8 +179,6 @@ def test_written_sizes_hold_the_rules():
     assert all(side <= sizing.LONGEST_SIDE for side in sizing.sides(sizes).values())
 
 
-@pytest.mark.xfail(strict=True, reason="the smallest pair, sources and resistors that hold 6.5 mV draw 20710 um2 "
-                   "of matched cells with the PNP and the capacitor, and the block estimate is 42354 um2")
 def test_written_sizes_hold_the_area():
     sizes = load()
     print(sum(sizing.matched_areas(sizes).values()), sizing.block_area(sizes))
