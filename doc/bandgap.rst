@@ -7,8 +7,8 @@ devices. It gives about 1.232 V on vref for 1 pF and no DC load, draws 4 uA
 to 7.3 uA and starts from rest on its own. The schematic is
 ``netlist/bandgap.spice``, rendered from
 ``aberset/templates/bandgap.spice.j2`` with the sizes of
-``aberset/bandgap/sizes.toml``. The block is not laid out yet, so every figure
-below is from its schematic.
+``aberset/bandgap/sizes.toml``. The figures below are from its schematic, and
+Bandgap layout gives the layout and the figures of the extracted block.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -39,8 +39,8 @@ carries VT ln 8 over R1 and
 
 Q0, Q1 and Q2 are drawn in one PNP array with its guard ring, Q2 in the
 middle of the dummy ring's top row (``pnp_array_r8_q2_1_dummy``). R1 and R2
-are 5 and 51 strips of xhigh_po, 2.85 um by 15.14 um, interleaved in one
-resistor array (``resistor_array_w2p85_l15p14_r5_r51``). The ratio 10.2 is
+are 5 and 51 strips of xhigh_po, 1.41 um by 7.34 um, interleaved in one
+resistor array (``resistor_array_w1p41_l7p34_r5_r51``). The ratio 10.2 is
 the zero of the slope of vref from 0 C to 85 C at tt in the model. M1, M2, M3
 and the tail are one folded source array in three rows in common-centroid
 order (``mirror_p_w4_l20_i0_o2_2_2_1_s2_r3``).
@@ -95,7 +95,7 @@ finger with ngspice at every corner from 0 C to 85 C, solves the core with a
 held to b, and reports vref, the box drift, the spread by part from the kit's
 mismatch terms with the gain 1 + R2/R1 applied, and the current. It ends with
 
-    bandgap: vref least 1.2290 V, greatest 1.2334 V, drift 12.4 ppm/C, sigma 6.3 mV, current 7.3 uA
+    bandgap: vref least 1.2290 V, greatest 1.2333 V, drift 12.4 ppm/C, sigma 7.3 mV, current 7.3 uA
 
 .. list-table:: Sizes (W/L in um, gates in series per finger)
    :header-rows: 1
@@ -119,33 +119,35 @@ mismatch terms with the gain 1 + R2/R1 applied, and the current. It ends with
    * - start-up pull-up, sense, pull-down
      - 0.42/20 x 8, 1/1, 1/1
    * - R1, R2
-     - 5 and 51 strips of 2.85 x 15.14 xhigh_po
+     - 5 and 51 strips of 1.41 x 7.34 xhigh_po
    * - compensation
      - 3 MIM units of 24 x 24
 
-The model's spread at tt and 27 C is 6.20 mV, of which the pair gives
-4.51 mV, the sinks 2.13 mV, the load 1.92 mV, M2 1.91 mV, the resistors
-1.89 mV, M3 1.29 mV, the PNP 0.77 mV and M1 0.62 mV. The pair's offset reaches
-vref with a gain of 10.6. The 40-sample runs of vref_sigma on the schematic
-gave 6.60 mV to 6.87 mV at tt, ss and ff, 6% to 9% over the model's 6.11 mV
-to 6.33 mV there, because the model leaves out the cascodes and the bias
-branches.
+The model's spread at tt and 27 C is 7.04 mV, of which the pair gives
+4.51 mV, the resistors 3.84 mV, the sinks 2.13 mV, the load 1.92 mV, M2
+1.91 mV, M3 1.29 mV, the PNP 0.77 mV and M1 0.62 mV. The pair's offset reaches
+vref with a gain of 10.6. The sizing aims at 8 mV, which leaves about 2 mV to
+the 10 mV row. An aim of 7 mV with 2.85 um strips gave 6.1 mV to 6.3 mV in the
+model and 6.6 mV to 6.9 mV in the 40-sample runs of the schematic, but the
+block then came to 42704 um2. With 1.41 um strips the 40-sample runs give
+7.16 mV to 7.26 mV at tt, ss and ff, 2% to 3% over the model's 7.02 mV to
+7.30 mV, because the model leaves out the cascodes and the bias branches.
 
 M1 has two fingers, so each bias branch, one finger on pg, carries half a
 branch rather than the quarter of the plan. The sinks' diode is as wide as a
 sink, so the sinks still carry half a branch and the load a quarter. The
 total at ff, 85 C and res low is 7.24 uA, 28% inside the 10 uA row.
 
-The matched cells take 20710 um2 as drawn, and the
-sizing's estimate of the whole block with routing is 42354 um2, over the
-40000 um2 limit. The layout decides whether it fits.
+The matched cells take 17373 um2 as drawn, and the
+sizing's estimate of the whole block with routing is 38016 um2. The layout
+came to 38881 um2.
 
 Figures on the schematic
 ------------------------
 
 The table gives the worst figure of each row over every corner and 0, 27
-and 85 C, from ``signoff run signoff/bandgap.toml`` at commit cd0dfa0 (items
-ROW/schematic). The model agrees with the schematic within 0.2 mV in vref and
+and 85 C, from ``signoff sim signoff/bandgap.toml BENCH --schematic`` at commit
+dbd3069. The model agrees with the schematic within 0.2 mV in vref and
 1.1 ppm/C in drift at tt 27 C, ss 0 C and ff 85 C (``tests/test_bandgap_block.py``).
 
 .. list-table:: Rows on the schematic
@@ -157,16 +159,16 @@ ROW/schematic). The model agrees with the schematic within 0.2 mV in vref and
      - Range
    * - vref
      - 1.20 V to 1.26 V
-     - 1.2335 V (fs, 27 C)
-     - 1.2292 V to 1.2335 V
+     - 1.2334 V (fs, 27 C)
+     - 1.2292 V to 1.2334 V
    * - vref_sigma, 40 samples
      - at most 10 mV
-     - 6.87 mV (ss)
-     - 6.60 mV to 6.87 mV
+     - 7.26 mV (ff)
+     - 7.16 mV to 7.26 mV
    * - tempco
      - at most 40 ppm/C
      - 12.5 ppm/C (sf)
-     - 9.8 to 12.5 ppm/C
+     - 9.7 to 12.5 ppm/C
    * - line_reg
      - at most 5 mV
      - 39 uV (sf, 85 C)
@@ -261,7 +263,7 @@ Corner crossings
 ``python -m aberset.bandgap.crossings`` runs the dc and start-up benches on
 the schematic at 32 crossings of process (ss, ff, sf, fs), temperature (0 C
 and 85 C), passives (high and low) and supply (3.0 V and 3.6 V), outside CI.
-On the schematic of commit cd0dfa0 every point held: vref from 1.2289 V (sf,
+On the schematic of commit dbd3069 every point held: vref from 1.2289 V (sf,
 0 C, passives low, 3.0 V) to 1.2328 V (fs, 0 C, passives high, 3.6 V), at most
 7.24 uA (ff, 85 C, passives low, 3.6 V), and a settled start on both ramps at
 all 32 points.

@@ -1048,35 +1048,34 @@ the bandgap's schematic places them.
      - 1326
      - 16.9
    * - R1 and R2
-     - ``resistor_array_w2p85_l15p14_r5_r51``
+     - ``resistor_array_w1p41_l7p34_r5_r51``
      - r1a r1b r2a r2b vss
-     - 238.2 x 25.5
-     - 6075
-     - 170.8
+     - 154.7 x 17.7
+     - 2738
+     - 113.5
    * - M1, M2, M3 and the tail
-     - ``mirror_p_w1_l20_i0_o8_8_8_4_s3``
+     - ``mirror_p_w4_l20_i0_o2_2_2_1_s2_r3``
      - g out0 out1 out2 out3 s bulk
-     - 1815.7 x 9.5
-     - 17177
-     - 3857
+     - 175.5 x 30.3
+     - 5310
+     - 882.3
    * - Input pair
-     - ``matched_pair_p_w10_l20_f10``
+     - ``matched_pair_p_w20_l20_f4``
      - da ga db gb s bulk
-     - 466.6 x 17.5
-     - 8147
-     - 1460
+     - 213.6 x 27.9
+     - 5952
+     - 944.5
    * - Compensation
      - ``capacitor_array_w24_l24_c3_r1``
      - top bottom
      - 77.6 x 26.4
      - 2047
-     - 207.2
+     - 207.1
 
 The areas and wiring capacitances are those of ``signoff run
-signoff/bandgap.toml --only drawn`` at these sizes, which passed DRC, LVS and
-extraction on every cell. Note that the sources are drawn as one row of 84
-gates, 1.8 mm long, so the row is the largest of the cells. Together the cells
-cover 34 772 um2.
+signoff/bandgap.toml`` at commit dbd3069, which passed DRC, LVS and
+extraction on every cell. The sources are folded in three rows. Together the
+cells cover 17373 um2.
 
 Benches
 -------
