@@ -7,7 +7,9 @@ cref1 vref1 0 1p
 
 * Loop broken at the amplifier's inputs: a and b of the second copy follow the closed block's
 * operating point exactly, so its pg rests where the closed block's does, and b carries the test
-* signal. The third copy has pg held to the closed block's and driven, and returns b - a.
+* signal. The third copy has pg held to the closed block's and driven, and returns b - a. Each copy
+* draws its own mismatch, so the second copy's offset drives its pg off balance in a mismatch
+* sample: the loop figures hold without mismatch only
 vsup2 vdd2 0 {vdd}
 xamp vdd2 0 vref2 bandgap
 cref2 vref2 0 1p
@@ -29,10 +31,11 @@ vpgtest pgtest 0 dc 0 ac 0
 set num_threads=1
 
 * Balance of the closed copy's inputs: ngspice goes on with only a warning when it finds no
-* operating point, so both figures are zeroed unless a and b agree within 1 mV
+* operating point (a and b 43 mV apart at sf and 0 C in one such run), so both figures are zeroed
+* unless a and b agree within 5 mV, several times the amplifier's offset under mismatch
 op
 let balance = abs(v(xdut.a) - v(xdut.b))
-let settled = balance lt 1m
+let settled = balance lt 5m
 set settled_value = "$&settled"
 print balance
 

@@ -226,11 +226,18 @@ The psrr deck breaks the loop without touching the block. In the second
 copy, E sources hold a and b at the first copy's operating point and b
 carries the test signal, so its pg gives the amplifier's gain. In the third,
 pg is held at the first copy's and driven, and b - a gives the core's
-return. A loop that is positive at 0.1 Hz reads a phase margin of 0.
+return. A loop that is positive at 0.1 Hz reads a phase margin of 0. Each copy
+draws its own mismatch, so in a mismatch sample the second copy's offset
+drives its pg off balance, and the loop figures hold without mismatch only.
+Both figures read 0 when ngspice found no operating point, which shows as a
+and b more than 5 mV apart in the first copy.
 
-The start-up bench takes the value that vref must settle to from an
-operating point at the full supply, because a core that rests also holds a
-steady vref, and it counts a final value under 1.0 V as not settled.
+The start-up bench runs a second copy on the full supply beside the ramped
+one. It starts near its operating point and gives the value that vref must
+settle to, because a core that rests also holds a steady vref. A final value
+under 1.0 V counts as not settled. The run lasts 2 ms past the ramp, so a
+block that starts and then falls back shows, and a breakpoint puts a time
+point exactly where the judged window opens.
 
 Newton's first steps from 0 V can drive a node of the xhigh_po chains far
 enough to overflow the power in the kit's body expression. ngspice reports
@@ -238,8 +245,9 @@ that as an error and recovers, but the error voids the run, which happened in
 about 2% of the mismatch samples. The operating-point benches therefore start
 from a nodeset near the operating point with reltol at 1e-6. On the eight
 samples that had failed, this gave vref within 1 uV of the values that the
-recovered runs printed, and a 600 us run from rest of one of them agreed too. The start-up bench has no
-nodeset, because ngspice starts a uic run from the nodeset's values.
+recovered runs printed, and a 600 us run from rest of one of them agreed too.
+Under uic ngspice starts a run from the nodeset's values, so in the start-up
+bench only the second copy has a nodeset.
 
 Faults
 ------

@@ -716,3 +716,111 @@ on both ramps, with vref at 13 mV and 11 mV 1.3 ms after the start, 108 mV and
 105 mV after 20 ms, pg at 3.28 V and 34 pA from the supply. vref creeps up on
 leakage, so the core may start unaided after far longer than the bench runs.
 In ``signoff run`` the fault's startup_tt read 0 on both ramps.
+
+Departures from the bandgap plan
+--------------------------------
+
+The built bandgap departs from the plan in four places, each with its run.
+
+* The sizing aims at a model sigma of 8 mV, not 7 mV. At 7 mV the resistor
+  array of 2.85 um strips set the block's width and the layout came to
+  42704 um2. With 1.41 um strips the block is 38881 um2, and the 40-sample
+  runs give 7.16 mV to 7.26 mV on the schematic and 6.39 mV to 6.66 mV on the
+  extracted block (commit dbd3069), so about 2.7 mV of the 10 mV row is left,
+  more than the 11% by which a 40-sample sigma scatters.
+* M1 has two fingers, so each bias branch carries half a branch rather than a
+  quarter, and the block draws 7.24 uA at ff, 85 C and res low (plan: about
+  6 uA), 28% inside the row.
+* The cascodes' diode is 0.84/20 with three gates in series, twice the width
+  the first sizing carried over, because its branch carries twice the
+  current. With the narrow diode the folding nodes sat at 1.14 V at ss, 3.0 V
+  and 85 C, with 0.26 V across the cascodes, and the loop read positive at
+  0.1 Hz there (phase_margin 0 in ``signoff run`` of the schematic at commit
+  b369a69).
+* The supply rejection at 1 kHz is 57.8 dB to 60.6 dB on the extracted
+  block against 67.8 dB to 70.6 dB on the schematic, where the plan expected
+  about 65 dB. The wiring capacitance from pg to vss and to nodes other than
+  vdd (91 fF) divides the supply's signal on pg (Bandgap layout, Sign-off).
+
+Review of the built bandgap
+---------------------------
+
+A reviewer with no part in the bandgap tried to break its extracted block at
+commit bdc0a93, with ``signoff sim`` and decks of its own built from the run
+folders' headers and netlists. "9 points" are ss, ff, sf and fs at 0 C and
+85 C and tt at 27 C, and "settles" counts from the supply's 90% until vref
+stays within 1%.
+
+.. list-table:: Cases of the review of the bandgap, extracted
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - Verdict
+   * - start-up on a 1 us ramp, 9 points
+     - settles in 29 us to 38 us (worst ss, 85 C)
+     - held
+   * - start-up on a 100 ms ramp, ss 0 C and ff 85 C
+     - vref 1.232 V and 1.231 V at the end, s at 3 mV to 4 mV
+     - held
+   * - ramps that pause for 1 ms at 1.5 V or 2.0 V, 9 points
+     - the core runs at 1.5 V already, settles within 24 us
+     - held
+   * - dips to 0.5 V for 10 us, 100 us and 1 ms, 9 points
+     - the start-up fires again (26 uA to 78 uA into pg), settles in 28 us
+       to 38 us
+     - held
+   * - start-up path in steady state, every corner at 3.0 V, 3.3 V and
+       3.6 V and at 0, 27 and 85 C
+     - s at most 7.3 mV, at most 28 pA through the pull-down
+     - held
+   * - supply steps of 0.3 V with 10 ns and 1 us edges, 8 points
+     - s at most 9.8 mV, at most 20 nA through the pull-down
+     - held
+   * - 0.3 V supply step in 1 us with 1 pF on vref, up and down, 8 points
+       and 8 mismatch samples at ss 0 C and ff 85 C
+     - 6.6 mV to 7.1 mV peak, within 0.1 mV after 19 us to 28 us, one
+       overshoot and no ringing
+     - held
+   * - phase margin at every point
+     - 72.0 to 74.9 degrees, unity gain 18 kHz to 24 kHz
+     - held
+   * - start-up under mismatch, 8 samples, both ramps, ss 0 C and ff 85 C
+     - 32 of 32 settled, vref 1.224 V to 1.244 V
+     - held, one bench error (B6)
+   * - supply rejection above 1 kHz, every point
+     - 38.2 dB to 40.7 dB at 10 kHz, 32.5 dB to 33.4 dB at 100 kHz, about
+       31.6 dB at 240 kHz to 320 kHz
+     - no row
+   * - phase margin under mismatch, 10 samples at ss and ff, 0 C and 85 C
+     - 4 or 5 of 10 runs void at each point, one reading 0 degrees
+     - bench broken (B7)
+
+B6, the start-up bench's operating point under mismatch
+   Sample 2 at ss and 0 C voided both ramps with the xhigh_po overflow in the
+   bench's operating point at the full supply, while the block itself
+   started (vref_end 1.2360 V). No start-up row runs samples. The bench now
+   takes its final value from a second copy on the full supply that starts
+   under uic from a nodeset near its operating point, and runs no operating
+   point of its own.
+
+B7, the loop broken under mismatch
+   The three copies of the psrr bench draw their own mismatch, so the second
+   copy's offset drives its pg off balance with its inputs held at the first
+   copy's. The DC loop gain read -28 dB to +37 dB (83 dB to 91 dB without
+   mismatch), and ff 85 C sample 7 read a positive loop. The step responses
+   of the same samples show the loop is sound. phase_margin has no samples,
+   so no row is affected. The deck and the bandgap guide now say that its loop
+   figures hold without mismatch only, and the gate on the first copy's
+   balance is 5 mV, where 1 mV would have zeroed a good sample with a 0.92 mV
+   offset.
+
+B8, the start-up window
+   The bench judged vref only to 300 us past the ramp, so a block that
+   started and fell back later would pass. The run now lasts 2 ms past the
+   ramp, with a breakpoint where the judged window opens.
+
+The reviewer did not run the schematic versions of these cases, mismatch on
+the ramp variants, loads other than 1 pF, supply steps leaving 3.0 V to
+3.6 V, or the faults. Above the loop's unity gain the rejection falls to
+about 32 dB, set by the capacitive division at pg, which no row covers.

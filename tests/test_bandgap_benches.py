@@ -30,7 +30,7 @@ TEMPERATURES = range(0, 86, 5)
 RAMPS = {"10u": 10e-6, "1m": 1e-3}
 
 # Largest time step of the start-up bench, by which its worst can be read late
-STEP = 2e-6
+STEP = 5e-6
 
 
 def rows():
