@@ -1,6 +1,6 @@
 # aberset
 
-aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. So are the POR's MIM capacitors, the latch capacitor, C2 and the start-up timer's capacitor, built from the capacitor array. The block `por` is laid out whole from these cells and rows of single transistors, routed on metal3 and metal4 by the project's own lattice router, and every row of the specification is checked on its extracted netlist. The second block is a stand-alone bandgap reference for the same domain, built from the same primitives. Its model, sizing and schematic are done and every row of its specification is met on the schematic; its layout is not drawn yet. What is not built yet stands in signoff/pending.
+aberset is a Python library of SKY130 layout primitives and of the analog blocks built from them. Each primitive is a Jinja2 SPICE template and a Python generator that writes Magic Tcl, so the schematic and the layout of a cell come from one set of parameters and are rebuilt from source on every run. The first block is a power-on reset with brown-out detection for the 3.3 V I/O domain. Its detector is sized from a trip model, and the detector's cells (the 1:8 PNP array with its guard ring, the resistor array of R1 and R2, the matched PMOS pair and the NMOS mirror) are built and pass DRC, LVS and extraction in `signoff`, each with a bench and a row at every corner. So are the POR's MIM capacitors, the latch capacitor, C2 and the start-up timer's capacitor, built from the capacitor array. The block `por` is laid out whole from these cells and rows of single transistors, routed on metal3 and metal4 by the project's own lattice router, and every row of the specification is checked on its extracted netlist. The second block, `bandgap`, is a stand-alone bandgap reference for the same domain, built from the same primitives, laid out whole the same way and signed off on its extracted netlist. `make build` also writes a LEF abstract of each block to build/lef/, and the committed copies in lef/ are checked by `signoff`. What is not met or not built yet stands in signoff/pending.
 
 ## Set-up
 
@@ -30,6 +30,7 @@ The bandgap's model and sizing, and its dc and start-up benches at the corner cr
     .venv/bin/python -m aberset.bandgap.sizing     # chooses the bandgap's sizes and writes aberset/bandgap/sizes.toml
     .venv/bin/python -m aberset.bandgap.benches    # writes the bandgap cells' bench decks from the sizes
     .venv/bin/python -m aberset.bandgap.crossings  # 32 crossings of process, temperature, passives and supply
+    .venv/bin/python -m aberset.bandgap.floorplan  # draws doc/figures/bandgap_floorplan.png and prints the area by part
 
 The floorplan picture with its area table, and the ramp and dip of the extracted block at the corner crossings, run in the same environment after `make build` (and `signoff extract signoff/por.toml por` for the second):
 
@@ -41,7 +42,7 @@ The characterisation study runs the longer benches on the extracted block throug
     .venv/bin/python -m aberset.por.study        # ramps, dip map, slow falls and sags, dips during power-up, hold samples, mismatch
 
 
-The guide "Bandgap reference" describes the second block and its figures on the schematic. The POR datasheet in doc/ gives the block's figures over the corners and the study's, the guide "Trip model of the POR detector" explains the model and gives its figures, and "POR layout" the floorplan, the routing and the extracted figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
+The guide "Bandgap reference" describes the second block and its figures on the schematic, and "Bandgap layout" its floorplan and extracted figures. The POR datasheet in doc/ gives the block's figures over the corners and the study's, the guide "Trip model of the POR detector" explains the model and gives its figures, and "POR layout" the floorplan, the routing and the extracted figures. `make build` takes the detector's cells and its netlist from aberset/por/sizes.toml, so run `make build` again after the sizing. To draw the model's temperature curve, install the plot extra (`.venv/bin/pip install -e '.[plot]'`) and add `--plot FILE.png`.
 
 ## Tools
 
@@ -67,9 +68,10 @@ The process kit is the machine's sky130A under $PDK_ROOT (/opt/pdk). It is not s
 | aberset/templates/ | Jinja2 SPICE templates |
 | aberset/rules/ | the project's KLayout rules |
 | aberset/por/ | the POR block: trip model, sizing, schematic and top layout |
-| aberset/bandgap/ | the bandgap reference: model, sizing, cells, schematic and crossings |
+| aberset/bandgap/ | the bandgap reference: model, sizing, cells, schematic, top layout, floorplan and crossings |
 | aberset/magic.py, aberset/route.py, aberset/build.py | Magic Tcl writer, lattice router, netlist and layout build |
 | netlist/ | committed netlists, equal to the built ones |
+| lef/ | committed LEF abstracts of the blocks, equal to the built ones |
 | benches/ | ngspice benches that `signoff` runs on the extracted cells |
 | signoff/ | por.toml, bandgap.toml, the locked por.limits.toml and bandgap.limits.toml, and the pending list |
 | tests/ | unit tests, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (planted bugs) |
