@@ -269,9 +269,13 @@ Corner crossings
 ----------------
 
 ``python -m aberset.bandgap.crossings`` runs the dc and start-up benches on
-the schematic at 32 crossings of process (ss, ff, sf, fs), temperature (0 C
-and 85 C), passives (high and low) and supply (3.0 V and 3.6 V), outside CI.
+the schematic, or with ``--extracted`` on build/extracted/bandgap.spice, at 32
+crossings of process (ss, ff, sf, fs), temperature (0 C and 85 C), passives
+(high and low) and supply (3.0 V and 3.6 V), outside CI.
 On the schematic of commit dbd3069 every point held: vref from 1.2289 V (sf,
 0 C, passives low, 3.0 V) to 1.2328 V (fs, 0 C, passives high, 3.6 V), at most
 7.24 uA (ff, 85 C, passives low, 3.6 V), and a settled start on both ramps at
 all 32 points.
+The extracted block of commit 3227896, whose layout is that of dbd3069, gave
+the same extremes with that commit's start-up bench, and a settled start on
+both ramps at all 32 points.

@@ -142,7 +142,11 @@ The row keeps 17.8 dB of margin. A wider capacitor from pg to vdd, or pg
 routed over vdd, would win the rejection back.
 
 The 40-sample sigma read 0.6 mV to 0.8 mV lower on the extracted netlist,
-which is under 2 mV and 10%. It was not traced.
+which is under 2 mV and 10%. The extracted netlist holds the same 161
+devices, none merged. A 40-sample sigma scatters by about 11%, and the unit
+test's own 40 samples of the schematic at tt and 27 C (seeds 1 to 40) gave
+6.22 mV, so the three estimates lie within the scatter of one another. No
+run with more samples was made to settle it.
 
 LEF
 ---

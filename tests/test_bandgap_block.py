@@ -23,15 +23,21 @@ VREF_AGREEMENT = 0.004
 DRIFT_AGREEMENT = 6.0
 POINTS = [("tt", 27), ("ss", 0), ("ff", 85)]
 
+# The model's sigma against 40 mismatch samples of the schematic at tt and 27 C. A 40-sample sigma
+# scatters by about 11%, so a quarter either way still catches a factor of 2 or a part left out.
+SAMPLES = 40
+SIGMA_AGREEMENT = 0.25
+
 
 def netlist() -> str:
     sizes = load()
     return "\n".join([Bandgap(sizes).spice()] + [cell.spice() for cell in cells(sizes)])
 
 
-def deck(name: str, temp: float, body: str) -> str:
+def deck(name: str, temp: float, body: str, seed: int | None = None) -> str:
     corner = corners(LIMITS)[name].at(temp)
-    return f"* bandgap at {corner.label}\n{Kit(corner).header()}\n{netlist()}\n{body.replace('{vdd}', f'{corner.vdd:g}')}"
+    header = Kit(corner).header(mismatch=seed is not None, seed=seed)
+    return f"* bandgap at {corner.label}\n{header}\n{netlist()}\n{body.replace('{vdd}', f'{corner.vdd:g}')}"
 
 
 def run(decks: dict[str, str], folder: Path) -> dict[str, dict[str, float]]:
@@ -149,3 +155,15 @@ def test_loop_sense(tmp_path):
     assert figures["pg_per_b"] > 0
     assert figures["pg_per_a"] < 0
     assert figures["b_per_pg"] < figures["a_per_pg"] < 0
+
+
+def test_model_sigma_agrees_with_mismatch_samples(tmp_path, model):
+    # Run the dc bench itself, with its nodeset and reltol, once a seed
+    body = (ROOT / "benches" / "bandgap_dc.sp").read_text().split("\n", 1)[1]
+    decks = {f"sample_{seed}": deck("tt", 27, body, seed=seed) for seed in range(1, SAMPLES + 1)}
+    found = run(decks, tmp_path)
+    values = [found[name]["vref"] for name in decks]
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    print(f"bandgap: {len(values)} samples at tt 27 C, sigma {sigma * 1e3:.2f} mV, model {model.sigma('tt') * 1e3:.2f} mV")
+    assert model.sigma("tt") == pytest.approx(sigma, rel=SIGMA_AGREEMENT)

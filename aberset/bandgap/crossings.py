@@ -13,6 +13,7 @@ from aberset.kit import ROOT, Corner, Kit
 
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "netlist"
+EXTRACTED = ROOT / "build" / "extracted" / "bandgap.spice"
 
 # both ends of the specification's settled supply
 SUPPLIES = (3.0, 3.6)
@@ -64,11 +65,19 @@ def misses(found: dict[str, float]) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="dc and startup benches of the bandgap's schematic at the corner crossings")
+    parser = argparse.ArgumentParser(description="dc and startup benches of the bandgap at the corner crossings")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default: a new temporary one)")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time")
+    parser.add_argument("--extracted", action="store_true",
+                        help=f"run the extracted block ({EXTRACTED.relative_to(ROOT)}) in place of the schematic")
     args = parser.parse_args(argv)
-    netlist = schematic()
+    if args.extracted:
+        if not EXTRACTED.is_file():
+            print(f"crossings: no netlist at {EXTRACTED}; run make build, then signoff extract signoff/bandgap.toml bandgap")
+            return 1
+        netlist = EXTRACTED.read_text()
+    else:
+        netlist = schematic()
 
     # Run the benches at every crossing
     decks = {}
