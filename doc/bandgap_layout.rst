@@ -156,3 +156,16 @@ LEF
 ``lef/bandgap.lef`` is committed and held equal to it. Its SIZE is 235.97 um by
 164.77 um, vdd and vref are pins on metal3 and vss on metal1, and every other
 metal is an obstruction. signoff's lef check passes on it.
+
+Run time
+--------
+
+One start-up run of the extracted block, with its reference copy and 2 ms
+past the ramp, took 6.0 s (ss, 0 C, 1 ms ramp) to 7.0 s (tt, 27 C, 1 ms ramp)
+on one core of this machine, timed from the run folders of the CI run of
+commit 3227896. ``.ci/run`` with both blocks, on a clean clone of commit
+d316e3b with an empty HOME, pinned to two cores with ``taskset -c 0,1`` and
+nothing else running, took 2454 s: ``signoff run`` 1719 s for the POR and
+194 s for the bandgap, and ``make test`` with 1018 tests. On six cores beside
+a two-core run, commit 3227896 took 1325 s, of which the bandgap's
+``signoff run`` was 101 s.
