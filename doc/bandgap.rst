@@ -4,7 +4,7 @@ Bandgap reference
 The ``bandgap`` cell is a stand-alone voltage reference for the 3.3 V I/O
 domain, placed beside the POR and built from the same primitives and kit
 devices. It gives about 1.232 V on vref for 1 pF and no DC load, draws 4 uA
-to 7.3 uA and starts from rest on its own. The schematic is
+to 7.3 uA and starts from rest on its own (Figures on the schematic, below). The schematic is
 ``netlist/bandgap.spice``, rendered from
 ``aberset/templates/bandgap.spice.j2`` with the sizes of
 ``aberset/bandgap/sizes.toml``. The figures below are from its schematic, and
@@ -62,7 +62,8 @@ dominates the positive loop through a because R1 lifts b above the emitter
 resistance of Q1. The design review (The bandgap's loop sense) gives each
 sense with its small-signal figure.
 
-A 3.66 pF MIM capacitor (``capacitor_array_w24_l24_c3_r1``) from pg to vdd and
+A 3.66 pF MIM capacitor (``capacitor_array_w24_l24_c3_r1``, its row cap_value at tt
+and 27 C in ``signoff run`` of commit dbd3069) from pg to vdd and
 the gates on pg set the dominant pole. Tied to vdd, it keeps pg at vdd less
 VSG when the supply moves, which gives the supply rejection at 1 kHz.
 
@@ -70,7 +71,9 @@ The cascodes' diode (0.84/20, three gates in series) holds the folding nodes
 at 0.5 V to 0.8 V from 0 C to 85 C. This leaves the sinks in saturation and at
 least 0.68 V across the cascodes at ss, 3.0 V and 85 C. The narrower diode of
 the first sizing put the folding nodes at 1.14 V there, with 0.26 V across
-the cascodes, and the loop changed sense at low frequency.
+the cascodes, and the loop changed sense at low frequency. These levels are
+from operating points of the schematic at every corner, run outside CI with
+the narrow diode at commit b369a69 and with the wide one at commit eddb391.
 
 Start-up
 --------
@@ -79,8 +82,8 @@ With no current anywhere, nothing pulls pg down from vdd, and the
 capacitor to vdd holds it there. A long PMOS (0.42/20, eight gates in series,
 gate on vss) charges node s, and an NMOS on s (1/1) pulls pg down until vref
 rises. Then an NMOS with its gate on vref (1/1) empties s, which turns the
-pull-down fully off. The pull-up's 0.12 uA to 0.29 uA is the path's only
-cost once the core runs.
+pull-down fully off. The pull-up's 0.12 uA to 0.29 uA (the model at commit
+dbd3069) is the path's only cost once the core runs.
 
 Without the start-up path the block rests from either ramp: at tt and 27 C
 vref stayed at 13 mV and 11 mV 1.3 ms after the start and crept to about
@@ -93,7 +96,8 @@ Sizes and model
 writes sizes.toml. ``python -m aberset.bandgap.model`` characterises each
 finger with ngspice at every corner from 0 C to 85 C, solves the core with a
 held to b, and reports vref, the box drift, the spread by part from the kit's
-mismatch terms with the gain 1 + R2/R1 applied, and the current. It ends with
+mismatch terms with the gain 1 + R2/R1 applied, and the current. At commit
+dbd3069, whose sizes the later commits keep, it ends with
 
     bandgap: vref least 1.2290 V, greatest 1.2333 V, drift 12.4 ppm/C, sigma 7.3 mV, current 7.3 uA
 
@@ -128,19 +132,22 @@ The model's spread at tt and 27 C is 7.04 mV, of which the pair gives
 1.91 mV, M3 1.29 mV, the PNP 0.77 mV and M1 0.62 mV. The pair's offset reaches
 vref with a gain of 10.6. The sizing aims at 8 mV, which leaves about 2 mV to
 the 10 mV row. An aim of 7 mV with 2.85 um strips gave 6.1 mV to 6.3 mV in the
-model and 6.6 mV to 6.9 mV in the 40-sample runs of the schematic, but the
-block then came to 42704 um2. With 1.41 um strips the 40-sample runs give
-7.16 mV to 7.26 mV at tt, ss and ff, 2% to 3% over the model's 7.02 mV to
-7.30 mV, because the model leaves out the cascodes and the bias branches.
+model and 6.6 mV to 6.9 mV in the 40-sample runs of the schematic
+(``signoff run`` at commit eddb391), but the block then came to 42704 um2
+(commit f3b68d0). With 1.41 um strips the 40-sample runs give
+7.16 mV to 7.26 mV at tt, ss and ff (``signoff sim --schematic`` at commit
+dbd3069), within 3% of the model's 7.02 mV to 7.30 mV there.
 
 M1 has two fingers, so each bias branch, one finger on pg, carries half a
 branch rather than the quarter of the plan. The sinks' diode is as wide as a
 sink, so the sinks still carry half a branch and the load a quarter. The
-total at ff, 85 C and res low is 7.24 uA, 28% inside the 10 uA row.
+total at ff, 85 C and res low is 7.24 uA (``signoff run`` at commit dbd3069),
+28% inside the 10 uA row.
 
 The matched cells take 17373 um2 as drawn, and the
-sizing's estimate of the whole block with routing is 38016 um2. The layout
-came to 38881 um2.
+sizing's estimate of the whole block with routing is 38016 um2 (the sizing at
+commit dbd3069). The layout came to 38881 um2 (``signoff run`` at the same
+commit).
 
 Figures on the schematic
 ------------------------
@@ -148,7 +155,9 @@ Figures on the schematic
 The table gives the worst figure of each row over every corner and 0, 27
 and 85 C, from ``signoff sim signoff/bandgap.toml BENCH --schematic`` at commit
 dbd3069. The model agrees with the schematic within 0.2 mV in vref and
-1.1 ppm/C in drift at tt 27 C, ss 0 C and ff 85 C (``tests/test_bandgap_block.py``).
+1.2 ppm/C in drift at tt 27 C, ss 0 C and ff 85 C, and its sigma at tt
+(7.04 mV) with 40 samples of the schematic (6.22 mV) within the test's 25%
+(``tests/test_bandgap_block.py``, run at commit fe67c74 outside CI).
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -242,7 +251,8 @@ point exactly where the judged window opens.
 Newton's first steps from 0 V can drive a node of the xhigh_po chains far
 enough to overflow the power in the kit's body expression. ngspice reports
 that as an error and recovers, but the error voids the run, which happened in
-about 2% of the mismatch samples. The operating-point benches therefore start
+about 2% of the mismatch samples (``signoff sim`` of the dc bench on the first
+sizing, before commit b369a69). The operating-point benches therefore start
 from a nodeset near the operating point with reltol at 1e-6. On the eight
 samples that had failed, this gave vref within 1 uV of the values that the
 recovered runs printed, and a 600 us run from rest of one of them agreed too.
@@ -264,6 +274,8 @@ Faults
    * - bandgap_pnp_ratio_1_4
      - four of the eight Q1 units made dummies
      - vref_tt reads 1.038 V at tt and 27 C
+
+Both figures are from ``signoff run`` of commit 609a781.
 
 Corner crossings
 ----------------

@@ -64,9 +64,11 @@ top left and vss on the ring's metal1.
      - 29.9 %
 
 The first layout, with R1 and R2 in 2.85 um strips (238.2 um by 25.5 um),
-came to 42704 um2, because the resistor array set the width. Folding that
-array in two rows made the resistor band 23 um taller and the block no
-narrower, since the cascodes beside the sources set the width then. The
+came to 42704 um2 (``signoff run`` at commit f3b68d0), because the resistor
+array set the width. The array folded in two rows was built and checked on
+its own (127.8 um by 48.6 um), but an estimate from its outline, not a placed
+layout, put the resistor band 23 um taller and the block no narrower, since
+the cascodes beside the sources set the width then, so it was not placed. The
 sizing's sigma aim went from 7 mV to 8 mV, so R1 and R2 are 1.41 um strips
 (154.7 um by 17.7 um) and the block fits. The fold stays as the resistor
 array's ``rows`` option.
@@ -135,11 +137,12 @@ Extraction moved one row by more than 10%. The supply rejection at 1 kHz fell
 by about 10 dB, to 57.8 dB at ss and 0 C. The extracted netlist adds 91 fF of
 wiring capacitance from pg to nodes other than vdd, 31 fF of it to vss.
 Together with the 3.66 pF capacitor and the gates to vdd, it divides the
-supply's signal on pg, so pg no longer follows vdd exactly. With the pg to vss
-capacitance taken out of the extracted netlist, the ss and 0 C point read
-62.7 dB, and with all of pg's capacitance to other nodes taken out, 80.9 dB.
-The row keeps 17.8 dB of margin. A wider capacitor from pg to vdd, or pg
-routed over vdd, would win the rejection back.
+supply's signal on pg, so pg no longer follows vdd exactly. The ss and 0 C
+run folder of that ``signoff run`` was rerun outside CI with capacitors taken
+out of its extracted netlist: without the pg to vss capacitance it read
+62.7 dB, and without all of pg's capacitance to other nodes 80.9 dB. The row
+keeps 17.8 dB of margin. A wider capacitor from pg to vdd, or pg routed over
+vdd, may win the rejection back; neither was tried.
 
 The 40-sample sigma read 0.6 mV to 0.8 mV lower on the extracted netlist,
 which is under 2 mV and 10%. The extracted netlist holds the same 161

@@ -20,9 +20,13 @@ def resistors(sizes: Sizes) -> ResistorArray:
     return ResistorArray(width=res.width, length=res.unit_length, r1_units=res.r1_units, r2_units=res.r2_units)
 
 
-def fits(cell) -> bool:
+def longest_side(cell) -> float:
     outline = cell.outline
-    return max(outline.width, outline.height) <= LONGEST_SIDE
+    return max(outline.width, outline.height)
+
+
+def fits(cell) -> bool:
+    return longest_side(cell) <= LONGEST_SIDE
 
 
 def sources(sizes: Sizes) -> Mirror:
@@ -78,17 +82,22 @@ def device_rows(sizes: Sizes | None = None) -> list[DeviceRow]:
 
     found = []
     for kind, devices in parts.items():
-        bulk = "vdd" if kind == "p" else "vss"
-        chunk = []
-        for device in devices:
-            trial = DeviceRow(f"{kind}_row_{len(found)}", kind, bulk, tuple(chunk + [device]))
-            if chunk and not fits(trial):
-                found.append(DeviceRow(f"{kind}_row_{len(found)}", kind, bulk, tuple(chunk)))
-                chunk = []
-            chunk.append(device)
-        if chunk:
-            found.append(DeviceRow(f"{kind}_row_{len(found)}", kind, bulk, tuple(chunk)))
+        found += rows_in_bounds(kind, f"{kind}_row_", devices, len(found))
     return found
+
+
+def rows_in_bounds(kind: str, prefix: str, devices: list[Device], first: int = 0) -> list[DeviceRow]:
+    """Devices of one kind in rows, each row cut where one more device would put a side out of bounds."""
+    bulk = "vdd" if kind == "p" else "vss"
+    rows, chunk = [], []
+    for device in devices:
+        if chunk and not fits(DeviceRow(f"{prefix}{first + len(rows)}", kind, bulk, tuple(chunk + [device]))):
+            rows.append(DeviceRow(f"{prefix}{first + len(rows)}", kind, bulk, tuple(chunk)))
+            chunk = []
+        chunk.append(device)
+    if chunk:
+        rows.append(DeviceRow(f"{prefix}{first + len(rows)}", kind, bulk, tuple(chunk)))
+    return rows
 
 
 def area(cell) -> float:

@@ -5,22 +5,15 @@ from __future__ import annotations
 import argparse
 import sys
 import tempfile
-from itertools import product
 from pathlib import Path
 
 from aberset import ngspice
 from aberset.kit import ROOT, Corner, Kit
+from aberset.por.crossings import crossings, misses as point_misses
 
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "netlist"
 EXTRACTED = ROOT / "build" / "extracted" / "bandgap.spice"
-
-# both ends of the specification's settled supply
-SUPPLIES = (3.0, 3.6)
-PROCESSES = ("ss", "ff", "sf", "fs")
-TEMPS = (0, 85)
-PASSIVES = ("high", "low")
-RAMPS = ("10u", "1m")
 
 # binding limits of the specification that the dc and startup benches print
 LIMITS = {
@@ -29,11 +22,6 @@ LIMITS = {
     "settled_10u": (1, None),
     "settled_1m": (1, None),
 }
-
-
-def crossings() -> list[Corner]:
-    return [Corner(f"{process}_{passive}_{vdd:g}", process, vdd, temp, passive, passive)
-            for vdd, process, temp, passive in product(SUPPLIES, PROCESSES, TEMPS, PASSIVES)]
 
 
 def schematic() -> str:
@@ -55,13 +43,7 @@ def deck(corner: Corner, bench_name: str, netlist: str, ramp: str | None = None)
 
 def misses(found: dict[str, float]) -> list[str]:
     """Binding figures of one point that are missing or outside the specification."""
-    failed = []
-    for name, (low, high) in LIMITS.items():
-        if name not in found:
-            failed.append(f"{name} missing")
-        elif (low is not None and found[name] < low) or (high is not None and found[name] > high):
-            failed.append(f"{name} = {found[name]:.4g}")
-    return failed
+    return point_misses(found, LIMITS)
 
 
 def main(argv: list[str] | None = None) -> int:

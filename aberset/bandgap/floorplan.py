@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from aberset.por.floorplan import FloorplanError, draw, read, routing, table
+from aberset.por.floorplan import read, report, table
 
 TOP = "bandgap"
 
@@ -32,25 +32,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--gds", type=Path, default=Path("build/gds/bandgap.gds"), help="GDS with the top cell bandgap")
     parser.add_argument("--png", type=Path, default=Path("doc/figures/bandgap_floorplan.png"), help="picture to write")
     args = parser.parse_args(argv)
-    try:
-        print(f"floorplan: reading {args.gds}", flush=True)
-        layout, top = read(args.gds, TOP)
-        plan = table(layout, top, KINDS)
-        print(f"floorplan: {len(plan.parts)} instances in {TOP}", flush=True)
-        print()
-        print("\n".join(plan.lines()))
-        print(flush=True)
-
-        metal = routing(layout, top)
-        counts = ", ".join(f"{len(shapes)} {name}" for name, shapes in metal.items())
-        print(f"floorplan: drawing {args.png} with {counts} shapes", flush=True)
-        size = draw(plan, metal, args.png, COLOURS)
-        print(f"floorplan: wrote {args.png}, {size / 1000:.0f} kB", flush=True)
-    except FloorplanError as error:
-        print(f"floorplan: error: {error}", file=sys.stderr)
-        return 1
-    print(plan.last())
-    return 0
+    return report(args.gds, args.png, TOP, KINDS, COLOURS)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ RESISTOR_NETS = {"r1a": "b", "r1b": "e1", "r2a": "vref", "r2b": "e2", "vss": "vs
 PNP_NETS = {"e0": "a", "e1": "e1", "e2": "e2", "vss": "vss"}
 CAPACITOR_NETS = {"top": "pg", "bottom": "vdd"}
 
-# the amplifier's inputs, drawn by hand as a pair of wires of equal length
+# the amplifier's inputs, laid by this layout itself rather than the router, as a pair of wires of equal length
 INPUTS = ("a", "b")
 
 # nets kept at least one free track from the inputs on the inputs' own layer
@@ -36,7 +36,7 @@ HALVED = ("xsinka", "xsinkd", "xsinkb", "xsup")
 
 @dataclass
 class Wire:
-    """One net's hand-drawn wire: metal3 and metal4 on the lattice, and the metal2 and vias that join it."""
+    """One net's wire laid outside the router: metal3 and metal4 on the lattice, and the metal2 and vias that join it."""
 
     net: str
     segments: list[tuple[int, tuple[int, int], tuple[int, int]]] = field(default_factory=list)

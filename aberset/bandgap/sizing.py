@@ -151,26 +151,13 @@ def drifts(model: bandgap.Model, names=SEARCH_CORNERS) -> dict[str, float]:
 
 # Area
 
-def outline_area(cell) -> float:
-    outline = cell.outline
-    return outline.width * outline.height
-
-
-def longest_side(cell) -> float:
-    outline = cell.outline
-    return max(outline.width, outline.height)
+outline_area = parts.area
+longest_side = parts.longest_side
 
 
 def single_rows(kind: str, name: str, devices: list[Device]) -> list[DeviceRow]:
     """Devices in rows of one kind, each row cut to keep within the longest side."""
-    bulk = "vdd" if kind == "p" else "vss"
-    rows, chunk = [], []
-    for device in devices:
-        if chunk and longest_side(DeviceRow(name, kind, bulk, tuple(chunk + [device]))) > LONGEST_SIDE:
-            rows.append(DeviceRow(f"{name}_{len(rows)}", kind, bulk, tuple(chunk)))
-            chunk = []
-        chunk.append(device)
-    return rows + [DeviceRow(f"{name}_{len(rows)}", kind, bulk, tuple(chunk))]
+    return parts.rows_in_bounds(kind, f"{name}_", devices)
 
 
 def devices_area(kind: str, name: str, finger: Transistor, count: int) -> float:

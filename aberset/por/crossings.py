@@ -40,10 +40,10 @@ def deck(corner: Corner, bench_name: str, netlist: Path) -> str:
             f"{Kit(corner).header()}\n.include {netlist}\n{body}")
 
 
-def misses(found: dict[str, float]) -> list[str]:
+def misses(found: dict[str, float], limits: dict[str, tuple[float | None, float | None]] = LIMITS) -> list[str]:
     """Binding figures of one run that are missing or outside the specification."""
     failed = []
-    for name, (low, high) in LIMITS.items():
+    for name, (low, high) in limits.items():
         if name not in found:
             failed.append(f"{name} missing")
         elif (low is not None and found[name] < low) or (high is not None and found[name] > high):

@@ -206,30 +206,36 @@ def draw(plan: Table, metal: dict[str, list[db.DPolygon]], path: Path, colours: 
     return size
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Floorplan picture and area table of the POR layout")
-    parser.add_argument("--gds", type=Path, default=Path("build/gds/por.gds"), help="GDS with the top cell por")
-    parser.add_argument("--png", type=Path, default=Path("doc/figures/por_floorplan.png"), help="picture to write")
-    args = parser.parse_args(argv)
+def report(gds: Path, png: Path, top_name: str = TOP, kinds: dict[str, tuple[str, ...]] = KINDS,
+           colours: dict[str, str] = COLOURS) -> int:
+    """Print the area table of a block's layout and draw its picture, and return the exit status."""
     try:
-        print(f"floorplan: reading {args.gds}", flush=True)
-        layout, top = read(args.gds)
-        plan = table(layout, top)
-        print(f"floorplan: {len(plan.parts)} instances in {TOP}", flush=True)
+        print(f"floorplan: reading {gds}", flush=True)
+        layout, top = read(gds, top_name)
+        plan = table(layout, top, kinds)
+        print(f"floorplan: {len(plan.parts)} instances in {top_name}", flush=True)
         print()
         print("\n".join(plan.lines()))
         print(flush=True)
 
         metal = routing(layout, top)
         counts = ", ".join(f"{len(shapes)} {name}" for name, shapes in metal.items())
-        print(f"floorplan: drawing {args.png} with {counts} shapes", flush=True)
-        size = draw(plan, metal, args.png)
-        print(f"floorplan: wrote {args.png}, {size / 1000:.0f} kB", flush=True)
+        print(f"floorplan: drawing {png} with {counts} shapes", flush=True)
+        size = draw(plan, metal, png, colours)
+        print(f"floorplan: wrote {png}, {size / 1000:.0f} kB", flush=True)
     except FloorplanError as error:
         print(f"floorplan: error: {error}", file=sys.stderr)
         return 1
     print(plan.last())
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Floorplan picture and area table of the POR layout")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds/por.gds"), help="GDS with the top cell por")
+    parser.add_argument("--png", type=Path, default=Path("doc/figures/por_floorplan.png"), help="picture to write")
+    args = parser.parse_args(argv)
+    return report(args.gds, args.png)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# sizes written by hand
+# sizes with no generator named on the first line
 
 [resistors]
 width = 2.85
