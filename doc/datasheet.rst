@@ -1,9 +1,9 @@
 POR datasheet
 =============
 
-The ``por`` cell is a power-on reset with brown-out detection for a 3.3 V
-I/O supply on SKY130, drawn entirely from 5 V devices. It holds reset
-asserted while the supply rises and releases it once the supply passes a trip
+The ``por`` cell is a power-on reset with brown-out detection for a 3.3 V I/O
+supply on SKY130, drawn entirely from 5 V devices. It holds reset asserted
+while the supply rises from 0 V and releases it once the supply passes a trip
 point near 2.55 V. A latch then keeps the released state and turns the
 detector's supply off, so the block draws only leakage. A fast drop of the
 supply asserts reset again through a capacitive brown-out detector, and reset
@@ -91,8 +91,8 @@ one that this project adds to guard a figure of its own.
 Power-up
 --------
 
-Reset stays asserted (por_n low) while the supply rises, and por_n is
-released once the supply has passed the trip and the detector's start-up
+Reset stays asserted (por_n low) while the supply rises from 0 V, and por_n
+is released once the supply has passed the trip and the detector's start-up
 timer has counted its delay above it. The trip falls with temperature by
 about 1 mV/K and is highest at sf and lowest at fs. On a fast ramp the
 timer holds reset for a while after the supply has settled.
@@ -395,6 +395,12 @@ This is a limitation of the block, not a fault of one corner. A slow sag to
 2.0 V or to 1.5 V over 10 ms asserted no reset at any corner, and a slow
 fall keeps por_n released until the supply is too low to drive it. A system
 that must be reset on such a sag needs a second, level-sensing supervisor.
+A slow fall that stops above 0 V is no power-up from rest. The latch can
+keep its released state below the 0.8 V at which the outputs lose their
+drive, so a supply that comes back from such a fall can find reset
+released, and the block then asserts no reset at all. A reset on power-up
+is given only when the supply starts from 0 V, or after a drop that the
+brown-out detector sees.
 
 Area
 ----

@@ -1,13 +1,13 @@
 POR block
 =========
 
-The ``por`` cell asserts reset while the 3.3 V I/O supply rises and releases
-it one start-up timer delay after the supply has passed the detector's trip
-point. A latch then holds the released state and turns the detector's supply
-off, so the block draws only leakage. A fast drop of the supply asserts reset
-again through the brown-out detector. Every assertion of reset empties the
-timer, so reset is released again only after the timer's whole delay,
-counted once the supply is back above the trip.
+The ``por`` cell asserts reset while the 3.3 V I/O supply rises from 0 V and
+releases it one start-up timer delay after the supply has passed the
+detector's trip point. A latch then holds the released state and turns the
+detector's supply off, so the block draws only leakage. A fast drop of the
+supply asserts reset again through the brown-out detector. Every assertion of
+reset empties the timer, so reset is released again only after the timer's
+whole delay, counted once the supply is back above the trip.
 The schematic is ``netlist/por.spice``, rendered from
 ``aberset/templates/por.spice.j2`` with the sizes of
 ``aberset/por/sizes.toml``. The layout is described in POR layout, which
