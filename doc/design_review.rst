@@ -264,9 +264,8 @@ U4, a dip during power-up releases reset below the trip
    ``signoff/pending`` as ``aberset:study:rising_dip``.
 
 U5, a return from a slow fall above 0 V
-   A later simulation found that falls of 0.1 V/ms to 0.7 V and back assert
-   no reset: the brown-out detector misses them (POR datasheet, Slow falls
-   and sags).
+   A slow fall that stops above 0 V and comes back can assert no reset: the
+   brown-out detector misses it (POR datasheet, Slow falls and sags).
 
 Attempts at a quieter set edge
 ------------------------------
